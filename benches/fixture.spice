@@ -1,3 +1,6 @@
+* INPUT COMMON MODE
+.param input_cm={vdd-2.4}
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vccd vccd 0 {vccd}

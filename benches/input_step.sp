@@ -4,7 +4,7 @@ bedeit input stage step response
 .param rst_start=0 release=1u step=10m
 
 * SMALL DIFFERENTIAL STEP WITH 5 NS EDGES
-Vcm cm 0 {vdd-1.8}
+Vcm cm 0 {input_cm}
 Vinp_src inp_src cm pwl(0 0 1u 0 1.005u {step})
 Vinn_src inn_src cm pwl(0 0 1u 0 1.005u {-step})
 Rinp inp_src vinp 50

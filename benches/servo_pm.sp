@@ -4,7 +4,7 @@ bedeit servo loop margin
 .param rst_start=0 release=1u
 
 * QUIET INPUT
-Vcm cm 0 {vdd-1.8}
+Vcm cm 0 {input_cm}
 Rinp cm vinp 50
 Rinn cm vinn 50
 

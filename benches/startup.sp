@@ -16,8 +16,8 @@ Xbias vdd 0 ib_in ib_out ib_sv bias
 Vmeter_in ib_in ib_in_load 0
 Vmeter_out ib_out ib_out_load 0
 Vmeter_sv ib_sv ib_sv_load 0
-Xinput vdd 0 vinp vinn gpa gpb ib_in_load input_stage
-Xoutput vdd 0 gpa gpb trim rsth rsthb out ib_out_load output_stage
+Xinput vdd 0 vinp vinn vbp po pbo ib_in_load input_stage
+Xoutput vdd 0 vbp po pbo trim rsth rsthb out ib_out_load output_stage
 Xservo vdd 0 out vref trim rsth rsthb ib_sv_load servo
 Xclamp vdd vccd 0 rst out vref rsth rsthb clamp
 Cw_ib_in ib_in 0 20f $ wire estimate
@@ -25,7 +25,7 @@ Cw_ib_out ib_out 0 20f $ wire estimate
 Cw_ib_sv ib_sv 0 20f $ wire estimate
 
 * INPUTS THROUGH 50 OHM
-Bcm cm 0 v = v(vdd) - 1.8 > 0 ? v(vdd) - 1.8 : 0
+Bcm cm 0 v = v(vdd) - 2.4 > 0 ? v(vdd) - 2.4 : 0
 Rinp cm vinp 50
 Rinn cm vinn 50
 Bref vref_src 0 v = v(vdd)/2

@@ -6,7 +6,7 @@ bedeit output swing at 100 kHz into 7 kohm
 
 * STAIRCASE OF INPUT AMPLITUDES
 * Each step holds three whole cycles and changes at a zero crossing, so the output sees no jump.
-Vcm cm 0 {vdd-1.8}
+Vcm cm 0 {input_cm}
 Binp_src inp_src cm v = (amp0 + amp_step*floor(max(time - first, 0)/hold))*sin(2*pi*freq*time)
 Binn_src inn_src cm v = -(amp0 + amp_step*floor(max(time - first, 0)/hold))*sin(2*pi*freq*time)
 Rinp inp_src vinp 50

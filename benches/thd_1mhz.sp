@@ -4,7 +4,7 @@ bedeit THD at 1 mApp, 1 MHz into 1 kohm
 .param rst_start={vccd} release=2u amp=0.125 freq=1e6
 
 * DIFFERENTIAL INPUT
-Vcm cm 0 {vdd-1.8}
+Vcm cm 0 {input_cm}
 Vinp_src inp_src cm dc 0 sin(0 {amp} {freq})
 Vinn_src inn_src cm dc 0 sin(0 {-amp} {freq})
 Rinp inp_src vinp 50

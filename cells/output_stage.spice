@@ -1,31 +1,42 @@
-.subckt output_stage vdd vss gpa gpb trim rsth rsthb out ib_out
+.subckt output_stage vdd vss vbp po pbo trim rsth rsthb out ib_out
 
 * BIAS
 XMob ib_out ib_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
 XMk1 vbp ib_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA each
-XMk2 vbpo ib_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMk2 vbpo ib_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 uA, keeps the output cascode gate stiff
 XMk3 pk ib_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpk pk pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA diode
 XMpk1 vbn pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA each
-XMpk2 vbno pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMgp1 vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.6 L=2 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ Vsg of the cascode plus 0.49 V
-XMgp2 vbpo vbpo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.6 L=2 ad=0.75 as=0.75 pd=5.78 ps=5.78
-XMgn1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vgs of the cascode plus 0.43 V
-XMgn2 vbno vbno vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpk2 vbno pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 80 uA, keeps the output cascode gate stiff
+
+* CASCODE GATE GENERATORS
+* Each generator is a diode at the density of its cascode on top of a resistor. The diode then
+* copies the cascode's Vgs, and the resistor adds the mirror's Vds.
+* That drop is a bias current times a poly resistor, so it follows the mirror's Vdsat with
+* temperature instead of growing with the diode's overdrive.
+XMgp1 vbp vbp gp1 gp1 sky130_fd_pr__pfet_g5v0d10v5 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ density of XMpbc and XM2c
+XRgp1 vdd gp1 vss sky130_fd_pr__res_high_po w=1.41 l=120 $ about 32 kohm, 0.65 V across the PMOS mirror
+XMgp2 vbpo vbpo gp2 gp2 sky130_fd_pr__pfet_g5v0d10v5 W=72 L=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ density of XMpc
+XRgp2 vdd gp2 vss sky130_fd_pr__res_high_po w=5.73 l=120 $ a quarter of XRgp1 at four times the current
+XMgn1 vbn vbn gn1 vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ density of XMndc
+XRgn1 gn1 vss vss sky130_fd_pr__res_high_po w=1.41 l=94 $ about 25 kohm, 0.5 V across the NMOS mirror
+XMgn2 vbno vbno gn2 vss sky130_fd_pr__nfet_g5v0d10v5 W=36 L=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ density of XMnc
+XRgn2 gn2 vss vss sky130_fd_pr__res_high_po w=5.73 l=94 $ a quarter of XRgn1 at four times the current
 
 * PMOS HALF
-XMpo po gpa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=320 L=1 nf=32 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ alpha 2 copy of M2a
-XMpc out vbpo po vdd sky130_fd_pr__pfet_g5v0d10v5 W=320 L=1 nf=32 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ cascode, L 1 for gm ro
+* The PMOS cascodes and their generator diodes sit in their own n-wells tied to their sources.
+* With the well on vdd, drain-to-well current of the output cascode at ss_cold cut the output
+* resistance to 140 kohm.
+XMpc out vbpo po po sky130_fd_pr__pfet_g5v0d10v5 W=640 L=1.5 nf=32 ad=185.6 as=185.6 pd=1298.6 ps=1298.6 $ cascode, L 1.5 for the output resistance, no longer to keep the half as fast as the NMOS one
 
 * COPY OF M2B
-XMpb pbo gpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ unit copy of M2b
-XMpbc trim vbp pbo vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ same Vsd as XMpo
+XMpbc trim vbp pbo pbo sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ same Vsd as XMpo
 
 * NMOS HALF
-XMndc trim vbn nd vss sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ diode branch cascode
+XMndc trim vbn nd vss sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ diode branch cascode
 XMnd nd trim vss vss sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 330 uA diode
 XMno no trim vss vss sky130_fd_pr__nfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ alpha 2 copy
-XMnc out vbno no vss sky130_fd_pr__nfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ cascode
+XMnc out vbno no vss sky130_fd_pr__nfet_g5v0d10v5 W=320 L=2 nf=16 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ cascode, L 2 for the output resistance
 
 * RESET CUT-OFF
 XMsp vbpo rsthb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode gate to vdd in reset
