@@ -9,13 +9,36 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **THD of -41.7 dB at ss_cold.** The same headroom problem returns at ss_cold, where |Vth| is 1.13 V. M1 was widened again to W = 400 um (gm/ID 10), which gave -47.7 dB there with ideal bias currents and -55 dB with the beta multiplier, whose current is lower at that corner.
 - **Gain 3% low after the M1 change.** A lower Vsg1 raises the Vsd of M2 to about 0.6 V, while the output copy is held at 0.49 V by its cascode, so the PMOS ratio came out under 2. Rx was cut from 2.03 to 1.96 kohm to centre the typical current on 1 mApp.
 - **Follower current under 250 uA at the cold corners.** The beta multiplier gives 14.7 uA at its lowest crossing, and a ratio of 16.5 left 245 uA in each follower. The sink ratio went to 17.5 (350 uA at tt).
+- **THD of -37.2 dB at fs_hot (review case V1).** With the input common mode at vdd - 1.8 V, M1 of each follower was 63 mV below saturation at the input trough at fs, 85 C (pfet threshold 0.78 V), while at sf, -20 C (1.18 V) M2 had 1 mV left. M1's Vsd is vin + Vsg1 + Vsg2 - vdd and M2's is vdd - vin - Vsg1, so with a fixed common mode the window between them moves by the whole threshold spread. Two changes mend it. A level shift (20 uA through a 40 kohm res_high_po, bypassed by 3.7 pF of MIM) puts M1's drain 0.8 V below the M2 gate, which adds 0.8 V to M1's Vsd and leaves the sink 0.7 V or more. A cascode on M2 (XM2ca, XM2cb on vbp) fixes M2's Vsd, so the input may sit lower, and the common mode moved to vdd - 2.4 V. THD at 1 MHz at fs_hot went to -54.2 dB on the first try. The shift is a bias current times a poly resistor, so it grows with temperature while the thresholds fall, which is the direction the window needs.
+- **Transconductance following the NMOS to PMOS skew (review case V2).** The output copies sat at 0.49 V behind their cascodes while M2 sat at vdd - vin - Vsg1, which moved with the input and the corner. M2 now has its own cascode on the same gate line (vbp) and at the same current density as the copies' cascodes, so the copies and M2 see the same Vsd at every corner. The copies (XMpo, XMpb) moved into input_stage beside M2a and M2b, so the four can be drawn as one common-centroid group (review case V5). The drive row then spans 0.841 mApp (fs_hot) to 1.210 mApp (ss, -20 C, 3.6 V, res low) over ten corners and crossings.
+
+### Saturation margins at the signal peaks
+
+Vds less Vdsat, in mV, smallest over two periods at 1 mApp and 1 MHz into 1 kohm, with the input set for exactly 1 mApp at each corner (headroom block bench, `signoff sim ... headroom --schematic`, schematic with estimated wire loads). The smaller of the two devices of each pair is given. The crossings are sf at -20 C and 3.0 V and 3.6 V with res and cap low (sf_cold, sf_cold36), fs at 85 C and 3.6 V with res and cap high (fs_hot36), ff at 85 C and 3.0 V with res and cap low (ff_hot), and ss at -20 C and 3.6 V with res and cap low (ss_cold_low).
+
+| Devices | tt | ss_hot | ss_cold | ff_cold | fs_hot | sf_cold | sf_cold36 | fs_hot36 | ff_hot | ss_cold_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| M1a, M1b | 492 | 494 | 527 | 479 | 236 | 732 | 742 | 248 | 473 | 661 |
+| M2a, M2b | 160 | 190 | 116 | 136 | 213 | 113 | 119 | 220 | 204 | 109 |
+| XMpo, XMpb | 160 | 203 | 129 | 126 | 214 | 108 | 115 | 225 | 186 | 125 |
+| M2 cascodes | 272 | 152 | 329 | 380 | 286 | 251 | 243 | 276 | 178 | 279 |
+| sinks | 818 | 348 | 668 | 1262 | 479 | 535 | 1126 | 1069 | 292 | 1160 |
+| PMOS output cascode | 369 | 76 | 356 | 636 | 85 | 334 | 630 | 378 | 41 | 605 |
+| XMnd, XMno | 140 | 154 | 111 | 124 | 157 | 110 | 123 | 175 | 151 | 124 |
+| NMOS cascodes | 343 | 221 | 475 | 433 | 221 | 408 | 396 | 246 | 161 | 499 |
+
+M1, M2 and the copies keep at least 108 mV everywhere in this set. The PMOS output cascode is the tightest device at the hot corners at 3.0 V (41 mV at ff, 85 C), where the out peak of vref + 0.5 V leaves 1.0 V for the mirror and the cascode. The 16 sf and fs crossings of the crossings configuration were not all run with this bench.
 
 ## Output stage
 
 - **Cascode gate switch that never conducted.** A series PMOS switch could not pass the 0.64 V cascode bias of the first cut with its gate at 0 V. Each output cascode now has its own bias generator, and the reset cut-off only pulls that gate to its rail. The diode branch keeps its own generators, so the trim node stays biased during reset.
 - **Output impedance of 82 kohm at 1 MHz.** The bottom mirror devices sat 0.08 V above Vdsat (NMOS) and had an ro of 3 to 6 kohm, which limited the cascode to about 86 kohm at every frequency up to 1 MHz. The mirror devices now have 0.43 V (NMOS) and 0.49 V (PMOS) across them, and the cascodes went to L = 1 um, which gave 202 kohm at 1 MHz.
 
-Note: the sizing script estimates the low-frequency output resistance (both halves in parallel, from the tables' gm/gds) at 217 to 322 kohm over the corners, under a budget of 500 kohm. The zout deck at tt, read at more frequencies by hand, gives |Zout| of 562 kohm at 100 kHz, where the servo's inductive part resonates with the output capacitance, so the output resistance at tt is at least 562 kohm and the estimate is pessimistic. The other corners were not read this way.
+- **Cascode gates that over-tracked temperature.** The first generators were narrow diodes at 20 uA, ten times the density of the cascodes. Their overdrive grew faster with temperature and bias current than the mirrors' Vdsat, so the mirror margin at the 1 mApp peaks ran from 38 mV (ss_cold) to 316 mV (ff, 85 C, 3.0 V), and at ff, 85 C the output cascode fell 159 mV into triode. Each generator is now a diode at the density of its cascode on top of a res_high_po resistor, so the diode copies the cascode's Vgs and only the resistor's drop (a bias current times a poly resistor) sets the mirror's Vds. The mirror margins now lie between 100 and 213 mV over ten corners and crossings.
+- **Output impedance of 71 kohm at 1 MHz after the generator change.** The resistor put about 30 kohm in series with each output cascode's gate. The output then moved the gate through Cgd, and the gate moved the cascode's current, which behaves as a resistance that falls with frequency. The vbpo and vbno generators now run at 80 uA with a quarter of the resistance, and |Zout| at 1 MHz came back to 135 kohm (tt).
+- **Output resistance of 140 kohm at ss_cold.** The real part of the output admittance at ss_cold was seven times the tt value and flat from 10 kHz to 1 MHz, and it came from the PMOS output cascode's drain-to-well current with the well on vdd. Tying the well of the PMOS cascode to its source took the output resistance at ss_cold to 1.7 Mohm. The other PMOS cascodes and the generator diodes got their own wells too, so all of them keep the same Vgs at the same density.
+- **Output resistance under 500 kohm (review case V3).** The first cut reached 207 kohm at fs, 85 C. The output cascodes went longer (PMOS 640/1.5, NMOS 320/2), and the mirror devices got more Vds (0.65 V and 0.5 V of generator drop). The peak of |Zout| now lies between 634 kohm (ss_hot) and 1.15 Mohm over the locked corners. It is 435 kohm at ff, 85 C, 3.0 V, a crossing where the bias current is 38% above typical.
+- **THD of -30.6 dB at 10 MHz (tt) with L = 2 cascodes everywhere.** It was -27.0 dB at ss_cold. The second harmonic dominated (HD2 -33 dBc and HD3 -52 dBc at tt once the M2 cascodes were shortened) and grew by 20 dB a decade, which is the two halves failing to cancel because one is slower. Long cascodes on the trim branch (XMpbc, XMndc) and on M2 added capacitance to the NMOS half's extra mirror node, and a 640/2 PMOS output cascode made the PMOS half slow. The trim branch and M2 cascodes went back to L = 1 um and the PMOS output cascode to 640/1.5, which gave -41.0 dB at tt and -38.3 dB at ss_cold. That meets the row (-34 dB) but not the stretch row (-40 dB) at ss_cold, where the first cut reached -47.9 dB.
 
 ## Benches and simulator
 
