@@ -37,8 +37,9 @@ M1, M2 and the copies keep at least 108 mV everywhere in this set. The PMOS outp
 - **Cascode gates that over-tracked temperature.** The first generators were narrow diodes at 20 uA, ten times the density of the cascodes. Their overdrive grew faster with temperature and bias current than the mirrors' Vdsat, so the mirror margin at the 1 mApp peaks ran from 38 mV (ss_cold) to 316 mV (ff, 85 C, 3.0 V), and at ff, 85 C the output cascode fell 159 mV into triode. Each generator is now a diode at the density of its cascode on top of a res_high_po resistor, so the diode copies the cascode's Vgs and only the resistor's drop (a bias current times a poly resistor) sets the mirror's Vds. The mirror margins now lie between 100 and 213 mV over ten corners and crossings.
 - **Output impedance of 71 kohm at 1 MHz after the generator change.** The resistor put about 30 kohm in series with each output cascode's gate. The output then moved the gate through Cgd, and the gate moved the cascode's current, which behaves as a resistance that falls with frequency. The vbpo and vbno generators now run at 80 uA with a quarter of the resistance, and |Zout| at 1 MHz came back to 135 kohm (tt).
 - **Output resistance of 140 kohm at ss_cold.** The real part of the output admittance at ss_cold was seven times the tt value and flat from 10 kHz to 1 MHz, and it came from the PMOS output cascode's drain-to-well current with the well on vdd. Tying the well of the PMOS cascode to its source took the output resistance at ss_cold to 1.7 Mohm. The other PMOS cascodes and the generator diodes got their own wells too, so all of them keep the same Vgs at the same density.
-- **Output resistance under 500 kohm (review case V3).** The first cut reached 207 kohm at fs, 85 C. The output cascodes went longer (PMOS 640/1.5, NMOS 320/2), and the mirror devices got more Vds (0.65 V and 0.5 V of generator drop). The peak of |Zout| now lies between 634 kohm (ss_hot) and 1.15 Mohm over the locked corners. It is 435 kohm at ff, 85 C, 3.0 V, a crossing where the bias current is 38% above typical.
-- **THD of -30.6 dB at 10 MHz (tt) with L = 2 cascodes everywhere.** It was -27.0 dB at ss_cold. The second harmonic dominated (HD2 -33 dBc and HD3 -52 dBc at tt once the M2 cascodes were shortened) and grew by 20 dB a decade, which is the two halves failing to cancel because one is slower. Long cascodes on the trim branch (XMpbc, XMndc) and on M2 added capacitance to the NMOS half's extra mirror node, and a 640/2 PMOS output cascode made the PMOS half slow. The trim branch and M2 cascodes went back to L = 1 um and the PMOS output cascode to 640/1.5, which gave -41.0 dB at tt and -38.3 dB at ss_cold. That meets the row (-34 dB) but not the stretch row (-40 dB) at ss_cold, where the first cut reached -47.9 dB.
+- **Output resistance under 500 kohm (review case V3).** The first cut reached 207 kohm at fs, 85 C. The output cascodes went longer (PMOS 640/1.5, NMOS 320/2), and the mirror devices got more Vds (0.65 V and 0.5 V of generator drop). The peak of |Zout| now lies between 634 kohm (ss_hot) and 1.15 Mohm over the locked corners. It is 435 kohm at ff, 85 C, 3.0 V, a crossing where the bias current is 38% above typical (see below).
+- **THD of -30.6 dB at 10 MHz (tt) with L = 2 cascodes everywhere.** It was -27.0 dB at ss_cold. The second harmonic dominated (HD2 -33 dBc and HD3 -52 dBc at tt once the M2 cascodes were shortened) and grew by 20 dB a decade, so the two halves were failing to cancel. Long cascodes on the trim branch (XMpbc, XMndc) and on M2 added capacitance to the NMOS half's extra mirror node, and they went back to L = 1 um, with the PMOS output cascode at 640/1.5. That gave -41.0 dB at tt and -38.3 dB at ss_cold. Extra capacitance at po, no, trim or pbo moved the result by only 0.3 to 0.8 dB, so delay between the halves was not the main cause. The cause was vbp, which the M2 cascodes and the trim branch cascode share and which sits behind about 35 kohm of generator. trim moved vbp through the Cgd of XMpbc, and the M2 cascodes passed that to the followers. 3.6 pF of MIM from vbp to vdd (and 0.8 pF on vbn) took THD at 10 MHz to -45.6 dB at ss_cold and -49.0 dB at best, which also meets the stretch row.
+- **Output resistance at ff, 85 C, 3.0 V.** The PMOS half sets it there (2.3 uS of the 2.1 uS total real admittance at 30 kHz; the NMOS half reads slightly negative through the servo). A 640/2 output cascode gave 487 kohm and an 800/2 one 552 kohm, but both cost 10 MHz THD at ss_cold (-40.2 and -39.7 dB against -45.6 dB), so the cascode stays at 640/1.5 with 435 kohm at this crossing. The case is listed as open.
 
 ## Benches and simulator
 
