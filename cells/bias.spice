@@ -3,7 +3,7 @@
 * CORE
 XMN1 nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=80 L=2 nf=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 15, near weak inversion for a PTAT core
 XMN2 pg nb ns vss sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=16 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 $ K = 8, same 40 um fingers as MN1
-XR1 ns vss vss sky130_fd_pr__res_high_po w=2 l=24.8 $ 4.2 kohm for 20 uA at tt
+XR1 ns vss vss sky130_fd_pr__res_high_po w=1.41 l=17.14 $ 4.2 kohm for 20 uA at tt, on a drawn width
 XMP1 p1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 6 for matching
 XMP1C nb pc p1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, gm/ID 12
 XMP2 p2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 6 for matching

@@ -21,6 +21,6 @@ XMDN2 rsthb shift vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as
 * SWITCH
 XMSN out rsth tie vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the low end of 0.9 to 2.1 V
 XMSP out rsthb tie vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ carries the high end, wider for hole mobility
-XRS tie vref vss sky130_fd_pr__res_high_po w=4 l=7 $ about 650 ohm, flat over the range, wide for the first charge of the blocking capacitor
+XRS tie vref vss sky130_fd_pr__res_high_po w=5.73 l=10.57 $ about 650 ohm, flat over the range, wide for the first charge of the blocking capacitor
 
 .ends clamp

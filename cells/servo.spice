@@ -32,10 +32,22 @@ xload_out_c load_out_c load_out vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 3 
 
 * integrating capacitor
 * Cd returns to vdd, so supply ripple leaves the gate-source voltage of the trim source unchanged.
-xcd_a cd vdd sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5 $ 5.75 pF
-xcd_b cd vdd sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5 $ 5.75 pF
-xcd_c cd vdd sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5 $ 5.75 pF
-xcd_d cd vdd sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5 $ 5.75 pF
+xcd_01 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF, sixteen plates give 23 pF
+xcd_02 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_03 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_04 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_05 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_06 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_07 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_08 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_09 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_10 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_11 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_12 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_13 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_14 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_15 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xcd_16 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 .ends servo_integrator
 
 * SERVO

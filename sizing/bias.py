@@ -31,7 +31,7 @@ PULL_UP_WIDTH, PULL_UP_L = 0.42, 40.0
 SHEET = {"typical": 325.0, "high": 370.0, "low": 277.0}
 HEAD = {"typical": 345.83, "high": 389.06, "low": 302.60}
 TC1, TC2, TNOM = 0.514e-3, 0.122e-5, 30.0
-RESISTOR_W = 2.0
+RESISTOR_W = 1.41                 # a width that the kit draws
 BOLTZMANN_OVER_Q = 8.617e-5
 
 

@@ -33,7 +33,7 @@ PAIR_W, PAIR_L = 40.0, 4.0
 LOAD_W, LOAD_L = 12.0, 8.0
 UNIT_L = 1000.0                 # 1 Mohm res_high_po unit, w = 0.35
 PAIR_UNITS, LOAD_UNITS = 2, 3
-CD_SIDE, CD_PLATES = 53.5, 4
+CD_SIDE, CD_PLATES = 26.64, 16     # the generator draws plates of at most 30 um
 # The pair's bulk is the tail, so each source moves against its bulk and the degeneration
 # is seen as (1 + gmb/gm) Rs. The tables hold no gmb, and the pair operating point in
 # simulation gives gmb/gm of about 0.4.

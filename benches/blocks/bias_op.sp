@@ -26,14 +26,15 @@ let iout_ua = i(vmeterout)*1e6
 let isv_ua = i(vmetersv)*1e6
 let itotal_ua = -i(vdd)*1e6
 let load_v = v(load_in)
-* The start-up device is read through the schematic, because a bench-side meter cannot reach it.
-let startup_na = @m.xbias.xms.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+* The start-up device is judged by its gate-source voltage, because a bench-side meter cannot
+* reach it and device names do not survive extraction.
+let startup_vgs_mv = (v(xbias.sx)-v(xbias.nb))*1e3
 echo "iin_ua = $&iin_ua"
 echo "iout_ua = $&iout_ua"
 echo "isv_ua = $&isv_ua"
 echo "itotal_ua = $&itotal_ua"
 echo "load_v = $&load_v"
-echo "startup_na = $&startup_na"
+echo "startup_vgs_mv = $&startup_vgs_mv"
 
 dc vforce 0.8 1.3 0.5
 let low = i(vforce)[0]

@@ -1,0 +1,32 @@
+"""Writes each drawn leaf block as build/gds/{cell}.gds."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from layout import bias  # noqa: E402
+from layout.common import DeviceLibrary  # noqa: E402
+
+BLOCKS = {"bias": bias}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cells", nargs="*", default=list(BLOCKS))
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+
+    out = Path(args.out)
+    library = DeviceLibrary(out / "devices")
+    names = {cell: BLOCKS[cell].request(library) for cell in args.cells}
+    library.generate()
+    for cell in args.cells:
+        block = BLOCKS[cell].build(library, names[cell])
+        block.write(out / f"{cell}.gds")
+        print(f"{cell}: {out / (cell + '.gds')}")
+
+
+if __name__ == "__main__":
+    main()
