@@ -6,10 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import bias  # noqa: E402
+from layout import bias, clamp  # noqa: E402
 from layout.common import DeviceLibrary  # noqa: E402
 
-BLOCKS = {"bias": bias}
+BLOCKS = {"bias": bias, "clamp": clamp}
 
 
 def main():

@@ -45,8 +45,10 @@ def rect(cell, layer, x0, y0, x1, y1):
                              layer=layer[0], datatype=layer[1]))
 
 
-def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def square(cell, layer, x, y, size, height=None):
+    x, y = snap(x), snap(y)
+    height = size if height is None else height
+    rect(cell, layer, x - size / 2, y - height / 2, x + size / 2, y + height / 2)
 
 
 # DEVICE GENERATION
@@ -133,8 +135,8 @@ class Terminal:
 
     def __init__(self, net, x, y, low, high, layer=MET1):
         self.net = net
-        self.x, self.y = x, y
-        self.low, self.high = low, high
+        self.x, self.y = snap(x), snap(y)
+        self.low, self.high = snap(low), snap(high)
         self.layer = layer
 
 
@@ -173,6 +175,15 @@ class Block:
         else:
             pads = [m for m in metal if diff[3] < m[1] < diff[3] + 1.0 and not on_ring(m)]
         pads.sort(key=lambda m: m[0])
+
+        # The generator's gate pads of a short device are under the met1 area rule, so every pad
+        # is grown outward to 0.32 um.
+        for m in metal:
+            if not on_ring(m) and (m[3] < diff[1] or m[1] > diff[3]) and (m[2] - m[0]) * (m[3] - m[1]) < 0.09:
+                if m[3] < diff[1]:
+                    rect(self.cell, MET1, m[0] + ox, m[3] + oy - 0.32, m[2] + ox, m[3] + oy)
+                else:
+                    rect(self.cell, MET1, m[0] + ox, m[1] + oy, m[2] + ox, m[1] + oy + 0.32)
         left, right = device.x0 + ox - reach, device.x1 + ox + reach
 
         # gate bar over the pads, via pushed outward
@@ -183,6 +194,7 @@ class Block:
             gate_y = bar[3] + oy - 0.16
         else:
             gate_y = bar[1] + oy + 0.16
+        gate_x, gate_y = snap(gate_x), snap(gate_y)
         self.stack_m1_m2(gate_x, gate_y)
         self.terminals.append(Terminal(gate, gate_x, gate_y, left + 0.3, right - 0.3))
         rect(self.cell, MET1, gate_x - 0.16, gate_y - 0.16, gate_x + 0.16, gate_y + 0.16)
@@ -200,30 +212,30 @@ class Block:
             d_range = (left + 0.3, right - 0.3)
         else:
             ys = yd = centre
-            s_range = (left + 0.3, sources[0][0] + ox + 0.1)
-            d_range = (drains[-1][2] + ox - 0.1, right - 0.3)
+            s_range = (left + 0.3, sources[0][0] + ox - 0.1)
+            d_range = (drains[-1][2] + ox + 0.1, right - 0.3)
         for stripes_of, y, net, span in ((sources, ys, source, s_range), (drains, yd, drain, d_range)):
-            xs = [(m[0] + m[2]) / 2 + ox for m in stripes_of]
+            # Narrow landings keep 0.14 um between the source and drain of a short channel.
+            xs = [snap((m[0] + m[2]) / 2 + ox) for m in stripes_of]
+            y = snap(y)
             for sx in xs:
-                square(self.cell, MET1, sx, y, 0.32)
+                square(self.cell, MET1, sx, y, 0.26, 0.37)
                 square(self.cell, VIA1, sx, y, 0.15)
-                square(self.cell, MET2, sx, y, 0.32)
+                square(self.cell, MET2, sx, y, 0.26, 0.37)
             self.strap(min(xs), max(xs), y)
             self.terminals.append(Terminal(net, xs[0], y, span[0], span[1], layer=MET2))
 
         # bulk from the guard ring bar
         if bulk is not None:
             if toward == "down":
-                bars = [m for m in metal if m[3] < diff[1] and m[2] - m[0] > 1.0 and
-                        any(t[1] <= m[1] and t[3] >= m[3] for t in taps)]
+                bars = [m for m in metal if m[3] < diff[1] and m[2] - m[0] > 1.0 and on_ring(m)]
                 bar = min(bars, key=lambda m: m[1])
                 by = bar[1] + oy - 0.09 + 0.16
             else:
-                bars = [m for m in metal if m[1] > diff[3] and m[2] - m[0] > 1.0 and
-                        any(t[1] <= m[1] and t[3] >= m[3] for t in taps)]
+                bars = [m for m in metal if m[1] > diff[3] and m[2] - m[0] > 1.0 and on_ring(m)]
                 bar = max(bars, key=lambda m: m[3])
                 by = bar[3] + oy + 0.09 - 0.16
-            bx = (bar[0] + bar[2]) / 2 + ox
+            bx, by = snap((bar[0] + bar[2]) / 2 + ox), snap(by)
             rect(self.cell, MET1, bx - 0.16, by - 0.16, bx + 0.16, by + 0.16)
             self.stack_m1_m2(bx, by)
             self.terminals.append(Terminal(bulk, bx, by, bar[0] + ox + 0.2, bar[2] + ox - 0.2))
@@ -235,7 +247,7 @@ class Block:
 
     def strap(self, x0, x1, y):
         if x1 > x0:
-            rect(self.cell, MET2, x0, y - 0.16, x1, y + 0.16)
+            rect(self.cell, MET2, x0, y - 0.185, x1, y + 0.185)
 
     # RESISTORS
     def resistor_bank(self, device, x, y, chains, toward="down"):
@@ -258,8 +270,8 @@ class Block:
             start_pad = near[index]
             end_pad = (far if count % 2 else near)[index + count - 1]
             for pad, net in ((start_pad, first), (end_pad, last)):
-                px = (pad[0] + pad[2]) / 2 + ox
-                py = (pad[1] + pad[3]) / 2 + oy
+                px = snap((pad[0] + pad[2]) / 2 + ox)
+                py = snap((pad[1] + pad[3]) / 2 + oy)
                 square(self.cell, MET1, px, py, 0.32)
                 self.stack_m1_m2(px, py)
                 self.terminals.append(Terminal(net, px, py, px - 1.0, px + 1.0))
@@ -274,7 +286,7 @@ class Block:
         top_metal = max(shapes(device.cell, MET4), key=lambda m: (m[2] - m[0]) * (m[3] - m[1]))
         px0, py0, px1, py1 = plate[0] + ox, plate[1] + oy, plate[2] + ox, plate[3] + oy
         tx0, tx1 = top_metal[0] + ox, top_metal[2] + ox
-        lead_x = tx0 + 1.0
+        lead_x = snap(tx0 + 1.0)
         # The kit keeps unrelated met3 1.34 um from the MIM, so the lead's landing sits well clear.
         if toward == "down":
             lead_y = py0 - 1.8
@@ -285,7 +297,7 @@ class Block:
         square(self.cell, VIA3, lead_x, lead_y, 0.2)
         square(self.cell, MET3, lead_x, lead_y, 0.4)
         self.terminals.append(Terminal(top, lead_x, lead_y, lead_x, lead_x, layer=MET3))
-        bottom_x = px1 - 1.5
+        bottom_x = snap(px1 - 1.5)
         bottom_y = py0 + 0.3 if toward == "down" else py1 - 0.3
         self.terminals.append(Terminal(bottom, bottom_x, bottom_y, bottom_x, bottom_x, layer=MET3))
         self.blockages.append((px0 - 1.2, py0 - 1.2, px1 + 1.2, py1 + 1.2, bottom))
@@ -345,14 +357,19 @@ class Block:
             x += 0.05
         if not candidates:
             candidates = [terminal.x]
-        candidates.sort(key=lambda c: abs(c - terminal.x))
+        # A column of the same net is shared exactly, or kept a full space away.
+        shared = {snap((u[0] + u[2]) / 2) for u in used
+                  if u[4] == terminal.net and abs(u[2] - u[0] - COLUMN_WIDTH) < 0.01}
+        candidates.sort(key=lambda c: (c not in shared, abs(c - terminal.x)))
         for c in candidates:
             a0, a1 = c - COLUMN_WIDTH / 2, c + COLUMN_WIDTH / 2
             clear = True
             for u in used:
                 if u[1] < y1 + COLUMN_SPACE and u[3] > y0 - COLUMN_SPACE:
                     if u[0] < a1 + COLUMN_SPACE and u[2] > a0 - COLUMN_SPACE:
-                        if not (len(u) > 4 and u[4] == terminal.net and terminal.layer == MET3):
+                        same = u[4] == terminal.net
+                        plate = abs(u[2] - u[0] - COLUMN_WIDTH) > 0.01
+                        if not same or (not plate and abs((u[0] + u[2]) / 2 - c) > 0.001):
                             clear = False
                             break
             if clear:
