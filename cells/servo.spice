@@ -60,13 +60,11 @@ xdiv_out_c div_b div_c vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xdiv_out_d div_c sense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xdiv_ref_a sense div_d vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xdiv_ref_b div_d vref vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
-csense sense vss 20f $ wire estimate
 
 * reference input
 * The reference input is fed through the Thevenin resistance of the divider, so both inputs
 * see the same RC and an AC test at vref reads the true loop gain.
 xbalance vref reference vss sky130_fd_pr__res_high_po w=0.35 l=1337 $ 4 Mohm in parallel with 2 Mohm
-creference reference vss 20f $ wire estimate
 
 * integrator
 xintegrator vdd vss reference sense cd ib_sv servo_integrator
@@ -80,7 +78,6 @@ xtrim_c trim cd trim_source_c trim_source_c sky130_fd_pr__pfet_g5v0d10v5 w=40 l=
 xtrim_resistor_a vdd trim_source_a vss sky130_fd_pr__res_high_po w=1.41 l=117 $ 27 kohm sets gm5 near 85 uS
 xtrim_resistor_b vdd trim_source_b vss sky130_fd_pr__res_high_po w=1.41 l=117 $ 27 kohm
 xtrim_resistor_c vdd trim_source_c vss sky130_fd_pr__res_high_po w=1.41 l=117 $ 27 kohm
-ctrim trim vss 30f $ wire estimate
 
 * nominal sink
 xsink_a trim ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the bias diode

@@ -6,10 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import bias, clamp  # noqa: E402
+from layout import bias, clamp, servo  # noqa: E402
 from layout.common import DeviceLibrary  # noqa: E402
 
-BLOCKS = {"bias": bias, "clamp": clamp}
+BLOCKS = {"bias": bias, "clamp": clamp, "servo": servo}
 
 
 def main():
@@ -22,8 +22,13 @@ def main():
     library = DeviceLibrary(out / "devices")
     names = {cell: BLOCKS[cell].request(library) for cell in args.cells}
     library.generate()
-    for cell in args.cells:
-        block = BLOCKS[cell].build(library, names[cell])
+    blocks = {cell: BLOCKS[cell].build(library, names[cell]) for cell in args.cells}
+
+    # Rings around placed groups are sized from the devices, so they are drawn in a second pass.
+    library.generate()
+    for cell, block in blocks.items():
+        if hasattr(BLOCKS[cell], "finish"):
+            BLOCKS[cell].finish(library, block)
         block.write(out / f"{cell}.gds")
         print(f"{cell}: {out / (cell + '.gds')}")
 

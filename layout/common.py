@@ -82,9 +82,13 @@ class DeviceLibrary:
         return self.requests[key]
 
     def generate(self):
-        if self.workdir.exists():
+        """Draw the requests not drawn yet; the first call starts from an empty folder."""
+        if not self.devices and self.workdir.exists():
             shutil.rmtree(self.workdir)
-        self.workdir.mkdir(parents=True)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        pending = {key: name for key, name in self.requests.items() if name not in self.devices}
+        if not pending:
+            return
 
         script = ["proc draw {name generator params} {",
                   "    load $name -silent",
@@ -93,27 +97,41 @@ class DeviceLibrary:
                   "    sky130::${generator}_draw $p",
                   "    save $name",
                   "    gds write $name.gds",
+                  "}",
+                  "proc isolate {name width height} {",
+                  "    load $name -silent",
+                  "    box values 0 0 0 0",
+                  "    box size ${width}um ${height}um",
+                  "    sky130::mvdeep_nwell_draw",
+                  "    save $name",
+                  "    gds write $name.gds",
                   "}"]
-        for (generator, params), name in self.requests.items():
-            values = " ".join(f"{k} {v}" for k, v in params)
-            script.append(f"draw {name} {generator} {{{values}}}")
+        for (generator, params), name in pending.items():
+            if generator == "deep_nwell":
+                values = dict(params)
+                script.append(f"isolate {name} {values['w']} {values['h']}")
+            else:
+                values = " ".join(f"{k} {v}" for k, v in params)
+                script.append(f"draw {name} {generator} {{{values}}}")
         script.append("quit -noprompt")
-        (self.workdir / "draw.tcl").write_text("\n".join(script) + "\n")
+        run = len(list(self.workdir.glob("draw*.tcl")))
+        (self.workdir / f"draw{run}.tcl").write_text("\n".join(script) + "\n")
 
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "draw.tcl"],
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"draw{run}.tcl"],
                                 cwd=self.workdir, capture_output=True, text=True)
-        (self.workdir / "magic.log").write_text(result.stdout + result.stderr)
+        (self.workdir / f"magic{run}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
-            raise RuntimeError(f"Magic failed drawing devices, see {self.workdir / 'magic.log'}")
+            raise RuntimeError(f"Magic failed drawing devices, see {self.workdir / f'magic{run}.log'}")
 
-        for (generator, _), name in self.requests.items():
+        for (generator, _), name in pending.items():
             path = self.workdir / f"{name}.gds"
             if not path.exists():
                 raise RuntimeError(f"Magic wrote no {path.name}, see {self.workdir / 'magic.log'}")
             cells = [c for c in gdstk.read_gds(str(path)).cells if c.name == name]
             if len(cells) != 1:
                 raise RuntimeError(f"{path.name} does not hold exactly one cell {name}")
-            kind = "mos" if "fet" in generator else "res" if "res" in generator else "cap"
+            kind = ("mos" if "fet" in generator else "res" if "res" in generator
+                    else "well" if generator == "deep_nwell" else "cap")
             self.devices[name] = Device(name, kind, cells[0])
 
     def __getitem__(self, name):
@@ -148,6 +166,7 @@ class Block:
         self.cell = gdstk.Cell(name)
         self.terminals = []
         self.blockages = []          # met3 rectangles that a column must keep clear of
+        self.pending_rings = []      # deep n-well rings drawn once the devices' sizes are known
         self.subcells = {}
 
     def place(self, device, x, y):
@@ -269,12 +288,15 @@ class Block:
                 rect(self.cell, MET1, a[0] + ox, a[1] + oy, b[2] + ox, b[3] + oy)
             start_pad = near[index]
             end_pad = (far if count % 2 else near)[index + count - 1]
+            # Only a far end may jog sideways on met2, because a near end has neighbours' landings
+            # beside it.
             for pad, net in ((start_pad, first), (end_pad, last)):
                 px = snap((pad[0] + pad[2]) / 2 + ox)
                 py = snap((pad[1] + pad[3]) / 2 + oy)
                 square(self.cell, MET1, px, py, 0.32)
                 self.stack_m1_m2(px, py)
-                self.terminals.append(Terminal(net, px, py, px - 1.0, px + 1.0))
+                jog = 1.0 if pad in far and count == 1 else 0.0
+                self.terminals.append(Terminal(net, px, py, px - jog, px + jog))
             index += count
         return ox, oy
 
@@ -302,6 +324,55 @@ class Block:
         self.terminals.append(Terminal(bottom, bottom_x, bottom_y, bottom_x, bottom_x, layer=MET3))
         self.blockages.append((px0 - 1.2, py0 - 1.2, px1 + 1.2, py1 + 1.2, bottom))
         return ox, oy
+
+    def mim_array(self, device, x, y, columns, rows, top, bottom, toward="down", gap=1.5):
+        """Place plates in a grid on one met3 sheet (the bottom plate) and join the tops on met4."""
+        pitch_x, pitch_y = device.width + gap, device.height + gap
+        top_metal = max(shapes(device.cell, MET4), key=lambda m: (m[2] - m[0]) * (m[3] - m[1]))
+        origins = []
+        for i in range(columns):
+            for j in range(rows):
+                origins.append((i, j) + self.place(device, x + i * pitch_x, y + j * pitch_y))
+        x0, y0 = x, y
+        x1, y1 = x + columns * pitch_x - gap, y + rows * pitch_y - gap
+        rect(self.cell, MET3, x0, y0, x1, y1)
+
+        # The kit keeps unrelated met3 1.2 um from a bottom plate, so the top's landing sits 1.8 um out.
+        bus_y = y1 + 1.8 if toward == "up" else y0 - 1.8
+        bridge_xs = []
+        for i, j, ox, oy in origins:
+            bx = snap(ox + top_metal[0] + 1.0)
+            low, high = oy + top_metal[1], oy + top_metal[3]
+            if j < rows - 1:
+                rect(self.cell, MET4, bx - 0.5, high - 0.5, bx + 0.5, low + pitch_y + 0.5)
+            if (toward == "up" and j == rows - 1) or (toward == "down" and j == 0):
+                end = bus_y + 0.4 if toward == "up" else bus_y - 0.4
+                rect(self.cell, MET4, bx - 0.5, high - 0.5 if toward == "up" else low + 0.5, bx + 0.5, end)
+                bridge_xs.append(bx)
+        rect(self.cell, MET4, min(bridge_xs) - 0.5, bus_y - 0.4, max(bridge_xs) + 0.5, bus_y + 0.4)
+        lead_x = min(bridge_xs)
+        square(self.cell, VIA3, lead_x, bus_y, 0.2)
+        square(self.cell, MET3, lead_x, bus_y, 0.4)
+        self.terminals.append(Terminal(top, lead_x, bus_y, lead_x, lead_x, layer=MET3))
+        bottom_x = snap(x1 - 1.0)
+        bottom_y = y1 - 0.3 if toward == "up" else y0 + 0.3
+        self.terminals.append(Terminal(bottom, bottom_x, bottom_y, bottom_x, bottom_x, layer=MET3))
+        self.blockages.append((x0 - 1.2, y0 - 1.2, x1 + 1.2, y1 + 1.2, bottom))
+        return x1 - x0, y1 - y0
+
+    def isolated_well(self, ring, x, y, net, tie_x):
+        """Place a deep n-well ring whose well box starts at (x, y); its n-well ring is tied to net."""
+        self.cell.add(gdstk.Reference(ring.cell, (snap(x), snap(y))))
+        self.subcells[ring.name] = ring.cell
+        self.fill(HVI, x + ring.x0, y + ring.y0, x + ring.x1, y + ring.y1)
+        bar = min(shapes(ring.cell, LI), key=lambda m: m[1])
+        tx, ty = snap(x + tie_x), snap(y + (bar[1] + bar[3]) / 2)
+        square(self.cell, LI, tx, ty, 0.33)
+        square(self.cell, MCON, tx, ty, 0.17)
+        square(self.cell, MET1, tx, ty, 0.32)
+        self.stack_m1_m2(tx, ty)
+        self.terminals.append(Terminal(net, tx, ty, tx - 3.0, tx + 3.0))
+        return self.terminals[-1]
 
     # CHANNEL ROUTING
     def channel(self, y_top, terminals, nets, widths=None):
