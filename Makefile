@@ -3,9 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TABLES := build/gmid/pfet_g5v0d10v5_tt.npz
 
-.PHONY: all tables sizing drive test pytest signoff clean
+.PHONY: all tables sizing layout drive test pytest signoff clean
 
-all: tables sizing drive
+all: tables sizing layout drive
 
 tables: $(TABLES)
 
@@ -19,8 +19,12 @@ sizing: tables
 	$(PYTHON) -m sizing.bias
 	$(PYTHON) -m sizing.clamp
 
-# the driver at the typical corner, from the schematic
-drive:
+# drawn leaf blocks, build/gds/{cell}.gds
+layout:
+	$(PYTHON) layout/build.py --out build/gds
+
+# the driver at the typical corner, with the drawn leaves extracted
+drive: layout
 	signoff sim signoff/bedeit.toml drive --corner tt
 
 test: pytest signoff
@@ -28,7 +32,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
