@@ -1,5 +1,3 @@
-"""Beta-multiplier bias with its start-up and gate decoupling."""
-
 from layout.common import HVI, NWELL, SUPPLY_WIDTH, Block, Part, extent, place_row
 
 NAME = "bias"

@@ -1,5 +1,3 @@
-"""Writes each drawn leaf block as build/gds/{cell}.gds."""
-
 import argparse
 import sys
 from pathlib import Path

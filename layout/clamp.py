@@ -1,5 +1,3 @@
-"""Reset clamp: rst buffer on vccd, level shifter, drivers and the switch to vref."""
-
 from layout.common import HVI, NWELL, SUPPLY_WIDTH, Block, Part, extent, place_row
 
 NAME = "clamp"

@@ -1,5 +1,3 @@
-"""Device cells from the kit's Magic generators, and the wiring shared by every block."""
-
 import os
 import shutil
 import subprocess

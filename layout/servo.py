@@ -1,5 +1,3 @@
-"""DC servo: sense divider, OTA-C integrator on Cd, trim source, nominal sink and preset."""
-
 from layout.common import HVI, NWELL, SUPPLY_WIDTH, Block, Part, extent, place_row
 
 NAME = "servo"

@@ -48,11 +48,12 @@ Every figure below comes from the schematic (kit models, estimated wire loads, n
 | overshoot of the Rx current for a small step | at most 20% | 0.04% | 0.04% (ff_cold) | input_step |
 | bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) | startup |
 
-The model, the sequencer and the layout are not built yet, so their rows are not measured. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
+The model and the sequencer are not built yet, so their rows are not measured. Of the layout, the bias, clamp and servo are drawn (see Layout below), while the input stage, the output stage and the top cell are not. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
-    make          # gm/ID tables, sizing scripts, and the driver at tt (drive bench)
+    make          # gm/ID tables, sizing scripts, layout, and the driver at tt (drive bench)
+    make layout   # build/gds/{cell}.gds for each drawn leaf block
     make test     # pytest, then signoff run on each configuration in signoff/
 
 `make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. `signoff run` also plants one fault, a bias without its start-up device, and expects the startup row to fail.
@@ -64,6 +65,7 @@ The project needs these on the machine:
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 or newer with NumPy, and pytest for the tests (`pip install -e '.[test]'`).
 - GNU make.
+- Magic, netgen and KLayout for the layout and its checks, and gdstk from PyPI (installed with the package).
 
 ## Layout of the repository
 
@@ -73,6 +75,27 @@ The project needs these on the machine:
 | benches/ | a deck for every row of the specification, named as in the limits file, and benches/blocks/ with the block benches used while designing |
 | bedeit/ | measurement code (THD, DC level and settling, swing, overshoot) called by the benches' post hooks |
 | sizing/ | gm/ID tables (`make tables`) and a sizing script for each block |
+| layout/ | the gdstk layout script (`make layout`): build.py, the shared module common.py and one module for each drawn block |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
 | tests/ | pytest tests of the measurement code and the table look-up, with their inputs in tests/cases/ |
+
+## Layout
+
+Each drawn leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell}.gds (never committed). `layout/build.py` collects every distinct device that the block modules ask for, draws them all with the kit's Magic generators in one batch run, and reads them back into gdstk. A block module places its devices in two rows facing one met2 channel. Every terminal is led out on a met3 column to a met2 track of its net, and every port is labelled on its track. Deep n-well rings, which are sized from the placed devices, are drawn in a second Magic run. A new block (input_stage, output_stage, and later the top cell bedeit) is a module with `request` and `build` (and `finish` where it has rings), listed in `BLOCKS` in build.py.
+
+| Cell | Area (um2) | Row on the block alone | Worst over the five corners (extracted) |
+|---|---|---|---|
+| bias | 15941 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
+| clamp | 2180 | largest on-resistance (clamp_op), at most 2 kohm | 1.359 kohm (ss_cold) |
+| servo | 54723 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
+
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only). Each of the three ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match.
+
+Matching and wells:
+- The servo's input pair is four units of 20/4 in common centroid (ABBA) with a dummy at each end, in an isolated p-well on a deep n-well. The units' rings share that p-well, which is tied to the tail. The n-well ring of the deep n-well is tied to vdd.
+- The servo's pfet load is four units of 6/8 in common centroid with dummies tied to vdd, and the sink units sit around the bias diode units.
+- The bias mirror and cascode devices are split into single fingers in common-centroid order (MP1, MP2, MPI, MPO, MPS, then the same in reverse), and the two MN1 fingers sit among the sixteen MN2 fingers.
+- Each servo trim unit and the replica have their own n-well, tied to their source as in the schematic.
+
+The servo's 1 Mohm units are drawn as eight stripes of 125 um in series (see the servo's design notes), and its 23 pF Cd is sixteen plates of 26.64 um on one met3 bottom plate.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulations at the corner named (`signoff sim`, kit models, estimated wire loads), unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulations at the corner named (`signoff sim`, kit models, estimated wire loads), unless an entry says that they come from an extracted layout.
 
 ## Input stage
 
@@ -23,6 +23,7 @@ Note: the sizing script estimates the low-frequency output resistance (both halv
 - **Operating point failed silently.** While the bias, servo and clamp were still behavioural stand-ins in a private configuration, Newton iteration failed at the operating point and ngspice fell back to a transient operating point. That left the 10 uF blocking capacitor uncharged (it read as about 1 ohm at DC) and out at 0.8 V instead of vref, with no error. Every bench with the blocking capacitor now stops with an error when the capacitor carries more than 1 uA at the operating point. The guard was seen to trip on those stand-ins. The transistor-level driver reaches its operating point without the fallback at the four corners, so no simulator option is set for it.
 - **THD refused on the first THD and swing benches.** A maximum time step of 5 ns at 1 MHz (0.5 ns at 10 MHz, 50 ns at 100 kHz) is exactly the limit of period/(20 x harmonics) that the THD code accepts, and rounding put it just over. The benches now step at 4 ns, 0.4 ns and 40 ns.
 - **Post hooks failed with a shell syntax error.** signoff runs a post command through bash, where an unquoted `i(vsense)` is a syntax error. Column names are quoted in the configuration.
+- **Device probes do not survive extraction.** bias_op read the start-up device's current as `@m.xbias.xms...[id]`, which fails once the bias is simulated from its layout, where devices are renumbered. It now prints the device's gate-source voltage from the nets sx and nb (startup_vgs_mv).
 
 ## Servo
 
@@ -32,6 +33,10 @@ Note: the sizing script estimates the low-frequency output resistance (both halv
 - **One-sided gm sag.** With the pair's bulk on vss, gm sagged by 4.8% at sense = vref - 0.27 V at ss_cold but not on the other side, which would rectify the swing. The pair now sits in an isolated p-well tied to the tail, and the sag is 2.6% at most and symmetric.
 - **Ro Cd under 15 ms at ff_cold.** It was 13.4 to 14.6 ms because the pfet load's Early voltage is only about 17 V in weak inversion. The load degeneration went from 2 to 3 Mohm, which gives 17.5 ms.
 - **Sizing script read gm_ota 20% high.** The tables hold no gmb, so the body factor from the peak gm/ID was too small. The script takes gmb/gm = 0.4 from the simulated operating point.
+- **Cd had no drawn form.** The kit's generator draws MIM plates of at most 30 um on a side, and the first Cd was four plates of 53.5 um. Cd is now sixteen plates of 26.64 um. On the schematic at tt, servo_ota reads 23.00 pF and Ro Cd 21.7 ms, against 23.06 pF and 21.8 ms before, and servo_loop reads fc 811 Hz at 7 kohm against 809 Hz (`signoff sim signoff/bedeit.toml bias_op servo_ota servo_loop servo_trim clamp_op --corner tt`, before and after the change).
+- **load_diode shorted to vdd in the first layout.** The deep n-well ring around the pair reaches 3.4 um below the pair's rings, and its vdd tie landed inside the channel on the load_diode track. The pair and its ring now sit 3.8 um above the channel.
+- **Drawn 1 Mohm units about 0.7% high.** Each 1 Mohm unit is drawn as eight straight stripes of 125 um in series, so that netgen compares the summed length exactly. Every stripe carries the model's head resistance and length adder (about 0.96 kohm together at w = 0.35 um), which puts a unit 0.7% above one stripe of 1000 um. This was worked from the model, not simulated. The divider ratio is kept because every unit is split the same way. The trim resistors are single stripes.
+- **Servo on its extracted layout.** `signoff run signoff/servo.toml` gives a phase margin at 600 ohm of 69.3 deg at worst (fs_hot) against a model of the output stage. With the bias, clamp and servo extracted, `signoff sim signoff/bedeit.toml drive startup servo_pm dc_error settle --corner tt` gives fc 838 Hz at 7 kohm (884 Hz on the schematic), pm 76.1 deg at 600 ohm (77.0 deg) and a worst dc_error of 15.9 mV in sample 9 (10.2 mV in sample 4 on the schematic). The drawn pair and load are split into units that draw their own mismatch, so the samples differ from the schematic's, while the nominal final offset in settle stays at -2.54 mV.
 
 Open: the negative end of the trim range is 1.5 ib_sv at trim, so it reaches -22 uA at trim (-45 uA at out) at ss_cold, where the bias gives 14.9 uA, against a budget of +/-50 uA at out. The positive end reaches 72 uA there. In the 20 mismatch samples of dc_error at tt no output lay more than 10.2 mV from vref, so none reached the end of the range. The range is left for the corner work.
 
@@ -41,10 +46,19 @@ Open: the negative end of the trim range is 1.5 ib_sv at trim, so it reaches -22
 - **The core started without its start-up device.** On the 1 ms ramp a copy with the start-up device removed reached 21 uA at tt and 29 uA at fs_hot, so the startup row could not show that the device works. Displacement current in the pfet gates is mirrored into nb, and the weak-inversion loop has a gain of 8 at low current. MIM capacitors of 20 x 20 um from pg and pc to vdd and from nb to vss hold the zero state, and the copy without a start-up device then stays at or below 0.6 nA at all twelve corners and crossings that were run. Capacitors of 12 x 12 um still let it start at sf_hot, fs_hot and ff_hot.
 - **Mirror headroom at ss_cold.** The first cascode bias diode (4/4) left 0.38 V across each mirror device. It is now 2/4, which leaves 0.6 V.
 - **R1 from the tables 40% high.** The first estimate (6.0 kohm) left out the rise of MN2's threshold with its source voltage. The sizing script now solves Vgs1 - Vgs2 = n I R1 with n from the peak gm/ID, which gives 4.26 kohm (4.2 kohm in the cell).
+- **R1 had no drawn form.** res_high_po exists only at w = 0.35, 0.69, 1.41, 2.85 and 5.73 um, and R1 was 2 um wide. It is now 1.41 x 17.14 um, 4.225 kohm at tt against 4.226 kohm (ngspice operating point). On the schematic, bias_op at tt gives 19.978 uA against 19.972 uA, and startup gives 14.91 uA at ss_cold against 14.87 uA and 20.25 uA at ff_cold against 20.31 uA (`signoff sim signoff/bedeit.toml startup servo_pm settle dc_error --corner tt,ss_cold,ff_cold`, before and after). In the same runs servo_pm, servo_error_10k, settle and dc_error moved by less than 0.01 deg, 0.01%, 0.001 mV and 0.01 mV at their worst.
+- **Every gate shorted to vss in the first layout.** The flow took the guard ring's met1 bar, which the generator draws when a ring contact is asked for, for a gate pad, so the gate bar joined the ring. Met1 that touches the ring's tap is no longer taken as a pad.
+- **MIM landing too close to its bottom plate.** The via3 landing of a top plate sat 0.8 um from the met3 plate, under the kit's 1.2 um (KLayout capm.2b_a) and 1.34 um (Magic capm.11). It now sits 1.8 um out, and other met3 columns are kept 1.2 um from every plate.
+- **Bias on its extracted layout.** `signoff run signoff/bias.toml` gives a reference current (bias_op, ib_in) of 14.89 to 20.27 uA over the five corners, lowest at ss_cold.
 
 ## Clamp
 
 - **On-resistance over 2 kohm at the slow corners.** The first switch (nfet 10 um, pfet 20 um, 2 x 5 um res_high_po) reached 2.34 kohm at ss_cold with out at mid-rail, where both halves are weak under back bias. The switch widths were doubled and the resistor cut to about 650 ohm, which gives 1.36 kohm at worst and 30 to 34 fF off.
+- **RS had no drawn form.** RS was 4 um wide. It is now 5.73 x 10.57 um, 672.0 ohm at tt against 671.3 ohm (ngspice operating point), and clamp_op at tt gives a worst on-resistance of 1.0171 kohm against 1.0169 kohm on the schematic (same runs as R1 above).
+- **Source and drain landings 0.12 um apart.** On the 0.15 um rst buffer devices the first via landings (0.32 um square) broke met1 and met2 spacing. Landings are now 0.26 um wide, the width that the via enclosure rule needs.
+- **Vias of 0.145 um.** Snapping each corner of a via at an off-grid centre gave cuts of 0.145 um. Centres are snapped first.
+- **Gate pads under the met1 area rule.** The generator's gate pads on the 0.15 um devices are 0.29 x 0.23 um (0.067 um2). Every small pad is grown outward to 0.32 um.
+- **Clamp on its extracted layout.** `signoff run signoff/clamp.toml` gives a worst on-resistance of 1.359 kohm (ss_cold) over the five corners, against 2 kohm.
 
 ## Measurement code and tables
 
