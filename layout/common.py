@@ -335,8 +335,8 @@ class Block:
         x1, y1 = x + columns * pitch_x - gap, y + rows * pitch_y - gap
         rect(self.cell, MET3, x0, y0, x1, y1)
 
-        # The kit keeps unrelated met3 1.2 um from a bottom plate, so the top's landing sits 1.8 um out.
-        bus_y = y1 + 1.8 if toward == "up" else y0 - 1.8
+        # The kit keeps unrelated met3 1.2 um from a bottom plate, so the top's landing sits 2.2 um out.
+        bus_y = y1 + 2.2 if toward == "up" else y0 - 2.2
         bridge_xs = []
         for i, j, ox, oy in origins:
             bx = snap(ox + top_metal[0] + 1.0)
@@ -348,10 +348,8 @@ class Block:
                 rect(self.cell, MET4, bx - 0.5, high - 0.5 if toward == "up" else low + 0.5, bx + 0.5, end)
                 bridge_xs.append(bx)
         rect(self.cell, MET4, min(bridge_xs) - 0.5, bus_y - 0.4, max(bridge_xs) + 0.5, bus_y + 0.4)
-        lead_x = min(bridge_xs)
-        square(self.cell, VIA3, lead_x, bus_y, 0.2)
-        square(self.cell, MET3, lead_x, bus_y, 0.4)
-        self.terminals.append(Terminal(top, lead_x, bus_y, lead_x, lead_x, layer=MET3))
+        # The landing may sit anywhere along the bus, where the channel has room for it.
+        self.terminals.append(Terminal(top, min(bridge_xs), bus_y, min(bridge_xs), max(bridge_xs), layer=MET4))
         bottom_x = snap(x1 - 1.0)
         bottom_y = y1 - 0.3 if toward == "up" else y0 + 0.3
         self.terminals.append(Terminal(bottom, bottom_x, bottom_y, bottom_x, bottom_x, layer=MET3))
@@ -398,9 +396,12 @@ class Block:
             x = self.free_column(terminal, y0 - 0.2, y1 + 0.2, used)
             if terminal.layer == MET3 and abs(x - terminal.x) > 0.01:
                 raise RuntimeError(f"{self.name}: no column for {terminal.net} at {terminal.x}")
-            if abs(x - terminal.x) > 0.01:
-                self.strap(min(x, terminal.x), max(x, terminal.x), terminal.y)
-            if terminal.layer != MET3:
+            if terminal.layer == MET4:
+                square(self.cell, VIA3, x, terminal.y, 0.2)
+                square(self.cell, MET3, x, terminal.y, 0.4)
+            elif terminal.layer != MET3:
+                if abs(x - terminal.x) > 0.01:
+                    self.strap(min(x, terminal.x), max(x, terminal.x), terminal.y)
                 square(self.cell, VIA2, x, terminal.y, 0.2)
                 square(self.cell, MET2, x, terminal.y, 0.37)
             rect(self.cell, MET3, x - COLUMN_WIDTH / 2, y0 - 0.2, x + COLUMN_WIDTH / 2, y1 + 0.2)

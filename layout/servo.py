@@ -24,11 +24,11 @@ def request(library):
     return {
         "pair": library.request(NFET, w=20, l=4, nf=1, viagb=100),
         "load": library.request(PFET, w=6, l=8, nf=1, viagb=100),
-        "trim": library.request(PFET, w=40, l=1, nf=1, viagb=100),
-        "unit": library.request(NFET, w=20, l=2, nf=1, viagb=100),
-        "tail": library.request(NFET, w=1, l=3, nf=1, viagb=100),
+        "trim": library.request(PFET, w=20, l=1, nf=2, viagb=100),
+        "unit": library.request(NFET, w=20, l=2, nf=1, viagt=100),
+        "tail": library.request(NFET, w=1, l=3, nf=1, viagt=100),
         "preset_p": library.request(PFET, w=2, l=0.5, nf=1, viagb=100),
-        "preset_n": library.request(NFET, w=1, l=0.5, nf=1, viagb=100),
+        "preset_n": library.request(NFET, w=1, l=0.5, nf=1, viagt=100),
         "bank": library.request(UNIT, w=0.35, l=STRIPE_L, nx=sum(c[2] for c in CHAINS)),
         "balance": library.request(UNIT, w=0.35, l=BALANCE_L, nx=BALANCE_STRIPES),
         "trim_resistor": library.request(TRIM, w=1.41, l=117),
@@ -42,35 +42,20 @@ def build(library, names):
     widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}
     channel = Block.channel_height(NETS, widths) + 2.0
 
-    # NMOS GROUP
-    # The bias diode units sit among the sink units that copy them.
-    nmos = [Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim", bulk="vss"),
-            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="ib_sv"),
-            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim"),
-            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="preset"),
-            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="ib_sv"),
-            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim"),
-            Part(device["tail"], "mos", gate="ib_sv", source="vss", drain="tail", gap=2.0),
-            Part(device["preset_n"], "mos", gate="rsth", source="preset", drain="cd", gap=2.0)]
-    nmos_placed, x = place_row(block, nmos, 0.0, channel, "down")
-    block.fill(HVI, *extent(nmos_placed))
-
-    # INPUT PAIR
+    # PAIR, LOAD AND TRIM ROW
     # Common centroid with a dummy at each end, in an isolated p-well tied to the tail.
     pair = [("tail", "tail", "tail"), ("reference", "source_ref", "mirror"),
             ("sense", "source_sense", "cd"), ("sense", "source_sense", "cd"),
             ("reference", "source_ref", "mirror"), ("tail", "tail", "tail")]
-    well_x = x + WELL_GAP - 1.0
     parts = [Part(device["pair"], "mos", gate=g, source=s, drain=d, gap=1.5) for g, s, d in pair]
     parts[1].nets["bulk"] = "tail"
-    pair_placed, x = place_row(block, parts, well_x + WELL_MARGIN, channel + WELL_MARGIN + 1.0, "down")
+    pair_placed, x = place_row(block, parts, WELL_MARGIN, channel + WELL_MARGIN + 1.0, "down")
     px0, py0, px1, py1 = extent(pair_placed)
     ring = library.request("deep_nwell", w=round(px1 - px0 + 2 * WELL_MARGIN, 2),
                            h=round(py1 - py0 + 2 * WELL_MARGIN, 2))
     block.pending_rings.append((ring, px0 - WELL_MARGIN, py0 - WELL_MARGIN))
     x = px1 + WELL_MARGIN + WELL_GAP
 
-    # PMOS LOAD
     load = [("vdd", "vdd", "vdd"), ("mirror", "load_diode", "mirror"), ("mirror", "load_out", "cd"),
             ("mirror", "load_out", "cd"), ("mirror", "load_diode", "mirror"), ("vdd", "vdd", "vdd")]
     parts = [Part(device["load"], "mos", gate=g, source=s, drain=d, gap=1.5) for g, s, d in load]
@@ -80,21 +65,37 @@ def build(library, names):
     block.fill(NWELL, *extent(load_placed))
     block.fill(HVI, *extent(load_placed))
 
-    # TRIM SOURCE
-    # Each unit and the replica sit in their own n-well tied to their source.
+    # Each trim unit and the replica sit in their own n-well tied to their source.
     trim = [("cd", "trim_source_a", "trim"), ("cd", "trim_source_b", "trim"),
             ("cd", "trim_source_c", "trim"), ("preset", "replica_source", "preset")]
     parts = [Part(device["trim"], "mos", gate=g, source=s, drain=d, bulk=s, gap=4.0) for g, s, d in trim]
-    trim_placed, _ = place_row(block, parts, x, channel, "down")
+    place_row(block, parts, x, channel, "down")
 
-    # PASSIVES
+    # SINK AND PASSIVES ROW
+    # The bias diode units sit among the sink units that copy them.
+    nmos = [Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim", bulk="vss"),
+            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="ib_sv"),
+            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim"),
+            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="preset"),
+            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="ib_sv"),
+            Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim"),
+            Part(device["tail"], "mos", gate="ib_sv", source="vss", drain="tail", gap=2.0),
+            Part(device["preset_n"], "mos", gate="rsth", source="preset", drain="cd", gap=4.0)]
+    nmos_placed, x = place_row(block, nmos, 0.0, 0.0, "up")
+    block.fill(HVI, *extent(nmos_placed))
+
+    bank_x = x
     passives = [Part(device["bank"], "res", chains=CHAINS, gap=3.0),
                 Part(device["balance"], "res", chains=[("vref", "reference", BALANCE_STRIPES)], gap=3.0)]
     passives += [Part(device["trim_resistor"], "res", chains=[("vdd", s, 1)], gap=2.0)
                  for s in ("trim_source_a", "trim_source_b", "trim_source_c", "replica_source")]
-    passive_placed, x = place_row(block, passives, 0.0, 0.0, "up")
+    place_row(block, passives, x, 0.0, "up")
+
+    # Cd lies over the resistor bodies, clear of the stripe ends on the channel side.
     plate = device["plate"]
-    block.mim_array(plate, x + 2.0, -(4 * plate.height + 3 * 1.5), 4, 4, top="cd", bottom="vdd", toward="up")
+    top = -4.0
+    block.mim_array(plate, bank_x, top - (4 * plate.height + 3 * 1.5), 4, 4, top="cd", bottom="vdd",
+                    toward="up")
 
     return block
 
