@@ -88,7 +88,7 @@ Each drawn leaf block is its own GDS cell, named as its subcircuit, in build/gds
 |---|---|---|---|
 | bias | 15941 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
 | clamp | 2180 | largest on-resistance (clamp_op), at most 2 kohm | 1.359 kohm (ss_cold) |
-| servo | 54723 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
+| servo | 36359 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
 
 Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only). Each of the three ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match.
 
@@ -98,4 +98,4 @@ Matching and wells:
 - The bias mirror and cascode devices are split into single fingers in common-centroid order (MP1, MP2, MPI, MPO, MPS, then the same in reverse), and the two MN1 fingers sit among the sixteen MN2 fingers.
 - Each servo trim unit and the replica have their own n-well, tied to their source as in the schematic.
 
-The servo's 1 Mohm units are drawn as eight stripes of 125 um in series (see the servo's design notes), and its 23 pF Cd is sixteen plates of 26.64 um on one met3 bottom plate.
+The servo's 1 Mohm units are drawn as eight stripes of 125 um in series (see the servo's design notes), and its 23 pF Cd is sixteen plates of 26.64 um on one met3 bottom plate. Cd lies over the bodies of the 0.35 um resistor stripes, whose ends stay outside it, so the divider, degeneration and load resistors see the vdd plate above them. The extraction includes that capacitance.

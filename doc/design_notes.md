@@ -36,7 +36,7 @@ Note: the sizing script estimates the low-frequency output resistance (both halv
 - **Cd had no drawn form.** The kit's generator draws MIM plates of at most 30 um on a side, and the first Cd was four plates of 53.5 um. Cd is now sixteen plates of 26.64 um. On the schematic at tt, servo_ota reads 23.00 pF and Ro Cd 21.7 ms, against 23.06 pF and 21.8 ms before, and servo_loop reads fc 811 Hz at 7 kohm against 809 Hz (`signoff sim signoff/bedeit.toml bias_op servo_ota servo_loop servo_trim clamp_op --corner tt`, before and after the change).
 - **load_diode shorted to vdd in the first layout.** The deep n-well ring around the pair reaches 3.4 um below the pair's rings, and its vdd tie landed inside the channel on the load_diode track. The pair and its ring now sit 3.8 um above the channel.
 - **Drawn 1 Mohm units about 0.7% high.** Each 1 Mohm unit is drawn as eight straight stripes of 125 um in series, so that netgen compares the summed length exactly. Every stripe carries the model's head resistance and length adder (about 0.96 kohm together at w = 0.35 um), which puts a unit 0.7% above one stripe of 1000 um. This was worked from the model, not simulated. The divider ratio is kept because every unit is split the same way. The trim resistors are single stripes.
-- **Servo on its extracted layout.** `signoff run signoff/servo.toml` gives a phase margin at 600 ohm of 69.3 deg at worst (fs_hot) against a model of the output stage. With the bias, clamp and servo extracted, `signoff sim signoff/bedeit.toml drive startup servo_pm dc_error settle --corner tt` gives fc 838 Hz at 7 kohm (884 Hz on the schematic), pm 76.1 deg at 600 ohm (77.0 deg) and a worst dc_error of 15.9 mV in sample 9 (10.2 mV in sample 4 on the schematic). The drawn pair and load are split into units that draw their own mismatch, so the samples differ from the schematic's, while the nominal final offset in settle stays at -2.54 mV.
+- **Servo on its extracted layout.** `signoff run signoff/servo.toml` gives a phase margin at 600 ohm of 69.3 deg at worst (fs_hot) against a model of the output stage. With the bias, clamp and servo extracted, `signoff sim signoff/bedeit.toml drive startup servo_pm dc_error settle --corner tt` gives fc 839 Hz at 7 kohm (884 Hz on the schematic), pm 76.2 deg at 600 ohm (77.0 deg) and a worst dc_error of 8.7 mV in sample 10 (10.2 mV in sample 4 on the schematic). The drawn pair, load and trim units are split into units that draw their own mismatch, so the samples differ from the schematic's. An earlier floorplan, with the trim units drawn as single fingers, gave 15.9 mV in sample 9 in the same run. The nominal final offset in settle stays at -2.55 mV.
 
 Open: the negative end of the trim range is 1.5 ib_sv at trim, so it reaches -22 uA at trim (-45 uA at out) at ss_cold, where the bias gives 14.9 uA, against a budget of +/-50 uA at out. The positive end reaches 72 uA there. In the 20 mismatch samples of dc_error at tt no output lay more than 10.2 mV from vref, so none reached the end of the range. The range is left for the corner work.
 
