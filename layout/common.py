@@ -8,7 +8,6 @@ import gdstk
 # LAYERS
 DIFF = (65, 20)
 TAP = (65, 44)
-POLY = (66, 20)
 NWELL = (64, 20)
 HVI = (75, 20)
 LI = (67, 20)
@@ -21,7 +20,6 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
-CAPM = (89, 44)
 
 GRID = 0.005
 COLUMN_WIDTH = 0.4                # met3, leaves 0.1 around a via2
@@ -377,7 +375,10 @@ class Block:
         nets gives the order of the tracks. Returns the channel's lower edge and the tracks.
         """
         widths = widths or {}
-        members = [t for t in terminals if t.net in nets]
+        stray = sorted({t.net for t in terminals} - set(nets))
+        if stray:
+            raise RuntimeError(f"{self.name}: no track for {', '.join(stray)}")
+        members = list(terminals)
         order = list(dict.fromkeys(nets))
         tracks = {}
         y = y_top
