@@ -31,22 +31,25 @@ The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by R
 
 ## Results
 
-Every figure below comes from the schematic (kit models, estimated wire loads, no layout yet), from `signoff run signoff/bedeit.toml` on this commit over the four locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The worst column names the corner where it was found.
+The figures below come from `signoff run signoff/bedeit.toml` on this commit over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The bias, clamp and servo are simulated from their extracted layouts (capacitance only), while the input stage and output stage are still schematics with estimated wire loads. The worst column names the corner where it was found.
 
 | Row | Limit | Typical (tt) | Worst over the corners | Bench |
 |---|---|---|---|---|
-| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 0.999 mApp | 0.872 mApp (ss_hot), 1.156 mApp (ff_cold) | drive |
-| supply power | at most 15 mW at tt | 6.51 mW | | drive |
-| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -56.9 dB | -54.6 dB (ss_hot) | thd_1mhz |
-| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -51.9 dB | -47.9 dB (ss_cold) | thd_10mhz |
+| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 0.999 mApp | 0.794 mApp (fs_hot), 1.156 mApp (ff_cold) | drive |
+| supply power | at most 15 mW at tt | 6.52 mW | | drive |
+| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -56.8 dB | -37.2 dB (fs_hot), missed | thd_1mhz |
+| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -51.9 dB | -36.2 dB (fs_hot), stretch missed | thd_10mhz |
 | swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.10 Vpp | 1.57 Vpp (ss_hot), stretch missed | swing |
-| output impedance at 1 MHz | at least 50 kohm | 171 kohm | 156 kohm (ss_hot) | zout |
-| output impedance at 10 MHz | at least 5 kohm | 26.9 kohm | 26.0 kohm (ff_cold) | zout |
-| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.23 mV | 0.53 mV (ss_hot) | settle |
-| DC error from vref, 20 mismatch samples | at most 30 mV | | 10.2 mV (tt, sample 4) | dc_error |
-| servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 77.0 deg (600 ohm) | 71.2 deg (ss_hot, 600 ohm) | servo_pm |
+| output impedance at 1 MHz | at least 50 kohm | 167 kohm | 153 kohm (ss_hot) | zout |
+| output impedance at 10 MHz | at least 5 kohm | 26.3 kohm | 25.4 kohm (ff_cold) | zout |
+| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.25 mV | 0.64 mV (fs_hot) | settle |
+| DC error from vref, 20 mismatch samples | at most 30 mV | | 8.7 mV (tt, sample 10) | dc_error |
+| servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 76.2 deg (600 ohm) | 69.3 deg (fs_hot, 600 ohm) | servo_pm |
+| 10 kHz error caused by the servo loop | at most 1% | 0.12% (7 kohm) | 0.51% (ff_cold, 7 kohm) | servo_pm |
 | overshoot of the Rx current for a small step | at most 20% | 0.04% | 0.04% (ff_cold) | input_step |
 | bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) | startup |
+
+THD at 1 MHz misses its limit at fs_hot, the corner that the lock added after the first cut. This is the input stage's headroom at the fastest pfet threshold, and the input stage is being reworked for it.
 
 The model and the sequencer are not built yet, so their rows are not measured. Of the layout, the bias, clamp and servo are drawn (see Layout below), while the input stage, the output stage and the top cell are not. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
 
