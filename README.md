@@ -49,7 +49,7 @@ The figures below come from `signoff run signoff/bedeit.toml` on this commit ove
 | overshoot of the Rx current for a small step | at most 20% | 0.04% | 0.04% (ff_cold) | input_step |
 | bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) | startup |
 
-THD at 1 MHz misses its limit at fs_hot, the corner that the lock added after the first cut. This is the input stage's headroom at the fastest pfet threshold, and the input stage is being reworked for it.
+THD at 1 MHz misses its limit at fs_hot, the corner that was locked after the first cut. This is case V1 of the design review (the input stage's headroom at the fastest pfet threshold), which is not mended yet, so this run ends SIGNOFF FAIL.
 
 The model and the sequencer are not built yet, so their rows are not measured. Of the layout, the bias, clamp and servo are drawn (see Layout below), while the input stage, the output stage and the top cell are not. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
 
