@@ -43,4 +43,12 @@ XMsp vbpo rsthb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 p
 XMsn vbno rsth vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode gate to vss in reset
 XCbp vbpo vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ holds the cascode gate against the Cgd kick from out
 XCbn vbno vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* GATE HOLD
+* vbp is shared by the M2 cascodes and the trim branch cascode. Without these capacitors trim
+* moved vbp through Cgd, the M2 cascodes passed it to the followers, and the second harmonic
+* at 10 MHz rose to -39 dBc.
+XCvbp_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 3.6 pF against about 35 kohm of generator
+XCvbp_2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ same hold as the output cascode gates
 .ends output_stage
