@@ -6,10 +6,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import bias, clamp  # noqa: E402
+from layout import bias, clamp, input_stage, output_stage  # noqa: E402
 from layout.common import DeviceLibrary  # noqa: E402
 
-BLOCKS = {"bias": bias, "clamp": clamp}
+BLOCKS = {"bias": bias, "clamp": clamp, "input_stage": input_stage,
+          "output_stage": output_stage}
 
 
 def main():
