@@ -24,12 +24,12 @@ def request(library):
         "follower": library.request(PFET, w=20, l=1, nf=10, viagb=100),
         "follower_dummy": library.request(PFET, w=20, l=1, nf=1, viagb=100),
         "mirror": library.request(PFET, w=20, l=1, nf=2, viagb=100),
-        "cascode": library.request(PFET, w=20, l=1, nf=8, viagb=100),
+        "cascode": library.request(PFET, w=20, l=1, nf=8, viagt=100),
         "shift_source": library.request(PFET, w=8, l=2, nf=1, viagb=100),
         "sink": library.request(NFET, w=19, l=2, nf=2, viagt=100),
         "bias_diode": library.request(NFET, w=4, l=2, nf=1, viagt=100),
         "rx": library.request(RX_RESISTOR, w=1.41, l=7.3, nx=3),
-        "shift": library.request(SHIFT_RESISTOR, w=0.69, l=40, nx=6),
+        "shift": library.request(SHIFT_RESISTOR, w=0.69, l=26.67, nx=8),
         "bypass": library.request(MIM, w=30, l=30),
     }
 
@@ -83,12 +83,6 @@ def build(library, names):
         placed, x = place_row(block, group, x, channel, "down")
         wells.append(placed)
 
-    # CASCODES
-    for gate_source, drain in (("ya", "xa"), ("yb", "xb")):
-        placed, x = place_row(block, [pfet("cascode", "vbp", gate_source, drain, bulk=gate_source,
-                                           gap=WELL_GAP)], x, channel, "down")
-        wells.append(placed)
-
     # SHIFT SOURCES AND MIRROR GROUP
     shared = [pfet("shift_source", "sh", "vdd", "sh", bulk="vdd"),
               pfet("shift_source", "sh", "vdd", "ga"),
@@ -102,9 +96,19 @@ def build(library, names):
     wells.append(placed)
     top = [p for group in wells for p in group]
 
+    # CASCODES
+    # The M2 cascodes sit in the NMOS row, each in its own well, to keep the rows even.
+    x = bottom_x
+    cascode_wells = []
+    for gate_source, drain in (("ya", "xa"), ("yb", "xb")):
+        placed, x = place_row(block, [pfet("cascode", "vbp", gate_source, drain, bulk=gate_source,
+                                           gap=WELL_GAP)], x, 0.0, "up")
+        cascode_wells.append(placed)
+    bottom_x = x + 0.5
+
     # LEVEL SHIFT
     passives = [Part(device["shift"], "res", gap=3.0,
-                     chains=[("vss", "vss", 1), ("ga", "da", 2), ("gb", "db", 2), ("vss", "vss", 1)]),
+                     chains=[("vss", "vss", 1), ("ga", "da", 3), ("gb", "db", 3), ("vss", "vss", 1)]),
                 Part(device["bypass"], "cap", top="da", bottom="ga", gap=2.0),
                 Part(device["bypass"], "cap", top="db", bottom="gb", gap=2.0),
                 Part(device["bypass"], "cap", top="db", bottom="gb", gap=2.0),
@@ -112,7 +116,7 @@ def build(library, names):
     passive_placed, _ = place_row(block, passives, bottom_x, 0.0, "up")
 
     # WELLS
-    for group in wells:
+    for group in wells + cascode_wells:
         block.fill(NWELL, *extent(group))
     block.fill(HVI, *extent(top))
     block.fill(HVI, *extent(left_placed))
@@ -120,7 +124,8 @@ def build(library, names):
 
     # ROUTING
     widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}
-    terminals = [t for placed in (top, nmos_placed, rx_placed, passive_placed) for p in placed for t in p[3]]
+    bottom = nmos_placed + rx_placed + [p for group in cascode_wells for p in group] + passive_placed
+    terminals = [t for p in top + bottom for t in p[3]]
     _, tracks = block.channel(channel - 1.0, terminals, NETS, widths)
     for port in ("vdd", "vss", "vinp", "vinn", "vbp", "po", "pbo", "ib_in"):
         y, width, left, right = tracks[port]

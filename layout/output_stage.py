@@ -9,7 +9,7 @@ NARROW_RESISTOR = "sky130_fd_pr__res_high_po_1p41"
 WIDE_RESISTOR = "sky130_fd_pr__res_high_po_5p73"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 WELL_GAP = 2.5                    # HV n-wells on different nets keep 2 um
-NETS = ["vdd", "po", "pbo", "gp1", "gp2", "pk", "rsthb", "vbp", "vbpo", "out", "trim", "nd", "no",
+NETS = ["vdd", "pbo", "gp1", "gp2", "pk", "rsthb", "vbp", "vbpo", "po", "out", "no", "trim", "nd",
         "vbn", "vbno", "gn1", "gn2", "ib_out", "rsth", "vss"]
 
 # NMOS MIRROR
@@ -34,10 +34,10 @@ def request(library):
         "generator_n1": library.request(NFET, w=4.5, l=1, nf=1, viagt=100),
         "generator_n2": library.request(NFET, w=18, l=2, nf=2, viagt=100),
         "cut_n": library.request(NFET, w=2, l=0.5, nf=1, viagt=100),
-        "rgp1": library.request(NARROW_RESISTOR, w=1.41, l=40, nx=3),
-        "rgp2": library.request(WIDE_RESISTOR, w=5.73, l=40, nx=3),
-        "rgn1": library.request(NARROW_RESISTOR, w=1.41, l=47, nx=2),
-        "rgn2": library.request(WIDE_RESISTOR, w=5.73, l=47, nx=2),
+        "rgp1": library.request(NARROW_RESISTOR, w=1.41, l=30, nx=4),
+        "rgp2": library.request(WIDE_RESISTOR, w=5.73, l=30, nx=4),
+        "rgn1": library.request(NARROW_RESISTOR, w=1.41, l=23.5, nx=4),
+        "rgn2": library.request(WIDE_RESISTOR, w=5.73, l=23.5, nx=4),
         "hold": library.request(MIM, w=20, l=20),
         "vbp_hold": library.request(MIM, w=30, l=30),
     }
@@ -75,7 +75,8 @@ def build(library, names):
         wells.append(placed)
     holds = [Part(device["hold"], "cap", top="vbpo", bottom="vdd", gap=2.0),
              Part(device["hold"], "cap", top="vbno", bottom="vss", gap=2.0),
-             Part(device["hold"], "cap", top="vbn", bottom="vss", gap=2.0)]
+             Part(device["vbp_hold"], "cap", top="vbp", bottom="vdd", gap=2.0),
+             Part(device["vbp_hold"], "cap", top="vbp", bottom="vdd", gap=2.0)]
     hold_placed, _ = place_row(block, holds, x, channel, "down")
     top = [p for group in wells for p in group]
 
@@ -98,12 +99,11 @@ def build(library, names):
         mos("cut_n", "rsth", "vss", "vbno", gap=3.0),
     ]
     nmos_placed, x = place_row(block, nmos, 0.0, 0.0, "up")
-    resistors = [Part(device["rgp1"], "res", gap=2.0, chains=[("vdd", "gp1", 3)]),
-                 Part(device["rgp2"], "res", gap=2.0, chains=[("vdd", "gp2", 3)]),
-                 Part(device["rgn1"], "res", gap=2.0, chains=[("gn1", "vss", 2)]),
-                 Part(device["rgn2"], "res", gap=2.0, chains=[("gn2", "vss", 2)]),
-                 Part(device["vbp_hold"], "cap", top="vbp", bottom="vdd", gap=2.0),
-                 Part(device["vbp_hold"], "cap", top="vbp", bottom="vdd", gap=2.0)]
+    resistors = [Part(device["rgp1"], "res", gap=2.0, chains=[("vdd", "gp1", 4)]),
+                 Part(device["rgp2"], "res", gap=2.0, chains=[("vdd", "gp2", 4)]),
+                 Part(device["rgn1"], "res", gap=2.0, chains=[("gn1", "vss", 4)]),
+                 Part(device["rgn2"], "res", gap=2.0, chains=[("gn2", "vss", 4)]),
+                 Part(device["hold"], "cap", top="vbn", bottom="vss", gap=2.0)]
     resistor_placed, _ = place_row(block, resistors, x, 0.0, "up")
 
     # WELLS
