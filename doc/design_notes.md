@@ -11,6 +11,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Follower current under 250 uA at the cold corners.** The beta multiplier gives 14.7 uA at its lowest crossing, and a ratio of 16.5 left 245 uA in each follower. The sink ratio went to 17.5 (350 uA at tt).
 - **THD of -37.2 dB at fs_hot (review case V1).** With the input common mode at vdd - 1.8 V, M1 of each follower was 63 mV below saturation at the input trough at fs, 85 C (pfet threshold 0.78 V), while at sf, -20 C (1.18 V) M2 had 1 mV left. M1's Vsd is vin + Vsg1 + Vsg2 - vdd and M2's is vdd - vin - Vsg1, so with a fixed common mode the window between them moves by the whole threshold spread. Two changes mend it. A level shift (20 uA through a 40 kohm res_high_po, bypassed by 3.7 pF of MIM) puts M1's drain 0.8 V below the M2 gate, which adds 0.8 V to M1's Vsd and leaves the sink 0.7 V or more. A cascode on M2 (XM2ca, XM2cb on vbp) fixes M2's Vsd, so the input may sit lower, and the common mode moved to vdd - 2.4 V. THD at 1 MHz at fs_hot went to -54.2 dB on the first try. The shift is a bias current times a poly resistor, so it grows with temperature while the thresholds fall, which is the direction the window needs.
 - **Transconductance following the NMOS to PMOS skew (review case V2).** The output copies sat at 0.49 V behind their cascodes while M2 sat at vdd - vin - Vsg1, which moved with the input and the corner. M2 now has its own cascode on the same gate line (vbp) and at the same current density as the copies' cascodes, so the copies and M2 see the same Vsd at every corner. The copies (XMpo, XMpb) moved into input_stage beside M2a and M2b, so the four can be drawn as one common-centroid group (review case V5). The drive row then spans 0.841 mApp (fs_hot) to 1.210 mApp (ss, -20 C, 3.6 V, res low) over ten corners and crossings.
+- **M2 cascodes without a ring contact in the NMOS row.** The M2 cascodes were moved into the NMOS row to even out the two rows of the layout, and the layout script stopped because the generated pfets had their guard-ring contacts on the bottom bar only (viagb), which faces away from the channel there. Devices that face up are now requested with the contacts on the top bar (viagt).
 
 ### Saturation margins at the signal peaks
 
@@ -40,6 +41,34 @@ M1, M2 and the copies keep at least 108 mV everywhere in this set. The PMOS outp
 - **Output resistance under 500 kohm (review case V3).** The first cut reached 207 kohm at fs, 85 C. The output cascodes went longer (PMOS 640/1.5, NMOS 320/2), and the mirror devices got more Vds (0.65 V and 0.5 V of generator drop). The peak of |Zout| now lies between 634 kohm (ss_hot) and 1.15 Mohm over the locked corners. It is 435 kohm at ff, 85 C, 3.0 V, a crossing where the bias current is 38% above typical (see below).
 - **THD of -30.6 dB at 10 MHz (tt) with L = 2 cascodes everywhere.** It was -27.0 dB at ss_cold. The second harmonic dominated (HD2 -33 dBc and HD3 -52 dBc at tt once the M2 cascodes were shortened) and grew by 20 dB a decade, so the two halves were failing to cancel. Long cascodes on the trim branch (XMpbc, XMndc) and on M2 added capacitance to the NMOS half's extra mirror node, and they went back to L = 1 um, with the PMOS output cascode at 640/1.5. That gave -41.0 dB at tt and -38.3 dB at ss_cold. Extra capacitance at po, no, trim or pbo moved the result by only 0.3 to 0.8 dB, so delay between the halves was not the main cause. The cause was vbp, which the M2 cascodes and the trim branch cascode share and which sits behind about 35 kohm of generator. trim moved vbp through the Cgd of XMpbc, and the M2 cascodes passed that to the followers. 3.6 pF of MIM from vbp to vdd (and 0.8 pF on vbn) took THD at 10 MHz to -45.6 dB at ss_cold and -49.0 dB at best, which also meets the stretch row.
 - **Output resistance at ff, 85 C, 3.0 V.** The PMOS half sets it there (2.3 uS of the 2.1 uS total real admittance at 30 kHz; the NMOS half reads slightly negative through the servo). A 640/2 output cascode gave 487 kohm and an 800/2 one 552 kohm, but both cost 10 MHz THD at ss_cold (-40.2 and -39.7 dB against -45.6 dB), so the cascode stays at 640/1.5 with 435 kohm at this crossing. The case is listed as open.
+- **Three MIM plates missing in LVS.** The first drawing of the output stage had only XCbp and XCbn, while the schematic had gained the hold capacitors on vbp and vbn (XCvbp_1, XCvbp_2, XCvbn). netgen found 2 MIM plates against 5. Two 30 x 30 um plates on vbp and one 20 x 20 um plate on vbn were added, and `signoff run signoff/output_stage.toml` then matched.
+- **THD at 10 MHz 1.0 dB worse on the extracted stage.** With both stages extracted (capacitance only) the 10 MHz THD at ss_cold was -44.6 dB against -45.6 dB on the schematic. Groups of wiring capacitors were deleted from the extracted netlist of that run (thd_10mhz at ss_cold in build/sim), and the deck was run again by hand with ngspice and the THD post hook. Without the output stage's capacitors the run gave -45.6 dB, without those on out -45.4 dB, and without only the two from out to the output cascode gates -45.4 dB, while the input stage's capacitors and those on vbp, trim, nd and no moved it by 0.2 dB at most. The extraction puts 49 fF from out to vbpo and 26 fF from out to vbno. Moving the out track away from vbpo (it now runs between po and no in the channel) took off only 3 fF, which points to the couplings between drain stripes and gate fingers inside XMpc and XMnc, so they come with the 32 and 16 fingers and were kept. The row keeps 10.6 dB of margin (stretch 4.6 dB).
+
+### Driver with both stages extracted
+
+Figures from `signoff sim signoff/bedeit.toml drive thd_1mhz thd_10mhz zout input_step --corner tt,ss_cold,fs_hot`, once with input_stage and output_stage from their extracted layouts (capacitance only, `--out build/sim`) and once on the schematic (`--schematic`, `--out build/sim_schematic`). The bias, servo and clamp ran from their schematics in both, and bedeit.spice keeps its wire estimates between the blocks.
+
+| Row | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | fs_hot extracted | fs_hot schematic |
+|---|---|---|---|---|---|---|
+| drive (mApp) | 1.003 | 1.000 | 0.907 | 0.908 | 0.844 | 0.843 |
+| power (mW) | 7.32 | 7.31 | 5.04 | 5.05 | 6.72 | 6.74 |
+| thd_1mhz (dB) | -62.1 | -62.4 | -60.2 | -60.5 | -58.9 | -59.2 |
+| thd_10mhz (dB) | -47.4 | -47.7 | -44.6 | -45.6 | -47.5 | -48.1 |
+| zout_1mhz (kohm) | 168 | 183 | 171 | 187 | 162 | 174 |
+| zout_10mhz (kohm) | 19.9 | 21.6 | 20.7 | 22.4 | 20.1 | 21.4 |
+| zout_peak (kohm) | 1061 | 971 | 1387 | 1301 | 798 | 752 |
+| input_step (%) | 0.006 | 0.041 | 0.064 | 0.145 | 0.011 | 0.058 |
+
+Every row is met in both sets. |Zout| at 1 and 10 MHz is set by the output capacitance there, and it falls by 7 to 9% because out carries 134 fF of wiring in the extracted output stage (mostly the couplings above and 41 fF to po), partly offset by drain junctions that the layout gives as half of the schematic's estimate (ad of 0.145 um2 against 0.29 um2 per um of width, because every drain stripe is shared by two fingers).
+
+The block rows on the extracted stages (`signoff run signoff/input_stage.toml` and `signoff/output_stage.toml`) read as follows, with the schematic (`signoff sim ... --schematic`) in parentheses.
+
+| Row | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| input_transconductance (mS) | 1.009 (1.007) | 0.863 (0.862) | 0.912 (0.912) | 1.194 (1.191) | 0.852 (0.850) |
+| output_ratio | 1.993 (1.991) | 1.994 (1.994) | 1.995 (1.995) | 1.991 (1.987) | 1.992 (1.991) |
+
+The output bench also prints the output resistance at out with both halves on, 881, 587, 802, 962 and 574 kohm extracted at the five corners in the same order (839, 581, 787, 889 and 568 kohm on the schematic).
 
 ## Benches and simulator
 
@@ -47,6 +76,8 @@ M1, M2 and the copies keep at least 108 mV everywhere in this set. The PMOS outp
 - **Operating point failed silently.** While the bias, servo and clamp were still behavioural stand-ins in a private configuration, Newton iteration failed at the operating point and ngspice fell back to a transient operating point. That left the 10 uF blocking capacitor uncharged (it read as about 1 ohm at DC) and out at 0.8 V instead of vref, with no error. Every bench with the blocking capacitor now stops with an error when the capacitor carries more than 1 uA at the operating point. The guard was seen to trip on those stand-ins. The transistor-level driver reaches its operating point without the fallback at the four corners, so no simulator option is set for it.
 - **THD refused on the first THD and swing benches.** A maximum time step of 5 ns at 1 MHz (0.5 ns at 10 MHz, 50 ns at 100 kHz) is exactly the limit of period/(20 x harmonics) that the THD code accepts, and rounding put it just over. The benches now step at 4 ns, 0.4 ns and 40 ns.
 - **Post hooks failed with a shell syntax error.** signoff runs a post command through bash, where an unquoted `i(vsense)` is a syntax error. Column names are quoted in the configuration.
+- **Block bench printed no transconductance.** The first input_gm deck kept the currents of its first operating point in vectors and read them after the second one, but every `op` opens a new plot and the old vectors are no longer visible, so the figure was empty. The values are now carried from one analysis to the next in control variables (`set`), and the figure is computed in the last plot.
+- **Suffix refused in a control expression.** `let gm = (a - b)/10m*1e3` failed with "RHS invalid", because control-language expressions take no SI suffixes. The decks write 10e-3.
 
 ## Servo
 
