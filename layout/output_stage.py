@@ -34,6 +34,8 @@ def request(library):
         "generator_n1": library.request(NFET, w=4.5, l=1, nf=1, viagt=100),
         "generator_n2": library.request(NFET, w=18, l=2, nf=2, viagt=100),
         "cut_n": library.request(NFET, w=2, l=0.5, nf=1, viagt=100),
+        # Every joint between stripes adds contact heads (about 280 ohm at 1.41 um, 73 ohm at 5.73 um),
+        # so each generator resistor comes out 3 to 4% above the cell's value at tt.
         "rgp1": library.request(NARROW_RESISTOR, w=1.41, l=30, nx=4),
         "rgp2": library.request(WIDE_RESISTOR, w=5.73, l=30, nx=4),
         "rgn1": library.request(NARROW_RESISTOR, w=1.41, l=23.5, nx=4),

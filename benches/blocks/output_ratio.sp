@@ -10,13 +10,13 @@ Xdut vdd 0 vbp po pbo trim rsth rsthb out ib_out output_stage
 
 * PFET SOURCES
 * Copies of the input stage's output devices, each fed from its own diode.
-Irefa ga 0 360u
-XDA ga ga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6
-XPO po ga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=320 L=1 nf=32 ad=92.8 as=92.8 pd=640.6 ps=640.6
-Irefb gb 0 360u
-XDB gb gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6
+Irefa ga 0 360u $ M2a current at tt
+XDA ga ga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ as XM2a
+XPO po ga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=320 L=1 nf=32 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ as XMpo
+Irefb gb 0 360u $ M2b current at tt
+XDB gb gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ as XM2b
 Vmpbo pbo_src pbo 0
-XPB pbo_src gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6
+XPB pbo_src gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ as XMpb
 
 * OUTPUT AT VREF
 Vout out_src 0 {vdd/2}

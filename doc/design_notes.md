@@ -61,6 +61,8 @@ Figures from `signoff sim signoff/bedeit.toml drive thd_1mhz thd_10mhz zout inpu
 
 Every row is met in both sets. |Zout| at 1 and 10 MHz is set by the output capacitance there, and it falls by 7 to 9% because out carries 134 fF of wiring in the extracted output stage (mostly the couplings above and 41 fF to po), partly offset by drain junctions that the layout gives as half of the schematic's estimate (ad of 0.145 um2 against 0.29 um2 per um of width, because every drain stripe is shared by two fingers).
 
+The resistors are drawn as stripes in series (three for each level-shift resistor, four for each generator resistor), and every joint adds two contact heads. A stand-alone ngspice check at tt puts the level-shift resistors 2.8% and the generator resistors 3.0 to 4.0% above the cells' values. The extracted figures include this.
+
 The block rows on the extracted stages (`signoff run signoff/input_stage.toml` and `signoff/output_stage.toml`) read as follows, with the schematic (`signoff sim ... --schematic`) in parentheses.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | fs_hot |
