@@ -4,10 +4,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import bias, clamp, servo  # noqa: E402
+from layout import bias, clamp, input_stage, output_stage, servo  # noqa: E402
 from layout.common import DeviceLibrary  # noqa: E402
 
-BLOCKS = {"bias": bias, "clamp": clamp, "servo": servo}
+BLOCKS = {"bias": bias, "clamp": clamp, "servo": servo, "input_stage": input_stage,
+          "output_stage": output_stage}
 
 
 def main():
