@@ -10,11 +10,17 @@ XMisa ga sh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.5
 XMisb gb sh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shift current into gb
 
 * LEVEL SHIFT
-* M1's drain sits 0.8 V below the M2 gate. That gives M1 its Vsd at the fast pfet corners without
+* M1's drain sits 0.76 V below the M2 gate. That gives M1 its Vsd at the fast pfet corners without
 * squeezing the sink at the slow ones, and the drop grows with temperature as the thresholds fall.
 * The capacitors make the shift a battery for signals.
-XRsha ga da vss sky130_fd_pr__res_high_po w=0.69 l=80 $ about 40 kohm, 0.8 V at 20 uA
-XRshb gb db vss sky130_fd_pr__res_high_po w=0.69 l=80 $ matched to XRsha
+* Each shift resistor is three stripes in series, as drawn, so the contact heads of the joints
+* are in the schematic too.
+XRsha_1 ga sa_1 vss sky130_fd_pr__res_high_po w=0.69 l=25.97 $ 38 kohm in three, 0.76 V at 20 uA
+XRsha_2 sa_1 sa_2 vss sky130_fd_pr__res_high_po w=0.69 l=25.97
+XRsha_3 sa_2 da vss sky130_fd_pr__res_high_po w=0.69 l=25.97
+XRshb_1 gb sb_1 vss sky130_fd_pr__res_high_po w=0.69 l=25.97 $ matched to XRsha
+XRshb_2 sb_1 sb_2 vss sky130_fd_pr__res_high_po w=0.69 l=25.97
+XRshb_3 sb_2 db vss sky130_fd_pr__res_high_po w=0.69 l=25.97
 XCsha_1 da ga sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ bypass, about twice the gate load of ga
 XCsha_2 da ga sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCshb_1 db gb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCsha

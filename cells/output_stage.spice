@@ -15,13 +15,25 @@ XMpk2 vbno pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=32 L=2 ad=9.28 as=9.28 pd=6
 * That drop is a bias current times a poly resistor, so it follows the mirror's Vdsat with
 * temperature instead of growing with the diode's overdrive.
 XMgp1 vbp vbp gp1 gp1 sky130_fd_pr__pfet_g5v0d10v5 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ density of XMpbc and XM2c
-XRgp1 vdd gp1 vss sky130_fd_pr__res_high_po w=1.41 l=120 $ about 32 kohm, 0.65 V across the PMOS mirror
+XRgp1_1 vdd rp1_1 vss sky130_fd_pr__res_high_po w=1.41 l=29.24 $ 28 kohm in four stripes as drawn, 0.56 V across the PMOS mirror
+XRgp1_2 rp1_1 rp1_2 vss sky130_fd_pr__res_high_po w=1.41 l=29.24
+XRgp1_3 rp1_2 rp1_3 vss sky130_fd_pr__res_high_po w=1.41 l=29.24
+XRgp1_4 rp1_3 gp1 vss sky130_fd_pr__res_high_po w=1.41 l=29.24
 XMgp2 vbpo vbpo gp2 gp2 sky130_fd_pr__pfet_g5v0d10v5 W=72 L=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ density of XMpc
-XRgp2 vdd gp2 vss sky130_fd_pr__res_high_po w=5.73 l=120 $ a quarter of XRgp1 at four times the current
+XRgp2_1 vdd rp2_1 vss sky130_fd_pr__res_high_po w=5.73 l=29.1 $ a quarter of XRgp1 at four times the current
+XRgp2_2 rp2_1 rp2_2 vss sky130_fd_pr__res_high_po w=5.73 l=29.1
+XRgp2_3 rp2_2 rp2_3 vss sky130_fd_pr__res_high_po w=5.73 l=29.1
+XRgp2_4 rp2_3 gp2 vss sky130_fd_pr__res_high_po w=5.73 l=29.1
 XMgn1 vbn vbn gn1 vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ density of XMndc
-XRgn1 gn1 vss vss sky130_fd_pr__res_high_po w=1.41 l=94 $ about 25 kohm, 0.5 V across the NMOS mirror
+XRgn1_1 gn1 rn1_1 vss sky130_fd_pr__res_high_po w=1.41 l=22.6 $ 22 kohm in four stripes as drawn, 0.44 V across the NMOS mirror
+XRgn1_2 rn1_1 rn1_2 vss sky130_fd_pr__res_high_po w=1.41 l=22.6
+XRgn1_3 rn1_2 rn1_3 vss sky130_fd_pr__res_high_po w=1.41 l=22.6
+XRgn1_4 rn1_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=22.6
 XMgn2 vbno vbno gn2 vss sky130_fd_pr__nfet_g5v0d10v5 W=36 L=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ density of XMnc
-XRgn2 gn2 vss vss sky130_fd_pr__res_high_po w=5.73 l=94 $ a quarter of XRgn1 at four times the current
+XRgn2_1 gn2 rn2_1 vss sky130_fd_pr__res_high_po w=5.73 l=22.54 $ a quarter of XRgn1 at four times the current
+XRgn2_2 rn2_1 rn2_2 vss sky130_fd_pr__res_high_po w=5.73 l=22.54
+XRgn2_3 rn2_2 rn2_3 vss sky130_fd_pr__res_high_po w=5.73 l=22.54
+XRgn2_4 rn2_3 vss vss sky130_fd_pr__res_high_po w=5.73 l=22.54
 
 * PMOS HALF
 * The PMOS cascodes and their generator diodes sit in their own n-wells tied to their sources.

@@ -29,9 +29,7 @@ def request(library):
         "sink": library.request(NFET, w=19, l=2, nf=2, viagt=100),
         "bias_diode": library.request(NFET, w=4, l=2, nf=1, viagt=100),
         "rx": library.request(RX_RESISTOR, w=1.41, l=7.3, nx=3),
-        # Every joint between stripes adds about 530 ohm of contact heads, so the three-stripe
-        # shift resistors come out 2.8% above the cell's value at tt.
-        "shift": library.request(SHIFT_RESISTOR, w=0.69, l=26.67, nx=8),
+        "shift": library.request(SHIFT_RESISTOR, w=0.69, l=25.97, nx=8),
         "bypass": library.request(MIM, w=30, l=30),
     }
 

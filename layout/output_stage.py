@@ -34,12 +34,10 @@ def request(library):
         "generator_n1": library.request(NFET, w=4.5, l=1, nf=1, viagt=100),
         "generator_n2": library.request(NFET, w=18, l=2, nf=2, viagt=100),
         "cut_n": library.request(NFET, w=2, l=0.5, nf=1, viagt=100),
-        # Every joint between stripes adds contact heads (about 280 ohm at 1.41 um, 73 ohm at 5.73 um),
-        # so each generator resistor comes out 3 to 4% above the cell's value at tt.
-        "rgp1": library.request(NARROW_RESISTOR, w=1.41, l=30, nx=4),
-        "rgp2": library.request(WIDE_RESISTOR, w=5.73, l=30, nx=4),
-        "rgn1": library.request(NARROW_RESISTOR, w=1.41, l=23.5, nx=4),
-        "rgn2": library.request(WIDE_RESISTOR, w=5.73, l=23.5, nx=4),
+        "rgp1": library.request(NARROW_RESISTOR, w=1.41, l=29.24, nx=4),
+        "rgp2": library.request(WIDE_RESISTOR, w=5.73, l=29.1, nx=4),
+        "rgn1": library.request(NARROW_RESISTOR, w=1.41, l=22.6, nx=4),
+        "rgn2": library.request(WIDE_RESISTOR, w=5.73, l=22.54, nx=4),
         "hold": library.request(MIM, w=20, l=20),
         "vbp_hold": library.request(MIM, w=30, l=30),
     }

@@ -11,7 +11,7 @@ SHIFT_CURRENT = 20e-6
 REFERENCE = 20e-6       # ib_in at tt
 REFERENCE_LOW = 14.7e-6  # lowest ib_in over the corners and crossings, from the bias block's bench
 HEADROOM = 2.4          # vdd minus the input common mode
-SHIFT = 0.8             # V, SHIFT_CURRENT through the level shift resistor
+SHIFT = 0.76            # V, SHIFT_CURRENT through the level shift resistor
 MIRROR_VSD = 0.45       # V across M2 and its copies at tt, as the headroom bench reads it
 MARGIN = 0.1            # saturation margin at the signal peaks
 

@@ -10,9 +10,9 @@ NMOS_WIDTH = 80          # um, diode; the output device is ALPHA times
 MIRROR_L = 1.0
 PMOS_CASCODE = (640, 1.5)               # W, L of the PMOS output cascode
 NMOS_CASCODE = (320, 2.0)               # W, L of the NMOS output cascode
-VSD_PMOS = 0.65          # V, generator resistor drop on the PMOS side
-VDS_NMOS = 0.50          # V, generator resistor drop on the NMOS side
-SHEET = {1.41: 270.0, 5.73: 66.0}       # ohm per um of res_high_po length at tt, end effects included
+VSD_PMOS = 0.56          # V, generator resistor drop on the PMOS side
+VDS_NMOS = 0.44          # V, generator resistor drop on the NMOS side
+SHEET = {1.41: 230.0, 5.73: 56.6}       # ohm per um of res_high_po length at tt, heads left out
 
 
 def cascode(lut, width, length, current, vds):

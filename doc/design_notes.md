@@ -42,7 +42,7 @@ M1, M2 and the copies keep at least 108 mV everywhere in this set. The PMOS outp
 - **THD of -30.6 dB at 10 MHz (tt) with L = 2 cascodes everywhere.** It was -27.0 dB at ss_cold. The second harmonic dominated (HD2 -33 dBc and HD3 -52 dBc at tt once the M2 cascodes were shortened) and grew by 20 dB a decade, so the two halves were failing to cancel. Long cascodes on the trim branch (XMpbc, XMndc) and on M2 added capacitance to the NMOS half's extra mirror node, and they went back to L = 1 um, with the PMOS output cascode at 640/1.5. That gave -41.0 dB at tt and -38.3 dB at ss_cold. Extra capacitance at po, no, trim or pbo moved the result by only 0.3 to 0.8 dB, so delay between the halves was not the main cause. The cause was vbp, which the M2 cascodes and the trim branch cascode share and which sits behind about 35 kohm of generator. trim moved vbp through the Cgd of XMpbc, and the M2 cascodes passed that to the followers. 3.6 pF of MIM from vbp to vdd (and 0.8 pF on vbn) took THD at 10 MHz to -45.6 dB at ss_cold and -49.0 dB at best, which also meets the stretch row.
 - **Output resistance at ff, 85 C, 3.0 V.** The PMOS half sets it there (2.3 uS of the 2.1 uS total real admittance at 30 kHz; the NMOS half reads slightly negative through the servo). A 640/2 output cascode gave 487 kohm and an 800/2 one 552 kohm, but both cost 10 MHz THD at ss_cold (-40.2 and -39.7 dB against -45.6 dB), so the cascode stays at 640/1.5 with 435 kohm at this crossing. The case is listed as open.
 - **Three MIM plates missing in LVS.** The first drawing of the output stage had only XCbp and XCbn, while the schematic had gained the hold capacitors on vbp and vbn (XCvbp_1, XCvbp_2, XCvbn). netgen found 2 MIM plates against 5. Two 30 x 30 um plates on vbp and one 20 x 20 um plate on vbn were added, and `signoff run signoff/output_stage.toml` then matched.
-- **Swing 27 mV lower at fs_hot on the extracted stages.** The swing at fs_hot was 1.482 Vpp against 1.508 Vpp on the schematic (limit 1.2 Vpp, stretch 1.6 Vpp missed in both). The resistors are drawn as stripes in series at the cells' total length (three for each level-shift resistor, four for each generator resistor), and every joint adds contact heads, so the level-shift resistors come out 2.8% high and the generator resistors 3.0 to 4.0% high (stand-alone ngspice check at tt) and the mirrors get that much more of the headroom at the hot corner, where the PMOS output cascode is tightest. With the stripe lengths in the extracted netlist of that run shortened by hand to give the cells' resistances, the swing came back to 1.515 Vpp. The drawing keeps the cells' lengths, since the row is met with 0.28 V of margin. Shortening the stripes would restore the schematic's resistances, but LVS does not compare resistor bodies, so that change is left to a decision on the cells' sizes.
+- **Swing 27 mV lower at fs_hot on the extracted stages.** The swing at fs_hot was 1.482 Vpp against 1.508 Vpp on the schematic (limit 1.2 Vpp, stretch 1.6 Vpp missed in both). The resistors are drawn as stripes in series (three for each level-shift resistor, four for each generator resistor), and every joint adds contact heads, so at the cells' single-device lengths the level-shift resistors came out 2.8% high and the generator resistors 3.0 to 4.0% high, and the mirrors took that much more of the headroom. With the extracted stripes shortened by hand to the cells' resistances the swing came back to 1.515 Vpp. The cells now describe each resistor as the stripes that are drawn, with the stripe lengths cut so that the series value equals the old single-device value within 0.5% (stand-alone ngspice check at tt), and the layout draws the same lengths.
 - **THD at 10 MHz 1.0 dB worse on the extracted stage.** With both stages extracted (capacitance only) the 10 MHz THD at ss_cold was -44.6 dB against -45.6 dB on the schematic. Groups of wiring capacitors were deleted from the extracted netlist of that run (thd_10mhz at ss_cold in build/sim), and the deck was run again by hand with ngspice and the THD post hook. Without the output stage's capacitors the run gave -45.6 dB, without those on out -45.4 dB, and without only the two from out to the output cascode gates -45.4 dB, while the input stage's capacitors and those on vbp, trim, nd and no moved it by 0.2 dB at most. The extraction puts 49 fF from out to vbpo and 26 fF from out to vbno. Moving the out track away from vbpo (it now runs between po and no in the channel) took off only 3 fF, which points to the couplings between drain stripes and gate fingers inside XMpc and XMnc, so they come with the 32 and 16 fingers and were kept. The row keeps 10.6 dB of margin (stretch 4.6 dB).
 
 ### Driver with both stages extracted
