@@ -20,9 +20,9 @@ Xinput vdd 0 vinp vinn vbp po pbo ib_in_load input_stage
 Xoutput vdd 0 vbp po pbo trim rsth rsthb out ib_out_load output_stage
 Xservo vdd 0 out vref trim rsth rsthb ib_sv_load servo
 Xclamp vdd vccd 0 rst out vref rsth rsthb clamp
-Cw_ib_in ib_in 0 20f $ wire estimate
-Cw_ib_out ib_out 0 20f $ wire estimate
-Cw_ib_sv ib_sv 0 20f $ wire estimate
+Cw_ib_in ib_in 0 50f $ top cell wiring, from its extraction
+Cw_ib_out ib_out 0 30f $ top cell wiring, from its extraction
+Cw_ib_sv ib_sv 0 35f $ top cell wiring, from its extraction
 
 * INPUTS THROUGH 50 OHM
 Bcm cm 0 v = v(vdd) - 2.4 > 0 ? v(vdd) - 2.4 : 0
