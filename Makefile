@@ -19,7 +19,7 @@ sizing: tables
 	$(PYTHON) -m sizing.bias
 	$(PYTHON) -m sizing.clamp
 
-# drawn leaf blocks, build/gds/{cell}.gds
+# leaf blocks and the top cell, build/gds/{cell}.gds
 layout:
 	$(PYTHON) layout/build.py --out build/gds
 

@@ -26,7 +26,7 @@ TOP_EDGE = ["out", "vref", "vinn", "vinp"]
 BOTTOM_EDGE = ["vdd", "vss"]
 CLAMP_EDGE = ["vccd", "rst"]
 
-# Nets that each leaf leaves to the corridor; the rest of its ports are top ports on its far side.
+# Ports that each leaf brings out to the corridor. The clamp's other two are top ports on its far side.
 LEAVES = {
     "servo": ["vdd", "vss", "out", "vref", "trim", "rsth", "rsthb", "ib_sv"],
     "clamp": ["vdd", "vss", "out", "vref", "rsth", "rsthb"],

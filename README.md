@@ -31,35 +31,34 @@ The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by R
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` on this commit over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The bias, clamp and servo are simulated from their extracted layouts (capacitance only), while the input stage and output stage are still schematics with estimated wire loads. The worst column names the corner where it was found.
+The figures below come from `signoff run signoff/bedeit.toml` on this commit over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic, which carries no wiring capacitance between them. The extracted top cell is judged on its own (see Layout below). The worst column names the corner where it was found.
 
 | Row | Limit | Typical (tt) | Worst over the corners | Bench |
 |---|---|---|---|---|
-| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 0.999 mApp | 0.794 mApp (fs_hot), 1.156 mApp (ff_cold) | drive |
-| supply power | at most 15 mW at tt | 6.52 mW | | drive |
-| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -56.8 dB | -37.2 dB (fs_hot), missed | thd_1mhz |
-| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -51.9 dB | -36.2 dB (fs_hot), stretch missed | thd_10mhz |
-| swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.10 Vpp | 1.57 Vpp (ss_hot), stretch missed | swing |
-| output impedance at 1 MHz | at least 50 kohm | 167 kohm | 153 kohm (ss_hot) | zout |
-| output impedance at 10 MHz | at least 5 kohm | 26.3 kohm | 25.4 kohm (ff_cold) | zout |
-| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.25 mV | 0.64 mV (fs_hot) | settle |
-| DC error from vref, 20 mismatch samples | at most 30 mV | | 8.7 mV (tt, sample 10) | dc_error |
-| servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 76.2 deg (600 ohm) | 69.3 deg (fs_hot, 600 ohm) | servo_pm |
+| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 1.003 mApp | 0.844 mApp (fs_hot), 1.187 mApp (ff_cold) | drive |
+| supply power | at most 15 mW at tt | 7.32 mW | | drive |
+| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -62.1 dB | -58.9 dB (fs_hot) | thd_1mhz |
+| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -47.4 dB | -44.6 dB (ss_cold) | thd_10mhz |
+| swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.04 Vpp | 1.47 Vpp (ss_hot), stretch missed | swing |
+| output impedance at 1 MHz | at least 50 kohm | 182 kohm | 176 kohm (fs_hot) | zout |
+| output impedance at 10 MHz | at least 5 kohm | 22.3 kohm | 21.2 kohm (ff_cold) | zout |
+| peak of the output impedance below 1 MHz (own row) | at least 500 kohm | 1029 kohm | 782 kohm (ss_hot) | zout |
+| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.27 mV | 0.58 mV (fs_hot) | settle |
+| DC error from vref, 20 mismatch samples | at most 30 mV | | 14.6 mV (tt, sample 19) | dc_error |
+| servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 76.1 deg (600 ohm) | 69.3 deg (fs_hot, 600 ohm) | servo_pm |
 | 10 kHz error caused by the servo loop | at most 1% | 0.12% (7 kohm) | 0.51% (ff_cold, 7 kohm) | servo_pm |
-| overshoot of the Rx current for a small step | at most 20% | 0.04% | 0.04% (ff_cold) | input_step |
+| overshoot of the Rx current for a small step | at most 20% | 0.006% | 0.07% (ss_cold) | input_step |
 | bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) | startup |
 
-THD at 1 MHz misses its limit at fs_hot, the corner that was locked after the first cut. This is case V1 of the design review (the input stage's headroom at the fastest pfet threshold), which is not mended yet, so this run ends SIGNOFF FAIL.
-
-The model and the sequencer are not built yet, so their rows are not measured. Of the layout, the bias, clamp and servo are drawn (see Layout below), while the input stage, the output stage and the top cell are not. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
+Every row that is built is met. The swing stretch is missed at ss_hot (1.47 Vpp) and fs_hot (1.49 Vpp). The run ends SIGNOFF OPEN because the model and the sequencer are not built yet, so their rows are not measured. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
     make          # gm/ID tables, sizing scripts, layout, and the driver at tt (drive bench)
-    make layout   # build/gds/{cell}.gds for each drawn leaf block
+    make layout   # build/gds/{cell}.gds for each leaf block and the top cell bedeit
     make test     # pytest, then signoff run on each configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. `signoff run` also plants one fault, a bias without its start-up device, and expects the startup row to fail.
+`make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. servo_ota needs `--schematic`, because it places the servo's integrator alone, which the flat extracted servo does not hold. `signoff run` also plants one fault, a bias without its start-up device, and expects the startup row to fail.
 
 ## Tools
 
@@ -78,22 +77,33 @@ The project needs these on the machine:
 | benches/ | a deck for every row of the specification, named as in the limits file, and benches/blocks/ with the block benches used while designing |
 | bedeit/ | measurement code (THD, DC level and settling, swing, overshoot) called by the benches' post hooks |
 | sizing/ | gm/ID tables (`make tables`) and a sizing script for each block |
-| layout/ | the gdstk layout script (`make layout`): build.py, the shared module common.py and one module for each drawn block |
+| layout/ | the gdstk layout script (`make layout`): build.py, the shared module common.py, one module for each leaf block and top.py for the top cell |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
 | tests/ | pytest tests of the measurement code and the table look-up, with their inputs in tests/cases/ |
 
 ## Layout
 
-Each drawn leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell}.gds (never committed). `layout/build.py` collects every distinct device that the block modules ask for, draws them all with the kit's Magic generators in one batch run, and reads them back into gdstk. A block module places its devices in two rows facing one met2 channel. Every terminal is led out on a met3 column to a met2 track of its net, and every port is labelled on its track. Deep n-well rings, which are sized from the placed devices, are drawn in a second Magic run. A new block (input_stage, output_stage, and later the top cell bedeit) is a module with `request` and `build` (and `finish` where it has rings), listed in `BLOCKS` in build.py.
+Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell}.gds (never committed). `layout/build.py` collects every distinct device that the block modules ask for, draws them all with the kit's Magic generators in one batch run, and reads them back into gdstk. A block module places its devices in two rows facing one met2 channel. Every terminal is led out on a met3 column to a met2 track of its net, and every port is labelled on its track. Deep n-well rings, which are sized from the placed devices, are drawn in a second Magic run. A leaf block is a module with `request` and `build` (and `finish` where it has rings), listed in `BLOCKS` in build.py.
 
 | Cell | Area (um2) | Row on the block alone | Worst over the five corners (extracted) |
 |---|---|---|---|
 | bias | 15941 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
 | clamp | 2180 | largest on-resistance (clamp_op), at most 2 kohm | 1.359 kohm (ss_cold) |
 | servo | 36359 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
+| input_stage | 19205 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.852 mS (fs_hot), 1.194 mS (ff_cold) |
+| output_stage | 21749 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.991 (ff_cold), 1.995 (ss_cold) |
+| bedeit | 141513 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 168.8 kohm (fs_hot), 20.19 kohm (ff_cold) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only). Each of the three ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match.
+
+The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as 4 um straps. The servo's channel sits just under the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
+
+| Port | Layer | Edge of the cell |
+|---|---|---|
+| vdd, vss | met3, 4 um straps | bottom (straps run the full height) |
+| out, vref, vinp, vinn | met3 | top |
+| vccd, rst | met2 | left |
 
 Matching and wells:
 - The servo's input pair is four units of 20/4 in common centroid (ABBA) with a dummy at each end, in an isolated p-well on a deep n-well. The units' rings share that p-well, which is tied to the tail. The n-well ring of the deep n-well is tied to vdd.

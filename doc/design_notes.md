@@ -83,6 +83,7 @@ The output bench also prints the output resistance at out with both halves on, 8
 - **Device probes do not survive extraction.** bias_op read the start-up device's current as `@m.xbias.xms...[id]`, which fails once the bias is simulated from its layout, where devices are renumbered. It now prints the device's gate-source voltage from the nets sx and nb (startup_vgs_mv).
 - **Block bench printed no transconductance.** The first input_gm deck kept the currents of its first operating point in vectors and read them after the second one, but every `op` opens a new plot and the old vectors are no longer visible, so the figure was empty. The values are now carried from one analysis to the next in control variables (`set`), and the figure is computed in the last plot.
 - **Suffix refused in a control expression.** `let gm = (a - b)/10m*1e3` failed with "RHS invalid", because control-language expressions take no SI suffixes. The decks write 10e-3.
+- **servo_ota stops on the extracted servo.** `signoff sim signoff/bedeit.toml servo_ota --corner tt` ends with "unknown subckt" for servo_integrator, because the bench places the servo's integrator on its own while the extracted servo is one flat subcircuit. The bench is run with `--schematic`, which gives Ro Cd 21.7 ms and a gain of 49.5 dB at tt.
 
 ## Servo
 
@@ -118,6 +119,21 @@ Open: the negative end of the trim range is 1.5 ib_sv at trim, so it reaches -22
 - **Vias of 0.145 um.** Snapping each corner of a via at an off-grid centre gave cuts of 0.145 um. Centres are snapped first.
 - **Gate pads under the met1 area rule.** The generator's gate pads on the 0.15 um devices are 0.29 x 0.23 um (0.067 um2). Every small pad is grown outward to 0.32 um.
 - **Clamp on its extracted layout.** `signoff run signoff/clamp.toml` gives a worst on-resistance of 1.359 kohm (ss_cold) over the five corners, against 2 kohm.
+
+## Top cell
+
+The leaves are placed around one vertical met3 corridor. The input stage, the output stage and the bias stack on its right, with the input stage and the bias mirrored so that their corridor ports lie near it, and the servo and the clamp stack on its left. The servo's channel sits just under the output stage's, so out and trim cross the corridor almost straight. Every corridor port leaves its leaf on met2 at its own track's height, and the out column is kept apart from the rsth and rsthb columns by the 4 um vss strap. The first drawing passed both DRC decks (KLayout and Magic's full rules) and LVS of the whole driver, so there is no failure of the top cell to note.
+
+- **Top cell on its extracted layout.** `signoff run signoff/bedeit_top.toml` (capacitance only) gives a worst |Zout| of 168.8 kohm at 1 MHz (fs_hot) and 20.19 kohm at 10 MHz (ff_cold). The top cell's own wiring adds 398 fF to the 6682 fF of the five extracted leaves (bedeit.wiring_fF is 7080 fF). Of that, 38 fF lies on out, which carries 193 fF of wiring in all against 154 fF in the leaves alone. Its largest added parts are 14 fF to vss and 13 fF to vref, whose column runs beside out's to the top edge. The reset lines add 1.8 fF (rsthb) and 0.8 fF (rsth) to out. The largest coupling added to a signal net is 10 fF between trim and ib_sv, because ib_sv leaves the servo along 123 um of its channel beside the trim track.
+- **Wire estimates against the extraction.** The estimates in the top schematic put 100 fF on out, more than the drawn wiring, so the models configuration read |Zout| 6 to 7.5% below the extracted top while it carried them. Without them it has no wiring between the blocks and reads 4 to 6% above it. The table gives |Zout| in kohm from three runs, all with the five leaves extracted: `signoff run signoff/bedeit.toml` before and after the estimates left, and `signoff run signoff/bedeit_top.toml` on the extracted top.
+
+| Corner | 1 MHz, estimates | 1 MHz, no wiring | 1 MHz, extracted top | 10 MHz, estimates | 10 MHz, no wiring | 10 MHz, extracted top |
+|---|---|---|---|---|---|---|
+| tt | 164.2 | 182.2 | 174.9 | 19.56 | 22.27 | 21.11 |
+| ss_hot | 161.6 | 178.8 | 171.8 | 20.13 | 23.01 | 21.76 |
+| ss_cold | 167.7 | 186.7 | 178.9 | 20.40 | 23.37 | 22.09 |
+| ff_cold | 163.0 | 180.8 | 173.6 | 18.76 | 21.23 | 20.19 |
+| fs_hot | 159.0 | 175.5 | 168.8 | 19.75 | 22.51 | 21.32 |
 
 ## Measurement code and tables
 
