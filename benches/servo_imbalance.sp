@@ -27,7 +27,7 @@ Xinject inject xdut.trim 0 sky130_fd_pr__res_high_po w=0.35 l={inject_l} $ lengt
 
 .control
 * RESISTOR LENGTH FOR THE TARGET CURRENT
-* The trim node moves a little as the servo takes up the current, so the length is scaled three times.
+* The trim node moves a little as the servo takes up the current, so the length is scaled four times.
 let target = abs(imbalance)*1e-6/ratio
 let length = 100
 let pass = 0
