@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TABLES := build/gmid/pfet_g5v0d10v5_tt.npz
+JOBS ?= 3
 
-.PHONY: all tables sizing drive test pytest signoff clean
+.PHONY: all tables sizing drive test pytest signoff crossings mismatch recorded clean
 
 all: tables sizing drive
 
@@ -34,6 +35,17 @@ signoff:
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
+
+# LONG RUNS
+# These stay out of CI. Each leaves report.json and spec/table.md in its folder.
+crossings:
+	signoff run crossings/crossings.toml -j $(JOBS) --out build/signoff/crossings
+
+mismatch:
+	signoff run crossings/mismatch.toml -j $(JOBS) --out build/signoff/mismatch
+
+recorded:
+	signoff run crossings/recorded.toml -j $(JOBS) --out build/signoff/recorded
 
 clean:
 	rm -rf build

@@ -54,6 +54,7 @@ The model, the sequencer and the layout are not built yet, so their rows are not
 
     make          # gm/ID tables, sizing scripts, and the driver at tt (drive bench)
     make test     # pytest, then signoff run on each configuration in signoff/
+    make crossings mismatch recorded   # long runs outside CI, results in doc/crossings.md
 
 `make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. `signoff run` also plants one fault, a bias without its start-up device, and expects the startup row to fail.
 
