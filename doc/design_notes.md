@@ -23,6 +23,9 @@ Note: the sizing script estimates the low-frequency output resistance (both halv
 - **Operating point failed silently.** While the bias, servo and clamp were still behavioural stand-ins in a private configuration, Newton iteration failed at the operating point and ngspice fell back to a transient operating point. That left the 10 uF blocking capacitor uncharged (it read as about 1 ohm at DC) and out at 0.8 V instead of vref, with no error. Every bench with the blocking capacitor now stops with an error when the capacitor carries more than 1 uA at the operating point. The guard was seen to trip on those stand-ins. The transistor-level driver reaches its operating point without the fallback at the four corners, so no simulator option is set for it.
 - **THD refused on the first THD and swing benches.** A maximum time step of 5 ns at 1 MHz (0.5 ns at 10 MHz, 50 ns at 100 kHz) is exactly the limit of period/(20 x harmonics) that the THD code accepts, and rounding put it just over. The benches now step at 4 ns, 0.4 ns and 40 ns.
 - **Post hooks failed with a shell syntax error.** signoff runs a post command through bash, where an unquoted `i(vsense)` is a syntax error. Column names are quoted in the configuration.
+- **A conditional netlist lost the kit's parameters.** The first imbalance deck chose between a resistor from vdd and one to ground with `.if`. With any `.if` block in the deck, ngspice reported every kit parameter as undefined (rrdl, cp1f and others) and stopped. The resistor's far end is now a bench rail at vdd or at 0 V, set by the sign of the imbalance.
+- **A row parameter used only inside an expression was refused.** signoff stops when a deck never writes `{NAME}` for a parameter that a row sets, and `{first_reset + after_release}` does not count. Each row parameter now has its own `.csparam`, and the sum is formed in the control block.
+- **Release into 7 kohm drove 0.34 mApp instead of 0.15 mApp at tt.** The short run that sets the input started at the nominal input, which asks for 7 Vpp at out into 7 kohm, so the measured current was clipped and the scaled input came out 2.3 times too large. The settle check refused the run because the current was not within 10% of its target. The short run now starts at the input for the target current.
 
 ## Servo
 
