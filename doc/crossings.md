@@ -8,7 +8,7 @@ CI holds every row of the specification at the five locked corners (tt, ss_hot, 
 | `make mismatch` | crossings/mismatch.toml | drive, thd_1mhz, thd_10mhz, settle and dc_error with 50 mismatch samples at tt and fs_hot | 381 s | 1060 s |
 | `make recorded` | crossings/recorded.toml | the long runs that the design review asked for | 991 s | 2701 s |
 
-Times are for `-j 3` (the default of the targets) on the 8-core machine, which other work shared at the time. The rows that fail are listed in signoff/pending, so `make crossings` and `make mismatch` end in SIGNOFF OPEN, and `make recorded` ends in SIGNOFF PASS.
+Times are for `-j 3` (the default of the targets) on an 8-core machine that other jobs may have been using at the same time. The rows that fail are listed in signoff/pending, so `make crossings` and `make mismatch` end in SIGNOFF OPEN, and `make recorded` ends in SIGNOFF PASS.
 
 Every figure below comes from the schematic (kit models, estimated wire loads, no layout extracted) at commit ed5637e, whose cells are those of commit d7970a0. The runs must be made again once the input and output stages change and once the layout is extracted.
 
