@@ -57,6 +57,7 @@ Every row that is built is met. The swing stretch is missed at ss_hot (1.47 Vpp)
     make          # gm/ID tables, sizing scripts, layout, and the driver at tt (drive bench)
     make layout   # build/gds/{cell}.gds for each leaf block and the top cell bedeit
     make test     # pytest, then signoff run on each configuration in signoff/
+    make crossings mismatch recorded   # long runs outside CI, results in doc/crossings.md
 
 `make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. servo_ota needs `--schematic`, because it places the servo's integrator alone, which the flat extracted servo does not hold. `signoff run` also plants one fault, a bias without its start-up device, and expects the startup row to fail.
 

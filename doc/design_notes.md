@@ -84,6 +84,9 @@ The output bench also prints the output resistance at out with both halves on, 8
 - **Block bench printed no transconductance.** The first input_gm deck kept the currents of its first operating point in vectors and read them after the second one, but every `op` opens a new plot and the old vectors are no longer visible, so the figure was empty. The values are now carried from one analysis to the next in control variables (`set`), and the figure is computed in the last plot.
 - **Suffix refused in a control expression.** `let gm = (a - b)/10m*1e3` failed with "RHS invalid", because control-language expressions take no SI suffixes. The decks write 10e-3.
 - **servo_ota stops on the extracted servo.** `signoff sim signoff/bedeit.toml servo_ota --corner tt` ends with "unknown subckt" for servo_integrator, because the bench places the servo's integrator on its own while the extracted servo is one flat subcircuit. The bench is run with `--schematic`, which gives Ro Cd 21.7 ms and a gain of 49.5 dB at tt.
+- **A conditional netlist lost the kit's parameters.** The first imbalance deck chose between a resistor from vdd and one to ground with `.if`. With any `.if` block in the deck, ngspice reported every kit parameter as undefined (rrdl, cp1f and others) and stopped. The resistor's far end is now a bench rail at vdd or at 0 V, set by the sign of the imbalance.
+- **A row parameter used only inside an expression was refused.** signoff stops when a deck never writes `{NAME}` for a parameter that a row sets, and `{first_reset + after_release}` does not count. Each row parameter now has its own `.csparam`, and the sum is formed in the control block.
+- **Release into 7 kohm drove 0.34 mApp instead of 0.15 mApp at tt.** The short run that sets the input started at the nominal input, which asks for 7 Vpp at out into 7 kohm, so the measured current was clipped and the scaled input came out 2.3 times too large. The settle check refused the run because the current was not within 10% of its target. The short run now starts at the input for the target current.
 
 ## Servo
 
