@@ -7,7 +7,7 @@ bedeit output DC shift while driving 1.2 Vpp at 100 kHz into 7 kohm
 .csparam stop={run_time}
 
 * DIFFERENTIAL INPUT
-Vcm cm 0 {vdd-1.8}
+Vcm cm 0 {input_cm}
 Vinp_src inp_src cm dc 0 sin(0 {amp} {freq})
 Vinn_src inn_src cm dc 0 sin(0 {-amp} {freq})
 Rinp inp_src vinp 50

@@ -7,7 +7,7 @@ bedeit servo loop gain with a DC imbalance between the output halves
 .csparam ratio={alpha}
 
 * QUIET INPUT
-Vcm cm 0 {vdd-1.8}
+Vcm cm 0 {input_cm}
 Rinp cm vinp 50
 Rinn cm vinn 50
 

@@ -9,7 +9,7 @@ bedeit settling after the first reset, blocking capacitor charged from 0 V
 .csparam after_release={after_release}
 
 * DIFFERENTIAL INPUT
-Vcm cm 0 {vdd-1.8}
+Vcm cm 0 {input_cm}
 Vinp_src inp_src cm dc 0 sin(0 {amp} {freq})
 Vinn_src inn_src cm dc 0 sin(0 {-amp} {freq})
 Rinp inp_src vinp 50
