@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand (headroom, range, stability and start-up at the worst corner, the budgets). Every finding was accepted and the plan was changed before the first circuit. The table keeps each failing case with its fix and the bench or run that covers it. Status is as of the first cut, where every bench has run at the typical corner on the schematic and ``signoff run`` has run the four locked corners.
+The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand (headroom, range, stability and start-up at the worst corner, the budgets). Every finding was accepted and the plan was changed before the first circuit. The table keeps each failing case with its fix and the bench or run that covers it. Status is as of the second cut, where ``signoff run`` runs the five locked corners with the five leaves extracted from their layouts, and ``make crossings``, ``make mismatch`` and ``make recorded`` have run outside CI (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -17,25 +17,25 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Input common mode fixed at 1.2 V: M1 leaves saturation at 3.6 V, and an M2 sized for 3.6 V is in triode at ss_cold, giving 8 to 26% odd-order error at the current peak.
      - high
      - Input common mode at vdd - 1.8 V. M1 and M2 saturated at 3.0 and 3.6 V with the input at its peaks and M2 at 50% and 150% current.
-     - drive, thd_1mhz, thd_10mhz at four corners; input-stage headroom table of the sizing script; input-stage bench at the crossings
-     - corners run in CI; crossings not run yet
+     - drive, thd_1mhz, thd_10mhz at five corners; headroom block bench at ten corners and crossings (design notes); the 21 crossings
+     - corners in CI; crossings run outside CI
    * - R2
      - The servo OTA senses out directly. An NMOS or PMOS pair covers only part of 0.9 to 2.1 V at ss_cold, rectifies the swing, and moves the DC level by 17 to 260 mV while driving, which dc_error cannot see.
      - high
      - Sense through a res_high_po divider toward vref (k = 1/3, 6 Mohm). OTA inputs saturated and gm within 5% over vref +/- 0.27 V.
      - settle (DC level while driving 10 kHz into 600 ohm); servo_ota block bench (gm within 2.6% at four corners); recorded 1.2 Vpp run at 100 kHz into 7 kohm
-     - settle in CI; the recorded long run is not made yet
+     - settle in CI; the recorded run is in doc/crossings.md
    * - R3
      - A 100 ohm clamp with the servo closed through it: the servo must push Vos/Ron through the clamp, Cd winds to a rail, and 100 ohm is out of reach at ss_cold.
      - high
      - Both output halves cut off in reset, Cd tied to a replica of the nominal trim voltage, clamp of at most 2 kohm, first reset of at least 0.5 s.
-     - settle at four corners; clamp block bench (1.36 kohm at worst over twelve corners and crossings); settle with 20 mismatch samples after a long reset and release into 7 kohm (recorded runs); first reset in the model's frame
-     - settle in CI; recorded runs and model not made yet
+     - settle at five corners; clamp block bench (1.36 kohm at worst over twelve corners and crossings); settle with 20 mismatch samples after a long reset and release into 7 kohm (recorded runs); first reset in the model's frame
+     - settle in CI; recorded runs in doc/crossings.md; the model is not built yet
    * - R4
      - K follows 1/R^2 and 1/Cd, so at ff_cold fc(7 kohm) reaches 1.6 kHz and the 10 kHz gain error 1.28%.
      - medium
      - fc(7 kohm) centred at 0.8 kHz and held within 0.4 to 1.4 kHz, no other loop pole below 100 kHz.
-     - servo_pm at four corners, which prints fc and the 10 kHz gain error at 7 kohm
+     - servo_pm at five corners, which prints fc and the 10 kHz gain error at 7 kohm
      - in CI
    * - R5
      - Finite integrator gain leaves I_imb/(K Cd Ro) of 56 mV, its leak adds a 28 ms pole, and degeneration multiplies load mismatch.
@@ -53,7 +53,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A start-up bench with uic starts every node at 0 V, where the core starts by itself, and a start-up device that never turns off also passes a floor.
      - medium
      - Start from the zero-current state with .ic and a 1 ms ramp, reference current within 5 to 40 uA, and a planted fault that removes the start-up device.
-     - startup at four corners, with the bias loaded by the real input stage, output stage and servo; planted fault no_startup_device (start-up device removed), which fails the startup row
+     - startup at five corners, with the bias loaded by the real input stage, output stage and servo; planted fault no_startup_device (start-up device removed), which fails the startup row
      - in CI
    * - R8
      - vccd 1.62 V paired only with vdd 3.0 V. At 3.6 V against 1.62 V the level shifter can stick, and a settle bench that never saw rst toggle would still print 0 mV.
@@ -67,3 +67,101 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Follower gain and mirror ratio errors at most 4% at any corner, typical centred on 1 mApp.
      - drive and drive_tt
      - in CI
+
+Second reading of the plan
+--------------------------
+
+Four more cases came from a second reading of the plan and the specification, with nothing simulated. Cases P1 and P2 were then run on the circuit, P3 and P4 are rules for parts built later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - With the input common mode at vdd - 1.8 V, M1 of each follower keeps about 15 mV of Vsd at the input trough at ff and 85 C, a corner that no locked row visits.
+     - medium
+     - The input stage was changed for case V1 below (level shift, cascoded M2, common mode vdd - 2.4 V). M1 now keeps 473 mV of margin at ff, 85 C, 3.0 V, and ff_hot_3v0_rc_low is a row of the crossings configuration.
+     - headroom block bench (margin table in the design notes); thd_1mhz and thd_10mhz at the 21 crossings of ``make crossings``
+     - fixed
+   * - P2
+     - No row held the 1% in-band error at 10 kHz, and the trim source's gm rises with the trim current, so a die with 25 uA of imbalance between the halves raises the loop gain.
+     - medium
+     - The locked row servo_error_10k, and an own row with +25 uA and -25 uA of imbalance at 600 ohm and 7 kohm. The imbalance comes from a bench resistor at the trim node, sized at each corner for 12.5 uA, which the NMOS mirror turns into 25 uA between the halves.
+     - servo_error_10k and servo_error_imbalance at the five corners in CI, and at the crossings
+     - fixed, 0.56% worst (ff_cold, -25 uA, 7 kohm)
+   * - P3
+     - Measurement windows of 10 us hold a tenth of a 10 kHz period, so a demodulated window depends on the phase of the sine.
+     - medium
+     - Windows of 100 us and nine frequencies that are multiples of 10 kHz, frame of 120 ms.
+     - the sequencer bench, which must check whole periods in every window
+     - not built yet, listed in the pending list
+   * - P4
+     - Only the leaves were extracted, so a swapped net or a heavy route between blocks would pass every row.
+     - high
+     - The top cell bedeit is drawn and has its own configuration of kind analog with DRC and LVS of the whole driver and zout_1mhz and zout_10mhz on its extracted netlist.
+     - signoff/bedeit_top.toml (LVS matches 141 devices and 8 ports; 168 kohm at 1 MHz and 20.2 kohm at 10 MHz worst)
+     - fixed
+
+Review of the first cut
+-----------------------
+
+The first cut was read and simulated on the schematic at the four locked corners of the time and at thirteen crossings. The fixes were made in the circuits, with no limit eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - THD at 1 MHz of -37.2 dB at fs, 85 C, 3.0 V with resistors high. M1 was 63 mV below saturation at the input trough there, while at sf, -20 C M2 had 1 mV left. A vdd-referred common mode has no window at both ends of the 0.4 V spread of the pfet threshold.
+     - high
+     - A 0.76 V level shift between M1's drain and M2's gate (20 uA in a res_high_po, bypassed by MIM), a cascode on M2 on the same gate line as the output copies' cascodes, and the common mode at vdd - 2.4 V. fs_hot is a locked corner.
+     - thd_1mhz and thd_10mhz at fs_hot in CI (-58.8 and -47.6 dB on the extracted leaves); headroom block bench, whose margins at ten corners and crossings are in the design notes (M1, M2 and the copies keep at least 108 mV); the 21 crossings
+     - fixed
+   * - V2
+     - The transconductance followed the NMOS to PMOS skew (1.267 mApp at sf, -20 C, 3.6 V, res low), because the copies sat at a fixed Vsd while M2's moved with the input.
+     - high
+     - M2 and its copies see the same cascode-held Vsd, and the cascode gates come from generators that track the mirror's Vdsat. The typical current is centred at 1.001 mApp.
+     - drive at the five corners in CI (0.843 to 1.186 mApp); drive at the crossings, including sf and ss at -20 C with resistors low at 3.0 and 3.6 V
+     - fixed on the schematic at ten corners and crossings; the crossings run on the drawn leaves is recorded in doc/crossings.md
+   * - V3
+     - Low-frequency output resistance of 207 to 511 kohm against 500 kohm, which takes 3.3% of the current into 7 kohm.
+     - high
+     - Longer output cascodes, more Vds on the mirror devices, stiff cascode gates, and the PMOS cascodes in wells tied to their sources (the well on vdd leaked at ss_cold). Own row zout_peak, the peak of \|Zout\| near the servo's resonance, which bounds the output resistance from below.
+     - zout_peak at the five corners in CI (761 kohm worst, ss_hot) and at the crossings
+     - fixed at the locked corners; 435 kohm at ff, 85 C, 3.0 V, res low on the schematic, listed as open
+   * - V4
+     - settle started with the 10 uF at vref and Cd preset on nominal devices, so its figure could not fail, and nothing judged the offset while driving.
+     - medium
+     - Own rows settle_mismatch and drive_offset over 20 fixed-seed mismatch samples, and the recorded first-reset run with 20 samples.
+     - settle_mismatch (1.54 mV worst) and drive_offset (-14.9 mV worst) in CI; ``make recorded``
+     - fixed
+   * - V5
+     - M2a and M2b were in input_stage and their copies in output_stage, so the PMOS mirror group could not be drawn in common centroid.
+     - high
+     - The copies moved into input_stage (a port change of both stages).
+     - the layout of input_stage, with M2a, M2b, XMpo and XMpb in one common-centroid row with dummies; its LVS
+     - fixed
+   * - V6
+     - fc at 7 kohm reached 1.44 kHz at sf, -20 C, 3.6 V, res low, over the plan's 1.4 kHz.
+     - low
+     - Accepted, with the figure held by servo_error_10k (at most 1%).
+     - servo_error_10k in CI; servo_fc_7k block row at the crossings
+     - accepted; see doc/crossings.md for the present figure
+   * - V7
+     - The trim's negative end reaches -45 uA at out at ss_cold against the plan's +/-50 uA.
+     - low
+     - Recorded over the corners; no sample came near it.
+     - servo_trim block row at the crossings; dc_error samples
+     - recorded, no sample near the end

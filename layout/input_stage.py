@@ -1,5 +1,3 @@
-"""Flipped follower pair with Rx, level shift, and the PMOS mirror group with its output copies."""
-
 from layout.common import HVI, NWELL, SUPPLY_WIDTH, Block, Part, extent, place_row
 
 NAME = "input_stage"

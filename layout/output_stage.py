@@ -1,5 +1,3 @@
-"""Wide-swing cascode output halves with their gate generators and the reset cut-off."""
-
 from layout.common import HVI, NWELL, SUPPLY_WIDTH, Block, Part, extent, place_row
 
 NAME = "output_stage"

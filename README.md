@@ -3,19 +3,21 @@
 bedeit is a current driver for an electrical impedance tomography front end on SKY130. It turns a differential input sine into a sinusoidal tissue current of 1 mApp, below 1% THD from 10 kHz to 10 MHz, and pushes it into 600 ohm to 7 kohm of tissue through an off-chip 10 uF blocking capacitor. The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high.
 
 ```
-                 +-------------+ gpa  +-------------------------+
-  vinp --------->| input_stage |----->| output_stage            |
-  vinn --------->| FVF pair, Rx| gpb  | PMOS cascode copy of gpa|--+--> out --||-- Rtissue -- vss
-                 +-------------+----->| NMOS diode + cascode    |  |     10 uF
-                        ^ ib_in       +-------------------------+  |
-  +------+              |                 ^ trim    ^ rsth/rsthb   |
-  | bias |--------------+---------------->| servo: divider k = 1/3, |
-  |      |  ib_out, ib_sv                 | OTA-C integrator, Ms5/6 |<-- vref
-  +------+                                +-------------------------+
+                 +--------------------------+ po   +------------------------+
+  vinp --------->| input_stage              |----->| output_stage           |
+  vinn --------->| FVF pair with level shift|      | PMOS output cascode    |--+--> out --||-- Rtissue -- vss
+                 | and cascoded M2, Rx,     | pbo  | NMOS diode + mirror    |  |     10 uF
+                 | PMOS copies of M2a, M2b  |----->| cascode gate lines     |  |
+                 +--------------------------+<-vbp-+------------------------+  |
+                        ^ ib_in                       ^ trim    ^ rsth/rsthb   |
+  +------+              |                         +---+---------+--------------+
+  | bias |--------------+------------------------>| servo: divider k = 1/3,    |
+  |      |  ib_out, ib_sv                         | OTA-C integrator, Ms5/6    |<-- vref
+  +------+                                        +----------------------------+
   rst (1.8 V) --> clamp: level shifter, rsth/rsthb, switch out to vref
 ```
 
-The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by Rx and an output mirror ratio of 2.
+The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by Rx and an output mirror ratio of 2. The copies of M2a and M2b sit in input_stage beside M2a and M2b, so that the four are drawn as one common-centroid group, and output_stage holds their cascodes and the NMOS half.
 
 ## Ports
 
@@ -24,7 +26,7 @@ The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by R
 | vdd | supply | 3.0 to 3.6 V | analog supply |
 | vccd | supply | 1.62 to 1.98 V | rst input buffer |
 | vss | ground | 0 V | common ground |
-| vinp, vinn | input | common mode vdd - 1.8 V, 0.5 Vpp differential for 1 mApp | input sine |
+| vinp, vinn | input | common mode vdd - 2.4 V, 0.5 Vpp differential for 1 mApp | input sine |
 | vref | input | vdd/2 | output DC level |
 | rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
 | out | output | vref +/- 0.8 V | current into the blocking capacitor |
