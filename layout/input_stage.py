@@ -37,10 +37,7 @@ def build(library, names):
     device = {key: library[name] for key, name in names.items()}
 
     def pfet(key, gate, source, drain, bulk=None, gap=1.0):
-        nets = {"gate": gate, "source": source, "drain": drain}
-        if bulk:
-            nets["bulk"] = bulk
-        return Part(device[key], "mos", gap=gap, **nets)
+        return Part(device[key], "mos", gap=gap, gate=gate, source=source, drain=drain, bulk=bulk)
 
     def dummy(net, gap=1.0, key="follower_dummy"):
         return pfet(key, net, net, net, gap=gap)

@@ -46,10 +46,7 @@ def build(library, names):
     device = {key: library[name] for key, name in names.items()}
 
     def mos(key, gate, source, drain, bulk=None, gap=1.0):
-        nets = {"gate": gate, "source": source, "drain": drain}
-        if bulk:
-            nets["bulk"] = bulk
-        return Part(device[key], "mos", gap=gap, **nets)
+        return Part(device[key], "mos", gap=gap, gate=gate, source=source, drain=drain, bulk=bulk)
 
     widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH, "out": 1.0}
     channel = Block.channel_height(NETS, widths) + 2.0
