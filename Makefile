@@ -42,13 +42,14 @@ signoff: layout
 
 # LONG RUNS
 # These stay out of CI. Each leaves report.json and spec/table.md in its folder.
-crossings:
+crossings: layout
 	signoff run crossings/crossings.toml -j $(JOBS) --out build/signoff/crossings
+	signoff run crossings/crossings_schematic.toml -j $(JOBS) --out build/signoff/crossings_schematic
 
-mismatch:
+mismatch: layout
 	signoff run crossings/mismatch.toml -j $(JOBS) --out build/signoff/mismatch
 
-recorded:
+recorded: layout
 	signoff run crossings/recorded.toml -j $(JOBS) --out build/signoff/recorded
 
 clean:

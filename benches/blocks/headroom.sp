@@ -93,5 +93,14 @@ let headroom = abs(@m.xdut.xoutput.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - ab
 meas tran worst_mnc min headroom from=10u to=12u
 let margin_mnc_mv = worst_mnc*1e3
 echo "margin_mnc_mv = $&margin_mnc_mv"
+* smallest margin of the followers, M2 and the mirror devices, which must keep 0.1 V
+let stage_margin_mv = margin_m1a_mv
+foreach name m1b m2a m2b mpo mpb mnd mno
+  let candidate = margin_{$name}_mv
+  if candidate < stage_margin_mv
+    let stage_margin_mv = candidate
+  end
+end
+echo "stage_margin_mv = $&stage_margin_mv"
 .endc
 .end
