@@ -33,26 +33,29 @@ The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by R
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` on this commit over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic, which carries no wiring capacitance between them. The extracted top cell is judged on its own (see Layout below). The worst column names the corner where it was found.
+The figures below come from `signoff run signoff/bedeit.toml` at commit 9b1b91d over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic, which carries no wiring capacitance between them. The extracted top cell is judged on its own (see Layout below). The worst column names the corner where it was found.
 
 | Row | Limit | Typical (tt) | Worst over the corners | Bench |
 |---|---|---|---|---|
-| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 1.003 mApp | 0.844 mApp (fs_hot), 1.187 mApp (ff_cold) | drive |
+| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 1.001 mApp | 0.843 mApp (fs_hot), 1.186 mApp (ff_cold) | drive |
 | supply power | at most 15 mW at tt | 7.32 mW | | drive |
-| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -62.1 dB | -58.9 dB (fs_hot) | thd_1mhz |
-| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -47.4 dB | -44.6 dB (ss_cold) | thd_10mhz |
-| swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.04 Vpp | 1.47 Vpp (ss_hot), stretch missed | swing |
-| output impedance at 1 MHz | at least 50 kohm | 182 kohm | 176 kohm (fs_hot) | zout |
-| output impedance at 10 MHz | at least 5 kohm | 22.3 kohm | 21.2 kohm (ff_cold) | zout |
-| peak of the output impedance below 1 MHz (own row) | at least 500 kohm | 1029 kohm | 782 kohm (ss_hot) | zout |
-| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.27 mV | 0.58 mV (fs_hot) | settle |
-| DC error from vref, 20 mismatch samples | at most 30 mV | | 14.6 mV (tt, sample 19) | dc_error |
+| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -61.9 dB | -58.8 dB (fs_hot) | thd_1mhz |
+| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -47.3 dB | -44.4 dB (ss_cold), stretch met | thd_10mhz |
+| swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.06 Vpp | 1.50 Vpp (ss_hot), stretch missed | swing |
+| output impedance at 1 MHz | at least 50 kohm | 180 kohm | 174 kohm (fs_hot) | zout |
+| output impedance at 10 MHz | at least 5 kohm | 22.0 kohm | 20.9 kohm (ff_cold) | zout |
+| peak of the output impedance below 1 MHz (own row) | at least 500 kohm | 986 kohm | 761 kohm (ss_hot) | zout |
+| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.27 mV | 0.59 mV (fs_hot) | settle |
+| settling error, 20 mismatch samples (own row) | at most 50 mV | | 1.54 mV (tt, sample 19) | settle |
+| DC level while driving 10 kHz into 600 ohm, 20 mismatch samples (own row) | -30 to 30 mV | | -14.9 mV (tt, sample 19) | settle |
+| DC error from vref, 20 mismatch samples | at most 30 mV | | 14.8 mV (tt, sample 19) | dc_error |
 | servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 76.1 deg (600 ohm) | 69.3 deg (fs_hot, 600 ohm) | servo_pm |
 | 10 kHz error caused by the servo loop | at most 1% | 0.12% (7 kohm) | 0.51% (ff_cold, 7 kohm) | servo_pm |
+| the same with 25 uA of imbalance between the halves either way (own row) | at most 1% | 0.14% (7 kohm) | 0.56% (ff_cold, -25 uA, 7 kohm) | servo_imbalance |
 | overshoot of the Rx current for a small step | at most 20% | 0.006% | 0.07% (ss_cold) | input_step |
 | bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) | startup |
 
-Every row that is built is met. The swing stretch is missed at ss_hot (1.47 Vpp) and fs_hot (1.49 Vpp). The run ends SIGNOFF OPEN because the model and the sequencer are not built yet, so their rows are not measured. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
+Every row that is built is met. The swing stretch is missed at ss_hot (1.50 Vpp) and fs_hot (1.52 Vpp). The run ends SIGNOFF OPEN because the model and the sequencer are not built yet, so their rows are not measured. The same rows at 21 crossings of process, supply, temperature and passives, with 50 mismatch samples, and the review's long runs are in doc/crossings.md. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -61,7 +64,7 @@ Every row that is built is met. The swing stretch is missed at ss_hot (1.47 Vpp)
     make test     # pytest, then signoff run on each configuration in signoff/
     make crossings mismatch recorded   # long runs outside CI, results in doc/crossings.md
 
-`make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. servo_ota needs `--schematic`, because it places the servo's integrator alone, which the flat extracted servo does not hold. `signoff run` also plants one fault, a bias without its start-up device, and expects the startup row to fail.
+`make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. servo_ota needs `--schematic`, because it places the servo's integrator alone, which the flat extracted servo does not hold. `signoff run` also plants two faults: a bias without its start-up device, which must fail the startup row (signoff/bedeit.toml), and a clamp layout whose NMOS switch gate sits on rsthb, which must fail LVS (signoff/clamp.toml).
 
 ## Tools
 
@@ -94,11 +97,11 @@ Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell
 | bias | 15941 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
 | clamp | 2180 | largest on-resistance (clamp_op), at most 2 kohm | 1.359 kohm (ss_cold) |
 | servo | 36359 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
-| input_stage | 19205 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.852 mS (fs_hot), 1.194 mS (ff_cold) |
-| output_stage | 21749 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.991 (ff_cold), 1.995 (ss_cold) |
-| bedeit | 141513 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 168.8 kohm (fs_hot), 20.19 kohm (ff_cold) |
+| input_stage | 19027 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.851 mS (fs_hot), 1.194 mS (ff_cold) |
+| output_stage | 21565 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.990 (ff_cold), 1.995 (ss_cold) |
+| bedeit | 141183 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 166.9 kohm (fs_hot), 19.90 kohm (ff_cold) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The drawn driver is 0.141 mm2, over the plan's 0.08 mm2; the five leaves alone take 0.095 mm2, and the item stands in signoff/pending.
 
 The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as 4 um straps. The servo's channel sits just under the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
 
@@ -113,5 +116,7 @@ Matching and wells:
 - The servo's pfet load is four units of 6/8 in common centroid with dummies tied to vdd, and the sink units sit around the bias diode units.
 - The bias mirror and cascode devices are split into single fingers in common-centroid order (MP1, MP2, MPI, MPO, MPS, then the same in reverse), and the two MN1 fingers sit among the sixteen MN2 fingers.
 - Each servo trim unit and the replica have their own n-well, tied to their source as in the schematic.
+- In input_stage the follower pair is interleaved by whole wells (xa, xb, xa), because each follower sits in a well on its own source, with Rx centred under it between dummy stripes. M2a, M2b and their copies XMpo and XMpb are 20 units of two 20 um fingers in one row with an end dummy on each side, in an order mirrored about its centre, so that the four centroids coincide.
+- In output_stage the NMOS diode and its copy (XMnd, XMno) are six units in the order no nd no, no nd no with a dummy at each end. The PMOS cascodes, their generator diodes and the M2 cascodes each sit in an n-well tied to their source, as in the schematics.
 
 The servo's 1 Mohm units are drawn as eight stripes of 125 um in series (see the servo's design notes), and its 23 pF Cd is sixteen plates of 26.64 um on one met3 bottom plate. Cd lies over the bodies of the 0.35 um resistor stripes, whose ends stay outside it, so the divider, degeneration and load resistors see the vdd plate above them. The extraction includes that capacitance.
