@@ -35,10 +35,16 @@ set amp_value = "$&amp_set"
 alterparam amp = $amp_value
 reset
 
-* The run starts from the operating point without signal, where the servo is settled, so the
-* output's first value is the level without signal.
-tran 0.1u $&stop 0 0.1u
-let out_quiet = v(out)[0]
+* The level without signal is the operating point, where the servo is settled. reset drops the
+* save list, so it is given again, and only the second half of the run is kept. Keeping every node
+* of the extracted leaves over 200 ms ran ngspice out of memory.
+save out vsense#branch
+op
+let quiet_value = v(out)
+set out_quiet_value = "$&quiet_value"
+let keep = stop/2 - 1u
+tran 0.1u $&stop $&keep 0.1u
+let out_quiet = $out_quiet_value
 let last = stop - 10u
 let half = stop/2
 let half_end = half + 10u
