@@ -46,7 +46,7 @@ XMpbc trim vbp pbo pbo sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=4
 
 * NMOS HALF
 XMndc trim vbn nd vss sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ diode branch cascode
-XMnd nd trim vss vss sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 330 uA diode
+XMnd nd trim vss vss sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 360 uA diode
 XMno no trim vss vss sky130_fd_pr__nfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ alpha 2 copy
 XMnc out vbno no vss sky130_fd_pr__nfet_g5v0d10v5 W=320 L=2 nf=16 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ cascode, L 2 for the output resistance
 
@@ -60,7 +60,7 @@ XCbn vbno vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * vbp is shared by the M2 cascodes and the trim branch cascode. Without these capacitors trim
 * moved vbp through Cgd, the M2 cascodes passed it to the followers, and the second harmonic
 * at 10 MHz rose to -39 dBc.
-XCvbp_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 3.6 pF against about 35 kohm of generator
+XCvbp_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 3.6 pF against about 30 kohm of generator
 XCvbp_2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ same hold as the output cascode gates
 .ends output_stage
