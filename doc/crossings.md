@@ -99,9 +99,9 @@ crossings/recorded.toml holds the long runs that the design review asked for (R2
 | Settling after a first reset of 0.5 s that charges the 10 uF from 0 V, 10 kHz at 1 mApp into 600 ohm, 20 samples | settle_first_reset.sp (bench first_reset) | at most 50 mV, 10 ms after release | 1.54 mV | tt, sample 19 |
 | DC level 45 ms after that release | same | -30 to 30 mV | -14.9 mV (greatest 5.2) | tt, sample 19 |
 | Release from a first reset of 0.5 s into 7 kohm, 10 kHz at 0.15 mApp (1.05 Vpp at out) | settle_first_reset.sp (bench release_7k) | at most 50 mV, 10 ms after release | 0.009 mV | ss_cold |
-| DC shift of out while driving 1.2 Vpp at 100 kHz into 7 kohm, 200 ms after the signal starts, against the level without signal | dc_shift.sp | under 10 mV either way | DC_SHIFT_RESULT | DC_SHIFT_WHERE |
+| DC shift of out while driving 1.2 Vpp at 100 kHz into 7 kohm, 200 ms after the signal starts, against the level without signal | dc_shift.sp | under 10 mV either way | -2.67 mV | ss_cold |
 
-DC_SHIFT_NOTE
+All four rows are met. In the run of `make recorded` the DC-shift runs ran out of memory at four corners, because the deck lost its save list at `reset` and kept every node of the extracted leaves. After the fix (commit d1ef5a3) the DC-shift row was run alone with `signoff sim crossings/recorded.toml dc_shift -j 5`, which took 15 minutes, and the table gives that run. The shift moved by less than 0.03 mV between 100 ms and 200 ms at every corner, and out reached 1.193 to 1.200 Vpp.
 
 Notes on the runs:
 
