@@ -88,7 +88,7 @@ The output bench also prints the output resistance at out with both halves on, 8
 - **A row parameter used only inside an expression was refused.** signoff stops when a deck never writes `{NAME}` for a parameter that a row sets, and `{first_reset + after_release}` does not count. Each row parameter now has its own `.csparam`, and the sum is formed in the control block.
 - **Release into 7 kohm drove 0.34 mApp instead of 0.15 mApp at tt.** The short run that sets the input started at the nominal input, which asks for 7 Vpp at out into 7 kohm, so the measured current was clipped and the scaled input came out 2.3 times too large. The settle check refused the run because the current was not within 10% of its target. The short run now starts at the input for the target current.
 - **Three decks kept the old input common mode.** The first-reset, DC-shift and imbalance decks were written while the common mode moved from vdd - 1.8 V to vdd - 2.4 V, and they still set vdd - 1.8 V, so their first runs drove the followers 0.6 V off their window. The common mode is now the parameter input_cm of benches/fixture.spice, which every deck that drives the inputs uses (startup.sp, which ramps the supply, repeats the 2.4 V in its behavioural source).
-- **DC-shift run killed at its time limit.** With the extracted leaves, 200 ms of 1.2 Vpp at 100 kHz with a 0.1 us step took more than the 20 minutes that the bench allowed (ngspice exit code -9 at four of five corners). The bench now allows 90 minutes.
+- **DC-shift run killed by the kernel.** With the extracted leaves, 200 ms of 1.2 Vpp at 100 kHz ended with ngspice exit code -9 at four of five corners, and the kernel log showed each run out of memory at 6 to 11 GB. The deck's save list does not survive `reset`, so every node of the extracted leaves was kept at every 0.1 us step. The deck now gives the save list again after `reset`, takes the level without signal from an operating point, and keeps only the second half of the run (48 MB per run). The bench also allows 90 minutes.
 
 ## Servo
 
