@@ -1,0 +1,103 @@
+// Behavioural model of the bedeit current driver.
+`include "disciplines.vams"
+`include "constants.vams"
+
+module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
+    inout vdd, vccd, vss, vinp, vinn, vref, rst, out;
+    electrical vdd, vccd, vss, vinp, vinn, vref, rst, out;
+    electrical yp, yn;  // input as each half passes it on, in volts of vinp - vinn
+    electrical cd;      // integrator voltage, counted from its preset
+
+    // HALVES
+    // Each half is a transconductance with static and charge-like (ddt) distortion, followed
+    // by its own pole. Even orders cancel only while the two halves move together.
+    parameter real gp = 1e-3;               // PMOS half, A/V
+    parameter real b2p = 0.0;               // 1/V
+    parameter real b3p = 0.0;               // 1/V^2
+    parameter real q2p = 0.0;               // s/V
+    parameter real q3p = 0.0;               // s/V^2
+    parameter real fpp = 300e6 from (0:inf);
+    parameter real gn = 1e-3;               // NMOS half
+    parameter real b2n = 0.0;
+    parameter real b3n = 0.0;
+    parameter real q2n = 0.0;
+    parameter real q3n = 0.0;
+    parameter real fpn = 300e6 from (0:inf);
+    parameter real ip0 = 700e-6;            // quiescent current of each half
+    parameter real iimb = 0.0;              // DC imbalance of the halves at the preset trim
+    parameter real vkp = 0.2 from (0:inf);  // knee of the PMOS half below vdd
+    parameter real vkn = 0.2 from (0:inf);  // knee of the NMOS half above vss
+
+    // OUTPUT NODE
+    parameter real rout = 1e6 from (0:inf);
+    parameter real r2 = 0.0;                // A/V^2
+    parameter real r3 = 0.0;                // A/V^3
+    parameter real cout = 1e-12 from [0:inf);
+
+    // SERVO
+    parameter real gs = 1e-7 from (0:inf);       // integrator current per volt of out - vref
+    parameter real ios = 1e-6 from (0:inf);      // integrator's largest output current
+    parameter real vos = 0.0;                    // out - vref where the integrator gives no current
+    parameter real cint = 20e-12 from (0:inf);   // Cd
+    parameter real rint = 1e9 from (0:inf);      // integrator output resistance, the leak
+    parameter real gtrim = 100e-6 from (0:inf);  // output current per volt on Cd
+    parameter real itrim = 60e-6 from (0:inf);   // largest trim current at the output
+    parameter real vcd_low = -1.0;               // swing of Cd about its preset
+    parameter real vcd_high = 1.0;
+    parameter real rswing = 1e3 from (0:inf);    // beyond the swing
+
+    // RESET
+    parameter real ron = 1e3 from (0:inf);       // clamp from out to vref
+    parameter real rpreset = 10e3 from (0:inf);  // switch from Cd to its preset
+    parameter real vrst = 0.02 from (0:inf);     // width of the rst threshold at vccd/2
+
+    // SUPPLIES
+    parameter real idd_on = 2e-3;
+    parameter real idd_reset = 1e-3;
+    parameter real iccd = 0.0;
+
+    real on, x, up, un, ip, in, vcd, error, beyond, trim, v;
+
+    analog begin
+        on = 0.5*(1 - tanh((V(rst, vss) - 0.5*V(vccd, vss))/vrst));
+
+        // halves
+        x = V(vinp, vinn);
+        up = x + b2p*x*x + b3p*x*x*x + ddt(q2p*x*x + q3p*x*x*x);
+        un = x + b2n*x*x + b3n*x*x*x + ddt(q2n*x*x + q3n*x*x*x);
+        I(yp) <+ V(yp) - up;
+        I(yp) <+ ddt(V(yp))/(`M_TWO_PI*fpp);
+        I(yn) <+ V(yn) - un;
+        I(yn) <+ ddt(V(yn))/(`M_TWO_PI*fpn);
+
+        // servo integrator
+        vcd = V(cd);
+        error = V(out, vref) - vos;
+        I(cd) <+ ios*tanh(gs*error/ios) + vcd/rint;
+        I(cd) <+ cint*ddt(vcd);
+        I(cd) <+ (1 - on)*vcd/rpreset;
+        beyond = 0.0;
+        if (vcd > vcd_high)
+            beyond = (vcd - vcd_high)/rswing;
+        else if (vcd < vcd_low)
+            beyond = (vcd - vcd_low)/rswing;
+        I(cd) <+ beyond;
+        trim = itrim*tanh(gtrim*vcd/itrim);
+
+        // output halves, each losing its current near its rail, both cut off in reset
+        ip = tanh(V(vdd, out)/vkp)*(ip0 + gp*V(yp));
+        in = tanh(V(out, vss)/vkn)*(ip0 - iimb - gn*V(yn) - trim);
+        I(vdd, out) <+ on*ip;
+        I(out, vss) <+ on*in;
+
+        // output node and clamp
+        v = V(out, vref);
+        I(out, vref) <+ v/rout + r2*v*v + r3*v*v*v;
+        I(out, vss) <+ cout*ddt(V(out, vss));
+        I(out, vref) <+ (1 - on)*v/ron;
+
+        // supplies, less the halves' own current
+        I(vdd, vss) <+ on*(idd_on - ip0) + (1 - on)*idd_reset;
+        I(vccd, vss) <+ iccd;
+    end
+endmodule
