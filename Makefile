@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TABLES := build/gmid/pfet_g5v0d10v5_tt.npz
 JOBS ?= 3
 
-.PHONY: all tables sizing layout drive test pytest signoff crossings mismatch recorded clean
+.PHONY: all tables sizing layout model drive test pytest signoff crossings mismatch recorded model-check model-thd frame clean
 
-all: tables sizing layout drive
+all: tables sizing layout model drive
 
 tables: $(TABLES)
 
@@ -23,6 +23,13 @@ sizing: tables
 # leaf blocks and the top cell, build/gds/{cell}.gds
 layout:
 	$(PYTHON) layout/build.py --out build/gds
+
+# Verilog-A model; the model bench compiles its own copy in its run folder
+model: build/model/bedeit.osdi
+
+build/model/bedeit.osdi: model/bedeit.va
+	mkdir -p build/model
+	openvaf model/bedeit.va -o $@
 
 # the driver at the typical corner, with the drawn leaves extracted
 drive: layout
@@ -51,6 +58,13 @@ mismatch: layout
 
 recorded: layout
 	signoff run crossings/recorded.toml -j $(JOBS) --out build/signoff/recorded
+
+# Records on the Verilog-A model, fitted at each corner by the model bench, in build/records.
+model-check: layout
+	$(PYTHON) -m bedeit.records check --corners tt ss_hot ss_cold ff_cold fs_hot
+
+model-thd: layout
+	$(PYTHON) -m bedeit.records thd --corners tt ss_cold fs_hot
 
 clean:
 	rm -rf build

@@ -174,15 +174,9 @@ def fit_path(folder, common, preset, vdd, span):
     fpp = pole(pmos[at] / pmos[0], frequency[at], "PMOS half")
     fpn = pole(nmos[at] / nmos[0], frequency[at], "NMOS half")
 
-    # output admittance at vref
+    # output admittance at vref: conductance, capacitance, and a series RC for the cascode sources
     output = columns(folder / "out_ac.dat", 3)
-    admittance = -(output[:, 1] + 1j * output[:, 2])
-    frequency = output[:, 0]
-    rout = 1 / admittance[0].real
-    at = np.argmin(abs(frequency - 10e6))
-    cout = admittance[at].imag / (2 * np.pi * frequency[at])
-    if not (rout > 0 and cout > 0):
-        raise MeasurementError("path: the output shows no positive resistance and capacitance")
+    rout, cout, cbranch, rbranch = admittance_fit(output[:, 0], -(output[:, 1] + 1j * output[:, 2]))
 
     # output range: each half's current against the output level, at zero input
     swept = columns(folder / "range.dat", 4)
@@ -211,10 +205,33 @@ def fit_path(folder, common, preset, vdd, span):
     return {
         "gp": gp, "b2p": b2p, "b3p": b3p, "fpp": fpp, "gn": gn, "b2n": b2n, "b3n": b3n, "fpn": fpn,
         "ip0": p0, "iimb": iout0 * 1e-6, "amplitude": amplitude,
-        "rout": rout, "r2": r2, "r3": r3, "cout": cout, "vkp": vkp, "vkn": vkn,
+        "rout": rout, "r2": r2, "r3": r3, "cout": cout, "cb": cbranch, "rb": rbranch, "vkp": vkp, "vkn": vkn,
         "gtrim": gtrim, "itrim": itrim_max,
         "idd_on": idd_on * 1e-6, "idd_reset": idd_reset * 1e-6, "iccd": iccd * 1e-6,
     }
+
+
+def admittance_fit(frequency, admittance):
+    """G0, C and a series R-C branch: Y = G0 + jwC + jwCb/(1 + jw Rb Cb), from 100 kHz to 30 MHz."""
+    conductance = admittance[0].real
+    if not conductance > 0:
+        raise MeasurementError("path: the output shows no positive conductance")
+    band = (frequency >= 1e5) & (frequency <= 3e7)
+    omega = 2 * np.pi * frequency[band]
+    rest = admittance[band] - conductance
+    best = None
+    for tau in np.logspace(-10, -6, 401):
+        basis = np.column_stack([1j * omega, 1j * omega / (1 + 1j * omega * tau)])
+        matrix = np.vstack([basis.real, basis.imag])
+        target = np.concatenate([rest.real, rest.imag])
+        solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+        error = np.sum(np.abs(basis @ solution - rest) ** 2 / np.abs(admittance[band]) ** 2)
+        if solution.min() > 0 and (best is None or error < best[0]):
+            best = (error, tau, solution)
+    if best is None:
+        raise MeasurementError("path: no positive capacitances fit the output admittance")
+    _, tau, (capacitance, branch) = best
+    return 1 / conductance, capacitance, branch, tau / branch
 
 
 def polynomial(x, y):
@@ -247,6 +264,17 @@ def knee(distance, fraction, name):
     return float(best)
 
 
+def branch_current(time, level, capacitance, resistance, freq):
+    """Current of the series R-C branch driven by the periodic output level, harmonic by harmonic."""
+    omega = 2 * np.pi * freq
+    current = np.zeros_like(time)
+    for order in range(1, 6):
+        phasor = 2 * np.mean(level * np.exp(-1j * order * omega * time))
+        admittance = 1j * order * omega * capacitance / (1 + 1j * order * omega * resistance * capacitance)
+        current += np.real(phasor * admittance * np.exp(1j * order * omega * time))
+    return current
+
+
 def fit_charge(folder, common, preset, vdd, params, freq, rload):
     """Charge-like distortion of each half from its harmonics into a load, over what the static terms give."""
     amplitude = params["amplitude"]
@@ -262,7 +290,7 @@ def fit_charge(folder, common, preset, vdd, params, freq, rload):
     time, sense, pmos, out = time[last][:-1], sense[last][:-1], pmos[last][:-1], out[last][:-1]
     level = out - vdd / 2
     node = (level / params["rout"] + params["r2"] * level ** 2 + params["r3"] * level ** 3
-            + params["cout"] * np.gradient(out, time))
+            + params["cout"] * np.gradient(out, time) + branch_current(time, level, params["cb"], params["rb"], freq))
     push = sense + node
     nmos = push - pmos
 
@@ -281,7 +309,7 @@ def fit_charge(folder, common, preset, vdd, params, freq, rload):
 
 # MODEL CARD
 CARD = ["gp", "b2p", "b3p", "q2p", "q3p", "fpp", "gn", "b2n", "b3n", "q2n", "q3n", "fpn", "ip0", "iimb",
-        "vkp", "vkn", "rout", "r2", "r3", "cout", "gs", "ios", "vos", "cint", "rint", "gtrim", "itrim",
+        "vkp", "vkn", "rout", "r2", "r3", "cout", "cb", "rb", "gs", "ios", "vos", "cint", "rint", "gtrim", "itrim",
         "vcd_low", "vcd_high", "ron", "rpreset", "idd_on", "idd_reset", "iccd"]
 
 
@@ -302,7 +330,7 @@ def compile_model(folder):
 
 
 # COMPARISON
-def driver_deck(bench, header, netlist, model=None):
+def driver_deck(bench, header, netlist, model=None, wave=None):
     """A driver bench on the transistors, or on the model when model gives its OSDI file and card."""
     text = (ROOT / "benches" / bench).read_text()
     top = "\n".join([".include ../cells/bedeit.spice", ".include fixture.spice"])
@@ -316,8 +344,10 @@ def driver_deck(bench, header, netlist, model=None):
                   f".include {ROOT / 'model' / 'bedeit.spice'}"]
     driver.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
     text = text.replace(top, "\n".join(driver))
+    if wave is None:
+        return text
     head, tail = text.rsplit("\n.endc", 1)
-    return head + "\nwrdata compare.dat i(vsense)\n.endc" + tail
+    return head + f"\nwrdata {wave}\n.endc" + tail
 
 
 def compare(folder, header, netlist, model):
@@ -326,7 +356,8 @@ def compare(folder, header, netlist, model):
     figures = {}
     for name, chosen in (("transistors", None), ("model", model)):
         where = folder / name
-        printed = run_deck(driver_deck("drive.sp", header, netlist, chosen), where, "drive")
+        printed = run_deck(driver_deck("drive.sp", header, netlist, chosen, wave="compare.dat i(vsense)"),
+                           where, "drive")
         (amplitude,) = need(printed, ["iout_mapp"], f"drive on the {name}")
         wave = columns(where / "compare.dat", 2)
         figures[name] = (amplitude, thd(wave[:, 0], wave[:, 1], 1e6, 5, harmonics=5, end=12e-6).thd_db)
@@ -370,6 +401,8 @@ def main(argv=None):
         "pole_nmos_half_mhz": params["fpn"] / 1e6,
         "rout_kohm": params["rout"] / 1e3,
         "cout_pf": params["cout"] * 1e12,
+        "cout_branch_pf": params["cb"] * 1e12,
+        "rout_branch_kohm": params["rb"] / 1e3,
         "imbalance_ua": params["iimb"] * 1e6,
         "integrator_gm_ns": params["gs"] * 1e9,
         "offset_mv": params["vos"] * 1e3,

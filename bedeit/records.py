@@ -1,6 +1,7 @@
 import argparse
 import csv
 import os
+import re
 import shlex
 import subprocess
 import sys
@@ -11,12 +12,23 @@ import numpy as np
 
 from bedeit.errors import MeasurementError
 from bedeit.harmonics import thd
-from bedeit.model_fit import FIGURE, ROOT, columns, driver_deck, run_deck
+from bedeit.model_fit import FIGURE, ROOT, columns, driver_deck, input_cm, run_deck
+from bedeit.waveform import read_wrdata
 
 CONFIG = ROOT / "signoff" / "bedeit.toml"
 CHECKED = ["thd_1mhz", "thd_10mhz", "zout", "settle", "servo_pm", "dc_error", "swing"]
+VARIANTS = {"servo_pm": [{"rtissue": 600}, {"rtissue": 7000}]}
 FREQUENCIES = [10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6]
 LOADS = [(600, 1e-3), (1000, 1e-3), (7000, 1e-3), (7000, 1.2 / 7000)]
+
+# FRAME
+# 600 ohm at the nominal input, and 7 kohm at the input for 1.2 Vpp.
+FRAME_LOADS = [(600, 0.125), (7000, 0.125 * 1.2 / 7)]
+WINDOW = 100e-6
+WINDOWS = 32
+LEVEL_MV = 50
+SPREAD = 0.01
+PRESENT = 0.9
 
 
 # FITTED MODEL
@@ -41,11 +53,14 @@ def bench_entry(name):
     raise MeasurementError(f"no bench {name} in {CONFIG.name}")
 
 
-def run_bench(name, fit, folder, on_model):
+def run_bench(name, fit, folder, on_model, params=None):
     """One driver bench on the transistors or on the model, with its post script when it has one."""
     bench = bench_entry(name)
     model = (fit / "bedeit.osdi", fit / "bedeit_fitted.lib") if on_model else None
     text = driver_deck(Path(bench["deck"]).name, fit / "header.spice", fit / "cells.spice", model)
+    if params:
+        title, rest = text.split("\n", 1)
+        text = title + "\n" + "".join(f".param {key}={value}\n" for key, value in params.items()) + rest
     figures = run_deck(text, folder, name)
     if "post" in bench:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VCCD=vccd(fit))
@@ -73,15 +88,18 @@ def check(arguments):
     for corner in arguments.corners:
         fit = fitted(corner, arguments.out)
         for name in arguments.benches:
-            results = {}
-            for side in ("transistors", "model"):
-                folder = arguments.out / f"check_{corner}" / name / side
-                results[side] = run_bench(name, fit, folder, side == "model")
-            for figure in sorted(set(results["transistors"]) & set(results["model"])):
-                rows.append([corner, name, figure, results["transistors"][figure], results["model"][figure]])
-                print(f"{corner:8s} {name:10s} {figure:24s} {results['transistors'][figure]:12.5g} "
-                      f"{results['model'][figure]:12.5g}", flush=True)
-    write_csv(arguments.out / "model_check.csv", ["corner", "bench", "figure", "transistors", "model"], rows)
+            for params in VARIANTS.get(name, [{}]):
+                label = name + "".join(f"_{key}{value}" for key, value in params.items())
+                results = {}
+                for side in ("transistors", "model"):
+                    folder = arguments.out / f"check_{corner}" / label / side
+                    results[side] = run_bench(name, fit, folder, side == "model", params)
+                for figure in sorted(set(results["transistors"]) & set(results["model"])):
+                    rows.append([corner, label, figure, results["transistors"][figure], results["model"][figure]])
+                    print(f"{corner:8s} {label:16s} {figure:24s} {results['transistors'][figure]:12.5g} "
+                          f"{results['model'][figure]:12.5g}", flush=True)
+    write_csv(arguments.out / f"model_check_{'_'.join(arguments.corners)}.csv",
+              ["corner", "bench", "figure", "transistors", "model"], rows)
 
 
 def sweep(arguments):
@@ -119,6 +137,117 @@ def thd_point(fit, folder, freq, rtissue, target):
     return result.thd_db, 2e3 * result.fundamental
 
 
+def frequency_table():
+    """Frequencies of the sequencer's index, from its package."""
+    text = (ROOT / "rtl" / "sequencer_pkg.sv").read_text()
+    body = re.search(r"function automatic int unsigned frequency_10khz.*?endcase", text, re.DOTALL)
+    unit = re.search(r"FREQUENCY_UNIT_HZ\s*=\s*([0-9_]+)", text)
+    if not body or not unit:
+        raise MeasurementError("rtl/sequencer_pkg.sv has no frequency table")
+    entries = re.findall(r"^\s*(\d+)\s*:\s*return\s+(\d+)\s*;", body.group(0), re.MULTILINE)
+    table = {int(index): int(value) * int(unit.group(1).replace("_", "")) for index, value in entries}
+    if sorted(table) != list(range(len(table))) or not table:
+        raise MeasurementError("the frequency table does not count up from index 0")
+    return [table[index] for index in range(len(table))]
+
+
+def frame(arguments):
+    table = frequency_table()
+    summary = []
+    for corner in arguments.corners:
+        fit = fitted(corner, arguments.out)
+        for rtissue, amplitude in FRAME_LOADS:
+            folder = arguments.out / f"frame_{corner}" / f"r{rtissue}"
+            folder.mkdir(parents=True, exist_ok=True)
+            vvp = folder / "sequencer.vvp"
+            sources = [ROOT / "rtl" / "sequencer_pkg.sv", ROOT / "rtl" / "sequencer.sv",
+                       ROOT / "model" / "records" / "sequencer_cosim.sv"]
+            result = subprocess.run(["iverilog", "-g2012", "-s", "sequencer_cosim", "-o", str(vvp)]
+                                    + [str(path) for path in sources], capture_output=True, text=True)
+            if result.returncode != 0:
+                raise MeasurementError(f"iverilog: {result.stderr.strip()[-300:]}")
+            choice = " : ".join(f"v(index) < {index + 0.5} ? {value:g}" for index, value in enumerate(table[:-1]))
+            values = {"OSDI": fit / "bedeit.osdi", "HEADER": fit / "header.spice", "CARD": fit / "bedeit_fitted.lib",
+                      "DRIVER": ROOT / "model" / "bedeit.spice", "INPUT_CM": f"{input_cm(supply(fit)):.6g}",
+                      "AMPLITUDE": f"{amplitude:g}", "VVP": vvp, "VCCD": vccd(fit),
+                      "TABLE": f"({choice} : {table[-1]:g})", "RTISSUE": f"{rtissue:g}",
+                      "STEP": arguments.step, "STOP": arguments.stop, "START": arguments.start,
+                      "MAXSTEP": arguments.max_step}
+            text = (ROOT / "model" / "records" / "frame.sp").read_text()
+            for key, value in values.items():
+                text = text.replace(f"@{key}@", str(value))
+            run_deck(text, folder, "frame")
+            wave = read_wrdata(folder / "frame.dat")
+            nominal = 2e3 * amplitude * (card_value(fit, "gp") + card_value(fit, "gn"))
+            rows, failures = frame_windows(wave, table, nominal)
+            write_csv(folder / "windows.csv",
+                      ["slot", "window", "freq_hz", "start_s", "iout_mapp", "level_mv", "failed"], rows)
+            release = edges(wave.scale, wave["v(rst)"] / float(vccd(fit)), False)[0]
+            first_reset = 1e3 * (np.interp(release, wave.scale, wave["v(out)"] - wave["v(vref)"]))
+            summary.append([corner, rtissue, amplitude, release, first_reset, len(rows), failures])
+            print(f"{corner:8s} {rtissue:6d} ohm: first release at {release:.6f} s with out {first_reset:.2f} mV "
+                  f"from vref, {len(rows)} windows, {failures} failed", flush=True)
+    write_csv(arguments.out / "frame_summary.csv",
+              ["corner", "rtissue_ohm", "input_amplitude_v", "first_release_s", "first_reset_error_mv", "windows",
+               "failed"], summary)
+
+
+def card_value(fit, name):
+    for line in (fit / "bedeit_fitted.lib").read_text().splitlines():
+        if line.startswith(f"+ {name}="):
+            return float(line.split("=", 1)[1])
+    raise MeasurementError(f"the fitted card has no {name}")
+
+
+def supply(fit):
+    for line in (fit / "header.spice").read_text().splitlines():
+        if line.lower().startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise MeasurementError("the header sets no vdd")
+
+
+def edges(time, signal, rising):
+    high = signal > 0.5
+    change = np.nonzero(high[1:] != high[:-1])[0]
+    picked = [k for k in change if high[k + 1] == rising]
+    return [np.interp(0.5, [signal[k], signal[k + 1]] if rising else [signal[k + 1], signal[k]],
+                      [time[k], time[k + 1]] if rising else [time[k + 1], time[k]]) for k in picked]
+
+
+def frame_windows(wave, table, nominal):
+    """Amplitude and output level in each 100 us window, and the windows that break the frame's checks."""
+    time = wave.scale
+    starts, ends = edges(time, wave["v(measure)"], True), edges(time, wave["v(measure)"], False)
+    if not starts:
+        raise MeasurementError("frame: the measure flag never rose")
+    index = sum(np.round(wave[f"v(f{bit})"]) * 2 ** bit for bit in range(4))
+    rows, failures = [], 0
+    for slot, start in enumerate(starts):
+        later = [end for end in ends if end > start]
+        end = later[0] if later else None
+        if end is None or abs(end - start - WINDOWS * WINDOW) > 1e-6:
+            raise MeasurementError(f"frame: slot {slot} does not hold {WINDOWS} whole windows")
+        chosen = int(np.interp(start + WINDOW / 2, time, index))
+        freq = table[chosen]
+        amplitudes = []
+        for window in range(WINDOWS):
+            t1, t2 = start + window * WINDOW, start + (window + 1) * WINDOW
+            part = {name: np.interp([t1, t2], time, wave[name]) for name in ("v(qcos)", "v(qsin)", "v(qlevel)")}
+            inphase = 2 * np.diff(part["v(qcos)"])[0] / WINDOW
+            quadrature = 2 * np.diff(part["v(qsin)"])[0] / WINDOW
+            amplitude = 2 * np.hypot(inphase, quadrature)
+            level = 1e3 * np.diff(part["v(qlevel)"])[0] / WINDOW
+            amplitudes.append(amplitude)
+            rows.append([slot, window, freq, t1, amplitude, level, 0])
+        # Settled means every window within SPREAD of the slot's last one.
+        for row, amplitude in zip(rows[-WINDOWS:], amplitudes):
+            bad = (abs(row[5]) > LEVEL_MV or abs(amplitude / amplitudes[-1] - 1) > SPREAD
+                   or amplitude < PRESENT * nominal)
+            row[6] = int(bad)
+            failures += int(bad)
+    return rows, failures
+
+
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -128,15 +257,19 @@ def write_csv(path, header, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="long records of bedeit on its fitted Verilog-A model")
-    parser.add_argument("command", choices=["check", "thd"])
+    parser.add_argument("command", choices=["check", "thd", "frame"])
     parser.add_argument("--corners", nargs="+", default=["tt"])
     parser.add_argument("--benches", nargs="+", default=CHECKED)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "records")
+    parser.add_argument("--start", default="0.49", help="frame: first time written, s")
+    parser.add_argument("--stop", default="0.6205", help="frame: end of the run, s")
+    parser.add_argument("--step", default="0.2u", help="frame: output grid")
+    parser.add_argument("--max-step", default="1u", help="frame: largest time step, under d_cosim's delay")
     arguments = parser.parse_args(argv)
     arguments.out = arguments.out.resolve()
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
-        {"check": check, "thd": sweep}[arguments.command](arguments)
+        {"check": check, "thd": sweep, "frame": frame}[arguments.command](arguments)
     except MeasurementError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

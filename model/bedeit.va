@@ -7,6 +7,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     electrical vdd, vccd, vss, vinp, vinn, vref, rst, out;
     electrical yp, yn;  // input as each half passes it on, in volts of vinp - vinn
     electrical cd;      // integrator voltage, counted from its preset
+    electrical zb;      // inner end of the output's series R-C branch
 
     // HALVES
     // Each half is a transconductance with static and charge-like (ddt) distortion, followed
@@ -33,6 +34,8 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     parameter real r2 = 0.0;                // A/V^2
     parameter real r3 = 0.0;                // A/V^3
     parameter real cout = 1e-12 from [0:inf);
+    parameter real cb = 0.1e-12 from [0:inf);   // series R-C branch: the cascode sources seen through
+    parameter real rb = 100e3 from (0:inf);      // their Cgs and the mirror conductance
 
     // SERVO
     parameter real gs = 1e-7 from (0:inf);       // integrator current per volt of out - vref
@@ -94,6 +97,8 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
         v = V(out, vref);
         I(out, vref) <+ v/rout + r2*v*v + r3*v*v*v;
         I(out, vss) <+ cout*ddt(V(out, vss));
+        I(out, zb) <+ V(out, zb)/rb;
+        I(zb, vss) <+ cb*ddt(V(zb, vss));
         I(out, vref) <+ (1 - on)*v/ron;
 
         // supplies, less the halves' own current

@@ -1,0 +1,69 @@
+bedeit model: a frame of the sequencer
+.control
+pre_osdi @OSDI@
+.endc
+.include @HEADER@
+.include @CARD@
+.include @DRIVER@
+.param input_cm=@INPUT_CM@ amp=@AMPLITUDE@
+
+* SUPPLIES AND REFERENCE
+Vdd vdd 0 {vdd}
+Vccd vccd 0 {vccd}
+Vvref vref_src 0 {vdd/2}
+Rvref vref_src vref 50
+
+* SEQUENCER
+* Its own reset is held for the first microsecond. The harness clocks it at 50 MHz inside Icarus.
+* Every output reaches the analog side 2 us after the clock edge that sets it, so d_cosim never has
+* to cut a time step shorter than the largest one (1 us), which failed at 0.51 s.
+Vreset reset_src 0 pwl(0 0 1u 0 1.002u {vccd})
+areset [reset_src] [reset_d] logic_in
+.model logic_in adc_bridge in_low=0.5 in_high=1.0
+asequencer [reset_d] [rst_d f0_d f1_d f2_d f3_d measure_d w0_d w1_d w2_d w3_d w4_d] null sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=2e-6
+arst [rst_d] [rst_src] logic_out
+.model logic_out dac_bridge out_low=0 out_high=@VCCD@ t_rise=1n t_fall=1n
+Rrst rst_src rst 50
+aflags [f0_d f1_d f2_d f3_d measure_d] [f0 f1 f2 f3 measure] flag_out
+.model flag_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
+* INPUT SINE AT THE SELECTED FREQUENCY
+Bindex index 0 V = floor(v(f0)+0.5) + 2*floor(v(f1)+0.5) + 4*floor(v(f2)+0.5) + 8*floor(v(f3)+0.5)
+Bfreq fsel 0 V = @TABLE@
+Vcm cm 0 {input_cm}
+Binp inp_src cm V = amp*sin(2*pi*v(fsel)*time)
+Binn inn_src cm V = -amp*sin(2*pi*v(fsel)*time)
+Rinp inp_src vinp 50
+Rinn inn_src vinn 50
+
+* DRIVER AND TISSUE
+* The blocking capacitor starts empty, so the first reset must charge it to vref.
+Xdut vdd vccd 0 vinp vinn vref rst out bedeit
+Vsense out load 0
+Rtissue load block @RTISSUE@
+Cblock block 0 10u
+
+* WINDOW INTEGRALS
+* In-phase and quadrature parts of the load current, in mA s, and the output level against vref, in V s.
+Bcos 0 qcos I = 1e3*i(vsense)*cos(2*pi*v(fsel)*time)
+Ccos qcos 0 1
+Rcos qcos 0 1e15
+Bsin 0 qsin I = 1e3*i(vsense)*sin(2*pi*v(fsel)*time)
+Csin qsin 0 1
+Rsin qsin 0 1e15
+Blevel 0 qlevel I = v(out) - v(vref)
+Clevel qlevel 0 1
+Rlevel qlevel 0 1e15
+
+.ic v(block)=0 v(qcos)=0 v(qsin)=0 v(qlevel)=0
+.option interp
+
+.control
+save qcos qsin qlevel rst measure f0 f1 f2 f3 out vref block
+tran @STEP@ @STOP@ @START@ @MAXSTEP@ uic
+set wr_singlescale
+set wr_vecnames
+wrdata frame.dat v(qcos) v(qsin) v(qlevel) v(rst) v(measure) v(f0) v(f1) v(f2) v(f3) v(out) v(vref) v(block)
+.endc
+.end
