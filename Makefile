@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TABLES := build/gmid/pfet_g5v0d10v5_tt.npz
 JOBS ?= 3
 
-.PHONY: all tables sizing layout drive test pytest signoff crossings mismatch recorded clean
+.PHONY: all tables sizing layout drive test pytest signoff crossings mismatch recorded datasheet clean
 
 all: tables sizing layout drive
 
@@ -51,6 +51,12 @@ mismatch: layout
 
 recorded: layout
 	signoff run crossings/recorded.toml -j $(JOBS) --out build/signoff/recorded
+
+# DATASHEET PLOTS
+# doc/img/*.png, each from a run that doc/plots.py starts. THD=0 leaves out the THD plot,
+# whose sweep (build/records/thd_sweep.csv) comes from the model's long records.
+datasheet: layout
+	$(PYTHON) doc/plots.py $(if $(filter 0,$(THD)),--without thd)
 
 clean:
 	rm -rf build

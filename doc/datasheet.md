@@ -1,0 +1,220 @@
+# bedeit current driver
+
+bedeit drives a sinusoidal current into tissue for an electrical impedance tomography front end on SKY130. A differential input sine becomes a load current of 1 mApp, with THD below 1% from 10 kHz to 10 MHz, pushed through an off-chip 10 uF blocking capacitor into 600 ohm to 7 kohm of tissue. The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high. Every device on the 3.3 V supply is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor, and only the rst input buffer uses 1.8 V devices.
+
+The nominal transconductance is 2 mS, set by Rx (1.96 kohm) and an output mirror ratio (alpha) of 2. The noise bench reads 2.004 mS at 1 MHz into 1 kohm at tt on the extracted leaves.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply |
+| vccd | supply | 1.62 to 1.98 V | rst input buffer |
+| vss | ground | 0 V | common ground |
+| vinp, vinn | input | common mode vdd - 2.4 V, 0.5 Vpp differential for 1 mApp | input sine |
+| vref | input | vdd/2 | output DC level |
+| rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
+| out | output | vref +/- 0.8 V | current into the blocking capacitor |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| vdd | 3.0 to 3.6 V |
+| vccd | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Input common mode | vdd - 2.4 V |
+| Input amplitude | 0.5 Vpp differential for 1 mApp (2 mS) |
+| vref | vdd/2 |
+| Signal frequency | 10 kHz to 10 MHz |
+| Load | Rtissue of 600 ohm to 7 kohm in series with 10 uF, returned to vss |
+
+The benches feed vinp, vinn, vref and rst through 50 ohm each, and every figure below was taken that way.
+
+## Use
+
+While rst is high, the cascode gates of both output halves go to their rails, so no current reaches out. The clamp holds out at vref through at most 2 kohm, and the servo's integrating capacitor Cd is tied to a replica that gives the nominal trim current. When rst falls, only the DC imbalance of the two halves is left for the servo to learn. It appears as a step of I_imb Rtissue at out, which the loop removes well inside 10 ms (see Results).
+
+- The first reset after power-up must last at least 0.5 s. This is 5 (Ron + 7 kohm) Cblock with the clamp's 2 kohm, so that the blocking capacitor has charged to vref before the loop takes over.
+- Later resets can be short, because the blocking capacitor stays charged. The planned frame below resets for 100 us before each frequency.
+- The input sine can run during reset. The recorded first-reset run drives it throughout.
+
+The sequencer is planned to run a frame of nine frequencies from a 50 MHz clock, all multiples of 10 kHz, so that a 100 us window holds whole periods of each. After its own reset it holds rst high for 0.5 s. For each frequency it holds rst high for 100 us, waits 10 ms for the servo, and flags 32 measurement windows of 100 us, which gives 120 ms a frame. This paragraph waits for the sequencer RTL and its bench, which are not built yet.
+
+## Servo placement
+
+The servo senses out through a res_high_po divider toward vref, integrates on Cd with a degenerated five-transistor OTA, and steers a trim current source (Ms5) into the NMOS diode node of the output stage. We place it from the small-signal loop below, where every quantity is the design's own.
+
+- The divider gives sense - vref = k (out - vref), with k = 1/3 (2 Mohm against 4 Mohm).
+- The OTA integrates on Cd, so the Cd voltage is gm_ota k (out - vref)/(s Cd).
+- The trim source turns it into current with gm5, and the output stage multiplies that by alpha.
+- The load is Z = Rtissue + 1/(s Cblock).
+
+The loop gain is then
+
+    L(s) = K Z(s)/s = K Rtissue (1 + wz/s)/s,   K = k gm_ota gm5 alpha/Cd,   wz = 1/(Rtissue Cblock)
+
+It holds two poles at the origin (the integrator and the blocking capacitor) and the tissue zero fz = 1/(2 pi Rtissue Cblock), which is 26.5 Hz at 600 ohm and 2.27 Hz at 7 kohm. Above the zero L is an integrator, so the crossover is fc = K Rtissue/(2 pi) and scales with the tissue. The phase at crossover is -180 deg + atan(fc/fz), so the phase margin is about atan(fc/fz). Because fc/fz = K Rtissue^2 Cblock, the margin is lowest at 600 ohm.
+
+At 10 kHz, L is -j fc/f, and the tissue current is off by 1/|1 + L| - 1, about -(fc/f)^2/2. This error is largest at 7 kohm, where fc is highest. The two ends give the window for fc at 7 kohm:
+
+- 50 deg at 600 ohm needs fc(600 ohm) of at least 26.5 Hz x tan 50 deg = 31.6 Hz, which is 369 Hz at 7 kohm.
+- 1% at 10 kHz needs fc(7 kohm) of at most 10 kHz x sqrt(1/0.99^2 - 1) = 1.42 kHz.
+
+We centre fc(7 kohm) at 0.8 kHz and hold it between 0.4 and 1.4 kHz at every corner. gm_ota follows 1/R of its degeneration and Cd follows the MIM corner, so K spreads by about 0.65 to 1.6 over the corners. The same window requires that no other pole of the loop lies below 100 kHz, so that L is still an integrator at 10 kHz.
+
+The built design's figures at tt are these. The servo_ota bench places the integrator alone and runs on the schematic (`--schematic`); the other two benches ran on the extracted leaves.
+
+| Quantity | Value at tt | Source |
+|---|---|---|
+| k | 1/3 | cells/servo.spice, 4 + 2 units of 1 Mohm |
+| gm_ota | 0.315 uS | servo_ota (schematic) |
+| Cd | 23.0 pF | servo_ota (schematic), sixteen plates of 26.64 um |
+| Ro Cd | 21.7 ms (leak pole 7.3 Hz) | servo_ota (schematic) |
+| gm5 | 88.8 uS | servo_trim (extracted servo) |
+| alpha | 2 | output mirror ratio |
+| K | 0.811 /(ohm s) | product of the above |
+
+From K, fc is 903 Hz at 7 kohm and 77.4 Hz at 600 ohm, the margin at 600 ohm is 71.1 deg, and the 10 kHz error at 7 kohm is 0.41%. The loop benches read the following, all at tt.
+
+| Bench | Rtissue | fc | Phase margin | Error at 10 kHz |
+|---|---|---|---|---|
+| servo_pm (whole driver, extracted leaves) | 600 ohm | 76.6 Hz | 76.1 deg | 0.019% |
+| servo_pm (whole driver, extracted leaves) | 7 kohm | 842 Hz | 90.2 deg | 0.12% |
+| servo_loop (extracted servo, output stage as a model) | 600 ohm | 75.5 Hz | 76.1 deg | |
+| servo_loop (extracted servo, output stage as a model) | 7 kohm | 770 Hz | 90.3 deg | 0.087% |
+
+The runs were `signoff sim signoff/bedeit.toml servo_pm --corner tt --at rtissue=600,7000`, `signoff sim signoff/bedeit.toml servo_loop servo_trim --corner tt` and `signoff sim signoff/bedeit.toml servo_ota --schematic --corner tt`. The product of the block figures sits 7% above the crossover of the whole driver. Two effects that the equations leave out explain the rest:
+
+- The integrator leaks through Ro, with a pole at 7.3 Hz. At 600 ohm it adds 90 deg - atan(76.6 Hz/7.3 Hz) = 5.5 deg of margin, and atan(fc/fz) plus that lead gives 76.4 deg against the 76.1 deg read.
+- The loop has an excess pole near 370 kHz (servo_loop reads 367 kHz), which turns L 1.6 deg past -90 deg at 10 kHz in both benches. The real part that this gives L cancels part of the (fc/f)^2 term, so the error at 7 kohm reads 0.12% where an ideal integrator with the same fc gives 0.35%.
+
+Over the 21 crossings of process, supply, temperature and passives, fc at 7 kohm stays between 487 Hz and 1253 Hz and the excess pole above 319 kHz (see Crossings).
+
+## Results
+
+The figures below come from `signoff run signoff/bedeit.toml` at commit 9b1b91d, the run recorded in the README, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. This table will be replaced by the figures of the final sign-off run.
+
+| Row | Limit | Typical (tt) | Worst over the corners |
+|---|---|---|---|
+| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 1.001 mApp | 0.843 mApp (fs_hot), 1.186 mApp (ff_cold) |
+| supply power | at most 15 mW at tt | 7.32 mW | |
+| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -61.9 dB | -58.8 dB (fs_hot) |
+| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -47.3 dB | -44.4 dB (ss_cold), stretch met |
+| swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.06 Vpp | 1.50 Vpp (ss_hot), stretch missed |
+| \|Zout\| at 1 MHz | at least 50 kohm | 180 kohm | 174 kohm (fs_hot) |
+| \|Zout\| at 10 MHz | at least 5 kohm | 22.0 kohm | 20.9 kohm (ff_cold) |
+| peak of \|Zout\| below 1 MHz (own row) | at least 500 kohm | 986 kohm | 761 kohm (ss_hot) |
+| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.27 mV | 0.59 mV (fs_hot) |
+| settling error, 20 mismatch samples (own row) | at most 50 mV | | 1.54 mV (tt, sample 19) |
+| DC level while driving 10 kHz into 600 ohm, 20 mismatch samples (own row) | -30 to 30 mV | | -14.9 mV (tt, sample 19) |
+| DC error from vref, 20 mismatch samples | at most 30 mV | | 14.8 mV (tt, sample 19) |
+| servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 76.1 deg (600 ohm) | 69.3 deg (fs_hot, 600 ohm) |
+| 10 kHz error caused by the servo loop | at most 1% | 0.12% (7 kohm) | 0.51% (ff_cold, 7 kohm) |
+| the same with 25 uA of imbalance either way (own row) | at most 1% | 0.14% (7 kohm) | 0.56% (ff_cold, -25 uA, 7 kohm) |
+| overshoot of the Rx current for a small step | at most 20% | 0.006% | 0.07% (ss_cold) |
+| bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) |
+
+Every row that is built is met in that run. The swing stretch is missed at ss_hot and fs_hot. The model's agreement with the transistors and the sequencer's rows are not built yet, so that run ends SIGNOFF OPEN.
+
+### Mismatch
+
+`make mismatch` ran drive, thd_1mhz, thd_10mhz, settle and dc_error with 50 fixed-seed mismatch samples at tt and fs_hot, on the extracted leaves at commit 9b1b91d. Every row is met.
+
+| Row | Limit | Worst at tt | Worst at fs_hot |
+|---|---|---|---|
+| output current | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 0.986 to 1.024 mApp | 0.830 mApp (sample 8) |
+| THD at 1 MHz | at most -40 dB | -56.3 dB (sample 25) | -55.1 dB (sample 25) |
+| THD at 10 MHz | at most -34 dB | -45.9 dB (sample 42) | -46.2 dB (sample 42) |
+| DC error from vref | at most 30 mV | 14.8 mV (sample 19) | 15.3 mV (sample 19) |
+| settling error | at most 50 mV | 1.54 mV (sample 19) | 2.43 mV (sample 38) |
+| DC level while driving | -30 to 30 mV | -14.9 mV (sample 19) | -15.4 mV (sample 19) |
+
+### Crossings
+
+`make crossings` ran the short benches at 21 crossings of process (sf, fs, ff, ss), supply (3.0 and 3.6 V), temperature (-20 and 85 C), resistors and capacitors on either side, and vccd (1.62 and 1.98 V), on the extracted leaves at commit 9b1b91d. The rows that reach furthest are these.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| output current | 0.75 to 1.25 mApp | 1.205 mApp (least 0.843) | sf, -20 C, 3.6 V, res and cap low |
+| THD at 1 MHz | at most -40 dB | -55.8 dB | ss, 85 C, 3.0 V, res and cap low |
+| THD at 10 MHz | at most -34 dB | -43.9 dB | sf, -20 C, 3.0 V, res and cap high |
+| swing | at least 1.2 Vpp | 1.274 Vpp | ss, 85 C, 3.0 V, res and cap low |
+| \|Zout\| at 1 MHz, 10 MHz | at least 50, 5 kohm | 151.5, 19.4 kohm | fs, 85 C, 3.0 V, res and cap low |
+| peak of \|Zout\| (own row) | at least 500 kohm | 411.7 kohm, missed at four crossings | ss, 85 C, 3.0 V, res and cap low |
+| DC error, 20 samples | at most 30 mV | 17.3 mV | sf, 85 C, 3.0 V, res and cap high |
+| servo phase margin | at least 50 deg | 69.0 deg | fs, 85 C, 3.6 V, res and cap high, 600 ohm |
+| 10 kHz error | at most 1% | 0.58% | sf, -20 C, 3.6 V, res and cap low, 7 kohm |
+
+The peak of |Zout| misses its own bound of 500 kohm at the four crossings at 85 C and 3.0 V with the resistors low, where the bias runs 38% above typical and the PMOS half sets the output resistance. That case stays open. The specification's |Zout| rows at 1 and 10 MHz hold there.
+
+The recorded runs (`make recorded`) settle to within 1.54 mV 10 ms after a first reset of 0.5 s that charges the blocking capacitor from 0 V (tt, 20 samples), to within 0.009 mV on release into 7 kohm (ss_cold), and shift the output DC level by -2.67 mV at most while driving 1.2 Vpp at 100 kHz into 7 kohm for 200 ms.
+
+## Noise
+
+The noise bench (benches/noise.sp) runs `.noise` at the operating point with rst low, the inputs at their common mode through 50 ohm each, and 1 kohm in series with 10 uF as the load. The load current is read through a current-controlled source, so the density is that of the current in the tissue. It includes the two 50 ohm input resistors (0.1% each of the band's noise power), the vref resistor and the tissue resistor. ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are an estimate for the driver in its steady state.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| output current noise at 10 kHz (pA/sqrt(Hz)) | 355.5 | 319.4 | 389.7 |
+| at 100 kHz (pA/sqrt(Hz)) | 132.5 | 120.4 | 144.2 |
+| at 1 MHz (pA/sqrt(Hz)) | 61.3 | 58.7 | 64.1 |
+| at 10 MHz (pA/sqrt(Hz)) | 39.5 | 39.1 | 40.0 |
+| integrated from 10 kHz to 10 MHz (nA rms) | 165.9 | 158.7 | 173.5 |
+| Gm at 1 MHz (mS) | 2.004 | 1.712 | 2.374 |
+| input-referred at 1 MHz (nV/sqrt(Hz)) | 30.6 | 34.3 | 27.0 |
+
+The figures come from `signoff sim signoff/bedeit.toml noise --corner tt,ss_hot,ff_cold` on the extracted leaves. The input-referred density is the output current density divided by Gm at 1 MHz, both from the same run. Against 354 uA rms of signal, the integrated noise at tt is 66.6 dB down.
+
+The density still falls with frequency at 1 MHz, because flicker noise of the transistors gives 46% of the band's noise power at tt. We split that power by block with ngspice's per-device summary, in a copy of the tt deck:
+
+| Block | Share of the noise power, 10 kHz to 10 MHz |
+|---|---|
+| input_stage (follower sinks, followers, Rx) | 51.5% |
+| output_stage (mirrors and cascodes) | 38.5% |
+| bias | 6.3% |
+| servo | 3.5% |
+| 50 ohm input resistors | 0.2% |
+
+The res_high_po resistors are noisy in these models (the extracted leaves use the kit's fixed-width res_high_po_1p41 and its siblings). Rx gives 36.1 nA rms of the band's 165.9 nA and the bias resistor 24.3 nA, and all poly resistors together give 7.3% of the noise power. The only device whose contribution is not a number is the clamp's pull-down on rsth, an nfet_g5v0d10v5 that is fully on with no drain voltage (the kit gives such a device negative thermal noise). Its drain current reaches the load with a gain of 4.4e-5 at 1 MHz and 4.7e-4 at 10 MHz (AC current injected at rsth in a copy of the tt deck), so it does not move the figures. The sum of all the other contributions equals the total within 0.03%. The deck selects ngspice's sparse solver, because ngspice refuses `.noise` under KLU.
+
+## Plots
+
+Every plot is drawn by `make datasheet`, which runs doc/plots.py. Each plot starts its own run and names it in its title. The runs are left in build/datasheet/.
+
+![|Zout| against frequency](img/zout.png)
+
+|Zout| from 1 kHz to 100 MHz at tt, ss_hot and ff_cold, from `signoff sim benches/plots/plots.toml zout_curve` on the extracted leaves. The deck is a copy of the zout row's deck that also writes the curve. The bars mark the limits of 50 kohm at 1 MHz and 5 kohm at 10 MHz. Below the peak near 100 kHz the servo's loop lowers the impedance, so the output sits at vref for DC.
+
+![Settling after reset](img/settle.png)
+
+out - vref around the release of rst at 1 ms, 10 kHz at 1 mApp into 600 ohm, at tt and ss_cold, from `signoff sim signoff/bedeit.toml settle` on the extracted leaves. The upper plot is the raw output and the lower one its one-period average, which settles to -2.45 mV (tt) and -0.96 mV (ss_cold) from vref.
+
+![Output current noise](img/noise.png)
+
+Output current noise density into 1 kohm at tt, from `signoff sim signoff/bedeit.toml noise` on the extracted leaves. The shaded band is 10 kHz to 10 MHz.
+
+![Top cell](img/layout.png)
+
+The top cell from build/gds/bedeit.gds (`make layout`), drawn with the kit's layer colours in KLayout, with the five leaf cells outlined.
+
+THD against frequency for 600 ohm, 1 kohm and 7 kohm at 1 mApp comes from the Verilog-A model's long records, which are not built yet. This section waits for the model's run. Its plot (img/thd.png) is drawn by `make datasheet` from build/records/thd_sweep.csv once that run exists, and `make datasheet THD=0` leaves it out until then.
+
+## Model
+
+The Verilog-A model (transconductance, output impedance, the servo loop and a fitted distortion term) and its agreement with the transistors at 1 MHz are not built yet. This section waits for the model's run.
+
+## Layout
+
+The whole driver with Cd is drawn by one gdstk script (`make layout`), with the devices from the kit's Magic generators. Each leaf block is its own GDS cell, and the top cell places the five leaves as references around one vertical met3 routing corridor. Each of the six cells passes KLayout's DRC deck and Magic's full rules with no error and matches its schematic in netgen (`signoff run signoff/CELL.toml`, as recorded in the README).
+
+| Cell | Area (um2) |
+|---|---|
+| input_stage | 19027 |
+| output_stage | 21565 |
+| servo | 36359 |
+| bias | 15941 |
+| clamp | 2180 |
+| bedeit (top, 472.7 x 298.7 um) | 141183 |
+
+The drawn driver takes 0.141 mm2, over the plan's 0.08 mm2. The five leaves alone take 0.095 mm2, and the floorplan around the corridor leaves about 0.047 mm2 unused. This stands as an open item. The follower pair with Rx, the output mirrors and the servo OTA's pair and load are drawn in common centroid with dummies, and the servo's 23 pF Cd is sixteen MIM plates of 26.64 um on one met3 bottom plate.
