@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TABLES := build/gmid/pfet_g5v0d10v5_tt.npz
 JOBS ?= 3
 
-.PHONY: all tables sizing layout model drive test pytest signoff crossings mismatch recorded model-check model-thd frame clean
+.PHONY: all tables sizing layout model drive test pytest signoff crossings mismatch recorded model-check model-thd frame datasheet clean
 
 all: tables sizing layout model drive
 
@@ -65,6 +65,16 @@ model-check: layout
 
 model-thd: layout
 	$(PYTHON) -m bedeit.records thd --corners tt ss_cold fs_hot
+
+# the sequencer's frame with the model, in ngspice with the RTL in Icarus through d_cosim
+frame: layout
+	$(PYTHON) -m bedeit.records frame --corners tt
+
+# DATASHEET PLOTS
+# doc/img/*.png, each from a run that doc/plots.py starts. THD=0 leaves out the THD plot,
+# whose sweep (build/records/thd_sweep.csv) comes from the model's long records.
+datasheet: layout
+	$(PYTHON) doc/plots.py $(if $(filter 0,$(THD)),--without thd)
 
 clean:
 	rm -rf build
