@@ -124,8 +124,12 @@ def fit_servo(folder, common):
     linear = gs * CD_PROBE
     ios = saturation(probe, linear)
 
+    # phase lag of the integrator's transconductance at 100 kHz, well above the servo's crossover
+    at = np.argmin(abs(ota[:, 0] - 1e5))
+    lag_ota = -np.angle((ota[at, 1] + 1j * ota[at, 2]) / ota[0, 1])
+
     return {
-        "preset": preset, "gs": gs, "vos": vos, "ios": ios, "cint": cint, "rint": 1 / leak,
+        "preset": preset, "gs": gs, "lag_ota": lag_ota, "lag_frequency": ota[at, 0], "vos": vos, "ios": ios, "cint": cint, "rint": 1 / leak,
         "rpreset": rpreset_kohm * 1e3, "vcd_low": cd_low - preset, "vcd_high": cd_high - preset,
     }
 
@@ -195,6 +199,11 @@ def fit_path(folder, common, preset, vdd, span):
     trim = columns(folder / "trim.dat", 2)
     vcd, itrim = trim[:, 0], trim[:, 1]
     near = abs(vcd - preset) <= TRIM_SPAN
+    # phase lag of the trim path at the frequency of the integrator's
+    response = columns(folder / "trim_ac.dat", 3)
+    at = np.argmin(abs(response[:, 0] - 1e5))
+    lag_trim = -np.angle((response[at, 1] + 1j * response[at, 2]) / response[0, 1])
+
     # The trim source is a PMOS on Cd feeding the NMOS diode, so the output current rises with Cd.
     gtrim = np.polyfit(vcd[near] - preset, itrim[near], 1)[0]
     if not gtrim > 0:
@@ -205,10 +214,17 @@ def fit_path(folder, common, preset, vdd, span):
     return {
         "gp": gp, "b2p": b2p, "b3p": b3p, "fpp": fpp, "gn": gn, "b2n": b2n, "b3n": b3n, "fpn": fpn,
         "ip0": p0, "iimb": iout0 * 1e-6, "amplitude": amplitude,
-        "rout": rout, "r2": r2, "r3": r3, "cout": cout, "cb": cbranch, "rb": rbranch, "vkp": vkp, "vkn": vkn,
-        "gtrim": gtrim, "itrim": itrim_max,
+        "vlevel": vdd / 2, "rout": rout, "r2": r2, "r3": r3, "cout": cout, "cb": cbranch, "rb": rbranch, "vkp": vkp, "vkn": vkn,
+        "gtrim": gtrim, "itrim": itrim_max, "lag_trim": lag_trim,
         "idd_on": idd_on * 1e-6, "idd_reset": idd_reset * 1e-6, "iccd": iccd * 1e-6,
     }
+
+
+def excess_pole(lag, frequency):
+    """One pole that gives the servo path's phase lag, beyond its integrator, at frequency."""
+    if not 0 < lag < np.pi / 2:
+        raise MeasurementError(f"servo path lags {np.degrees(lag):.3g} deg at {frequency:.3g} Hz")
+    return frequency / math.tan(lag)
 
 
 def admittance_fit(frequency, admittance):
@@ -309,8 +325,8 @@ def fit_charge(folder, common, preset, vdd, params, freq, rload):
 
 # MODEL CARD
 CARD = ["gp", "b2p", "b3p", "q2p", "q3p", "fpp", "gn", "b2n", "b3n", "q2n", "q3n", "fpn", "ip0", "iimb",
-        "vkp", "vkn", "rout", "r2", "r3", "cout", "cb", "rb", "gs", "ios", "vos", "cint", "rint", "gtrim", "itrim",
-        "vcd_low", "vcd_high", "ron", "rpreset", "idd_on", "idd_reset", "iccd"]
+        "vkp", "vkn", "vlevel", "rout", "r2", "r3", "cout", "cb", "rb", "gs", "ios", "vos", "cint", "rint", "gtrim", "itrim",
+        "vcd_low", "vcd_high", "fx", "ron", "rpreset", "idd_on", "idd_reset", "iccd"]
 
 
 def card(params, corner):
@@ -382,6 +398,7 @@ def main(argv=None):
         preset = params["preset"]
         params.update(fit_path(folder / "path", common, preset, vdd, span=0.45))
         params.update(fit_charge(folder / "charge", common, preset, vdd, params, freq=10e6, rload=600))
+        params["fx"] = excess_pole(params["lag_ota"] + params["lag_trim"], params["lag_frequency"])
 
         card_path = folder / "bedeit_fitted.lib"
         card_path.write_text(card(params, corner))
@@ -405,6 +422,7 @@ def main(argv=None):
         "rout_branch_kohm": params["rb"] / 1e3,
         "imbalance_ua": params["iimb"] * 1e6,
         "integrator_gm_ns": params["gs"] * 1e9,
+        "servo_pole_khz": params["fx"] / 1e3,
         "offset_mv": params["vos"] * 1e3,
         "cd_pf": params["cint"] * 1e12,
         "leak_ms": params["rint"] * params["cint"] * 1e3,

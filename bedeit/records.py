@@ -182,8 +182,9 @@ def frame(arguments):
             rows, failures = frame_windows(wave, table, nominal)
             write_csv(folder / "windows.csv",
                       ["slot", "window", "freq_hz", "start_s", "iout_mapp", "level_mv", "failed"], rows)
+            # out against vref 1 us before the first release, while the clamp still holds it
             release = edges(wave.scale, wave["v(rst)"] / float(vccd(fit)), False)[0]
-            first_reset = 1e3 * (np.interp(release, wave.scale, wave["v(out)"] - wave["v(vref)"]))
+            first_reset = 1e3 * (np.interp(release - 1e-6, wave.scale, wave["v(out)"] - wave["v(vref)"]))
             summary.append([corner, rtissue, amplitude, release, first_reset, len(rows), failures])
             print(f"{corner:8s} {rtissue:6d} ohm: first release at {release:.6f} s with out {first_reset:.2f} mV "
                   f"from vref, {len(rows)} windows, {failures} failed", flush=True)

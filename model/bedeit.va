@@ -8,6 +8,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     electrical yp, yn;  // input as each half passes it on, in volts of vinp - vinn
     electrical cd;      // integrator voltage, counted from its preset
     electrical zb;      // inner end of the output's series R-C branch
+    electrical xs;      // out - vref as the integrator sees it
 
     // HALVES
     // Each half is a transconductance with static and charge-like (ddt) distortion, followed
@@ -30,6 +31,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     parameter real vkn = 0.2 from (0:inf);  // knee of the NMOS half above vss
 
     // OUTPUT NODE
+    parameter real vlevel = 1.65;           // output level of the fit, where the conductance carries nothing
     parameter real rout = 1e6 from (0:inf);
     parameter real r2 = 0.0;                // A/V^2
     parameter real r3 = 0.0;                // A/V^3
@@ -47,6 +49,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     parameter real itrim = 60e-6 from (0:inf);   // largest trim current at the output
     parameter real vcd_low = -1.0;               // swing of Cd about its preset
     parameter real vcd_high = 1.0;
+    parameter real fx = 400e3 from (0:inf);      // excess pole of the divider, integrator and trim path
     parameter real rswing = 1e3 from (0:inf);    // beyond the swing
 
     // RESET
@@ -74,8 +77,10 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
         I(yn) <+ ddt(V(yn))/(`M_TWO_PI*fpn);
 
         // servo integrator
+        I(xs) <+ V(xs) - V(out, vref);
+        I(xs) <+ ddt(V(xs))/(`M_TWO_PI*fx);
         vcd = V(cd);
-        error = V(out, vref) - vos;
+        error = V(xs) - vos;
         I(cd) <+ ios*tanh(gs*error/ios) + vcd/rint;
         I(cd) <+ cint*ddt(vcd);
         I(cd) <+ (1 - on)*vcd/rpreset;
@@ -94,12 +99,14 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
         I(out, vss) <+ on*in;
 
         // output node and clamp
-        v = V(out, vref);
-        I(out, vref) <+ v/rout + r2*v*v + r3*v*v*v;
+        // The output conductance returns to the supplies, not to vref, so an AC test at vref
+        // sees only the servo and the clamp.
+        v = V(out, vss) - vlevel;
+        I(out, vss) <+ v/rout + r2*v*v + r3*v*v*v;
         I(out, vss) <+ cout*ddt(V(out, vss));
         I(out, zb) <+ V(out, zb)/rb;
         I(zb, vss) <+ cb*ddt(V(zb, vss));
-        I(out, vref) <+ (1 - on)*v/ron;
+        I(out, vref) <+ (1 - on)*V(out, vref)/ron;
 
         // supplies, less the halves' own current
         I(vdd, vss) <+ on*(idd_on - ip0) + (1 - on)*idd_reset;

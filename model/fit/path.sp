@@ -27,7 +27,7 @@ Vpo po_meter po 0
 Xoutput vdd 0 vbp po pbo trim rsth rsthb out ib_out output_stage
 Xservo vdd 0 out vref trim rsth rsthb ib_sv servo
 Xclamp vdd vccd 0 rst out vref rsth rsthb clamp
-Vcd xservo.cd 0 {vcd_preset}
+Vcd xservo.cd 0 {vcd_preset} ac 0
 Vout out 0 {vdd/2} ac 0
 
 .csparam span={span}
@@ -62,8 +62,14 @@ alter vout ac=1
 ac dec 20 1e2 1e8
 wrdata out_ac.dat i(vout)
 
-* OUTPUT RANGE
+* TRIM PATH RESPONSE
 alter vout ac=0
+alter vcd ac=1
+ac dec 10 1e3 1e7
+wrdata trim_ac.dat i(vout)
+alter vcd ac=0
+
+* OUTPUT RANGE
 dc vout 0 $&supply 10m
 wrdata range.dat i(vout) i(vpo)
 

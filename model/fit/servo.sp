@@ -75,7 +75,7 @@ alter vout_open dc=$half
 
 * TRANSCONDUCTANCE
 alter vout_open ac=1
-ac dec 10 0.1 1e3
+ac dec 10 0.1 1e6
 wrdata ota_ac.dat i(vcd)
 
 * CD AND ITS LEAK

@@ -20,7 +20,8 @@ Rvref vref_src vref 50
 Vreset reset_src 0 pwl(0 0 1u 0 1.002u {vccd})
 areset [reset_src] [reset_d] logic_in
 .model logic_in adc_bridge in_low=0.5 in_high=1.0
-asequencer [reset_d] [rst_d f0_d f1_d f2_d f3_d measure_d w0_d w1_d w2_d w3_d w4_d] null sequencer
+* d_cosim lists a vector from its top bit down.
+asequencer [reset_d] [w4_d w3_d w2_d w1_d w0_d measure_d f3_d f2_d f1_d f0_d rst_d] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=2e-6
 arst [rst_d] [rst_src] logic_out
 .model logic_out dac_bridge out_low=0 out_high=@VCCD@ t_rise=1n t_fall=1n
@@ -57,11 +58,11 @@ Clevel qlevel 0 1
 Rlevel qlevel 0 1e15
 
 .ic v(block)=0 v(qcos)=0 v(qsin)=0 v(qlevel)=0
-.option interp
 
 .control
 save qcos qsin qlevel rst measure f0 f1 f2 f3 out vref block
 tran @STEP@ @STOP@ @START@ @MAXSTEP@ uic
+linearize qcos qsin qlevel rst measure f0 f1 f2 f3 out vref block
 set wr_singlescale
 set wr_vecnames
 wrdata frame.dat v(qcos) v(qsin) v(qlevel) v(rst) v(measure) v(f0) v(f1) v(f2) v(f3) v(out) v(vref) v(block)
