@@ -145,3 +145,59 @@ The leaves are placed around one vertical met3 corridor. The input stage, the ou
 - **Negative pfet tables.** ngspice reports a pfet's id, vth and vdsat as positive, and the first table script flipped their sign. The values are kept as ngspice gives them.
 - **Gate capacitance without overlap.** ngspice's `cgg` leaves out the overlap (19.8 fF against 26.1 fF from an AC gate current at W 10, L 1). The tables store cgg + cgso + cgdo.
 - **A file cut in the middle of a number parsed as a row.** The reader now refuses a file without a final newline.
+
+## Sequencer
+
+The sequencer (rtl/sequencer.sv, constants and frequency table in rtl/sequencer_pkg.sv) runs a frame of nine frequencies from the 50 MHz clock. A 13-bit prescaler gives a tick every 100 us, and every interval of the frame is a whole number of ticks, so one 13-bit tick counter and the window index time the whole frame. rst and measure are the state register themselves: reset (rst high), servo wait (both low) and windows (measure high). Every output comes straight from a flip-flop. reset_n is asserted asynchronously and released through a two-stage synchroniser, which starts the prescaler one count ahead so that the first reset lasts exactly 0.5 s from the first clock edge that sees reset_n high.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 50 MHz clock |
+| reset_n | input | 1 | asynchronous reset, active low |
+| rst | output | 1 | reset of the driver, high while reset_n is low and during each reset interval |
+| freq | output | 4 | frequency index 0 to 8 |
+| measure | output | 1 | high during the 32 measurement windows |
+| window | output | 5 | index of the current window, 0 outside the windows |
+
+The frequency table is 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, kept in units of 10 kHz, so a 100 us window holds whole periods of each. The sequencer only gives the index.
+
+| Interval | Cycles | Time |
+|---|---|---|
+| first reset after reset_n | 25,000,000 | 0.5 s |
+| reset of each later slot | 5,000 | 100 us |
+| servo wait after rst falls | 500,000 | 10 ms |
+| measurement window (32 back to back) | 5,000 | 100 us |
+| slot | 665,000 | 13.3 ms |
+| frame of nine slots | 5,985,000 | 119.7 ms |
+
+After index 8 the frame starts again at index 0 with a 100 us reset. freq moves to the next index on the edge at which rst rises, so the sine has the whole reset and wait to settle.
+
+### Testbench
+
+tb/sequencer_tb.sv runs in Icarus (`python3 -m bedeit.sequencer_bench`, row sequencer_bench) and judges the outputs alone. It holds reset_n low from time 0 with the clock running, releases it, and runs the whole first frame, the first slot of the second frame and half of the next wait. It then asserts reset_n between two clock edges, checks that rst is high and the other outputs are at their reset values 1 ns later, releases it again and runs the 0.5 s reset and the first slot once more. Each of the following counts one failure:
+- an unknown output at a sample 1 ns after any clock edge, from the first edge on;
+- a reset, wait or window of the wrong length in cycles, or an output that changes away from a rising edge;
+- an index out of order or out of the table, a missed wrap, or an index change inside a slot;
+- a window index out of order, a slot with other than 32 windows, or a non-zero index outside the windows;
+- measure high while rst is high;
+- a window that holds no whole number of periods of its frequency (cycles x f / 50 MHz);
+- a count of resets, waits, windows or wraps at the end of each part that differs from what the run length gives.
+
+The run covers 57,562,500 cycles and took 193 s of vvp time (`signoff sim signoff/bedeit.toml sequencer_bench --corner tt`, failures = 0). The planted fault sequencer_short_wait loads the wait one tick short, and the same command on a patched copy counted 13 failures (eleven waits of 495,000 cycles, and the restart's slot ending one window early).
+
+### Flow
+
+flow/run.sh runs the stock flow on sky130hd with the slow corner at ss, 100 C, 1.60 V and the fast one at ff, -40 C, 1.95 V (the kit's nearest Liberty to the vccd range of 1.62 to 1.98 V), a 20 ns clock, a 5% derate and a hold margin of 0.1 ns. bedeit/flow_report.py then runs OpenSTA on the final database, one corner at a time, with the flow's SPEF and the same derate. The figures below come from `signoff sim signoff/bedeit.toml sequencer_flow --corner tt` on the routed layout with its extracted parasitics.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| setup slack | 12.78 ns | 14.97 ns |
+| hold slack | 0.82 ns | 0.096 ns |
+| max slew, capacitance, fanout violations | 0 | 0 |
+
+The router ended with 0 violations after three iterations (68 after the first), and no antenna violation. The block has 39 flip-flops and 197 cells without taps and fill (2545 um2 at 54% of a 70 x 70 um core). The flow took 163 s on 2 cores.
+
+### Failures met
+
+- **$isunknown on a concatenation.** In Icarus 13.0, `$isunknown({rst, freq})` in an always block returned 1 while both signals were known, and each alone returned 0. The testbench tests the reduction XOR of the outputs against x instead.
+- **Testbench at 20 s per million cycles.** The first testbench woke every clock edge to sample the outputs, and the run would have taken about 20 minutes. It now wakes only when an output changes and takes the length of each interval from the times of those changes, which must fall on rising edges. An output can turn unknown only through such a change, so each unknown stretch is timed at its ends and still counts one failure for every sample inside it.
