@@ -195,7 +195,7 @@ flow/run.sh runs the stock flow on sky130hd with the slow corner at ss, 100 C, 1
 | hold slack | 0.82 ns | 0.096 ns |
 | max slew, capacitance, fanout violations | 0 | 0 |
 
-The router ended with 0 violations after three iterations (68 after the first), and no antenna violation. The block has 39 flip-flops and 197 cells without taps and fill (2545 um2 at 54% of a 70 x 70 um core). The flow took 163 s on 2 cores.
+The router ended with 0 violations after three iterations (68 after the first), and no antenna violation. The block has 39 flip-flops and 197 cells without taps and fill, 30 of them hold delay cells (2545 um2, 54% of the 4723 um2 core). The flow took 163 s on 2 cores.
 
 ### Failures met
 
