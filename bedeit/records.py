@@ -122,7 +122,7 @@ def thd_point(fit, folder, freq, rtissue, target):
     period = 1 / freq
     settle = max(20 * period, 2e-3 if rtissue > 1000 else 0.5e-3) if freq < 1e5 else 20 * period
     stop = 1e-6 + settle + 5 * period
-    step = period / 100
+    step = period / 200
     deck = (ROOT / "model" / "records" / "thd.sp").read_text()
     values = {"OSDI": fit / "bedeit.osdi", "HEADER": fit / "header.spice", "CARD": fit / "bedeit_fitted.lib",
               "DRIVER": ROOT / "model" / "bedeit.spice", "FIXTURE": ROOT / "benches" / "fixture.spice",

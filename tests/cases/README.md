@@ -8,3 +8,13 @@ These inputs were written for the project's tests.
 | sine_thd.sp | written by hand | the deck that generates sine_thd.txt |
 | empty.txt, header_only.txt, no_header.txt, short_row.txt, garbled_line.txt, nan_value.txt | written by hand | files that the reader must refuse |
 | thd_sweep_small.csv | written by hand | the THD plot reader of doc/plots.py, a few rows in the layout of build/records/thd_sweep.csv |
+| sequencer_vvp_pass.log | cut from the vvp log of the sequencer testbench run here | the runner's reading of a passing run |
+| sequencer_vvp_fail.log | cut from the vvp log of the testbench on the copy with the short-wait fault, run here | the runner's reading of a failing run |
+| sequencer_vvp_garbled.log, sequencer_vvp_no_finish.log, sequencer_vvp_no_summary.log, sequencer_vvp_two_summaries.log | written by hand | logs that the runner must refuse |
+| sequencer_summary_tb.sv, sequencer_no_summary_tb.sv, sequencer_syntax_error_tb.sv | written by hand | tiny testbenches that the runner compiles and runs, one of them broken |
+| flow_sta_slow.log, flow_sta_fast.log | cut from the OpenSTA logs of the flow report run here | the slack and violation counts of both corners |
+| flow_sta_no_hold.log, flow_sta_unconstrained.log, flow_sta_garbled_count.log | edited by hand from flow_sta_slow.log | reports that the flow report must refuse |
+| flow_route_metrics.json | cut from the route step's metrics of the flow run here | routing and antenna counts |
+| flow_route_metrics_two.json, flow_route_metrics_no_antenna.json | edited by hand from flow_route_metrics.json | a count that disagrees with the DRC report, and a missing antenna count |
+| flow_route_drc_two.rpt | cut from the DRC report of an early router iteration of the flow run here | two routing violations |
+| flow_route_drc_empty.rpt, flow_route_drc_garbled.rpt | written by hand | an empty report and one that must be refused |
