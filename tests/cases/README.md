@@ -17,4 +17,5 @@ These inputs were written for the project's tests.
 | flow_route_metrics.json | cut from the route step's metrics of the flow run here | routing and antenna counts |
 | flow_route_metrics_two.json, flow_route_metrics_no_antenna.json | edited by hand from flow_route_metrics.json | a count that disagrees with the DRC report, and a missing antenna count |
 | flow_route_drc_two.rpt | cut from the DRC report of an early router iteration of the flow run here | two routing violations |
-| flow_route_drc_empty.rpt, flow_route_drc_garbled.rpt | written by hand | an empty report and one that must be refused |
+| flow_route_drc_empty.rpt | written by hand | an empty report, no violation |
+| flow_route_drc_garbled.rpt | edited by hand from flow_route_drc_two.rpt (one entry, its bbox line unindented) | a report that must be refused |
