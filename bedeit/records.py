@@ -20,6 +20,7 @@ CHECKED = ["thd_1mhz", "thd_10mhz", "zout", "settle", "servo_pm", "dc_error", "s
 VARIANTS = {"servo_pm": [{"rtissue": 600}, {"rtissue": 7000}]}
 FREQUENCIES = [10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6]
 LOADS = [(600, 1e-3), (1000, 1e-3), (7000, 1e-3), (7000, 1.2 / 7000)]
+DATASHEET_LOADS = [(600, 1e-3), (1000, 1e-3), (7000, 1.2 / 7000)]
 
 # FRAME
 # 600 ohm at the nominal input, and 7 kohm at the input for 1.2 Vpp.
@@ -32,16 +33,19 @@ PRESENT = 0.9
 
 
 # FITTED MODEL
-def fitted(corner, out):
-    """Runs the model bench at one corner and returns its folder, with header, cells, card and OSDI."""
-    target = out / f"fit_{corner}"
+def fitted(corner, out, purpose):
+    """Runs the model bench at one corner and returns its folder, with header, cells, card and OSDI.
+
+    Each purpose has its own folder, because signoff empties a run folder first.
+    """
+    target = out / f"fit_{purpose}_{corner}"
     result = subprocess.run(["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--out", str(target)],
                             cwd=ROOT, capture_output=True, text=True)
-    (out / f"fit_{corner}.log").write_text(result.stdout + result.stderr)
+    (out / f"fit_{purpose}_{corner}.log").write_text(result.stdout + result.stderr)
     folder = target / "spec" / "model" / corner
     needed = [folder / name for name in ("header.spice", "cells.spice", "bedeit_fitted.lib", "bedeit.osdi")]
     if result.returncode != 0 or not all(path.exists() for path in needed):
-        raise MeasurementError(f"model bench at {corner} failed, see {out / f'fit_{corner}.log'}")
+        raise MeasurementError(f"model bench at {corner} failed, see {out / f'fit_{purpose}_{corner}.log'}")
     return folder
 
 
@@ -86,7 +90,7 @@ def vccd(fit):
 def check(arguments):
     rows = []
     for corner in arguments.corners:
-        fit = fitted(corner, arguments.out)
+        fit = fitted(corner, arguments.out, "check")
         for name in arguments.benches:
             for params in VARIANTS.get(name, [{}]):
                 label = name + "".join(f"_{key}{value}" for key, value in params.items())
@@ -105,7 +109,7 @@ def check(arguments):
 def sweep(arguments):
     rows = []
     for corner in arguments.corners:
-        fit = fitted(corner, arguments.out)
+        fit = fitted(corner, arguments.out, "thd")
         for rtissue, target in LOADS:
             for freq in FREQUENCIES:
                 folder = arguments.out / f"thd_{corner}" / f"r{rtissue}_{target * 1e3:.3g}m_f{freq:g}"
@@ -113,8 +117,13 @@ def sweep(arguments):
                 rows.append([corner, freq, rtissue, target * 1e3, thd_db, amplitude])
                 print(f"{corner:8s} {rtissue:6d} ohm {target * 1e3:6.3f} mApp {freq:10.4g} Hz "
                       f"{thd_db:8.2f} dB {amplitude:7.4f} mApp", flush=True)
-    write_csv(arguments.out / "thd_sweep.csv",
+    write_csv(arguments.out / "thd_sweep_all.csv",
               ["corner", "freq_hz", "rtissue_ohm", "target_mapp", "thd_db", "iout_mapp"], rows)
+
+    # The datasheet's curves: the first corner, 1 mApp into 600 ohm and 1 kohm, 1.2 Vpp into 7 kohm.
+    chosen = [[freq, rtissue, thd_db, amplitude] for corner, freq, rtissue, target, thd_db, amplitude in rows
+              if corner == arguments.corners[0] and (rtissue, target / 1e3) in DATASHEET_LOADS]
+    write_csv(arguments.out / "thd_sweep.csv", ["freq_hz", "rtissue_ohm", "thd_db", "iout_mapp"], chosen)
 
 
 def thd_point(fit, folder, freq, rtissue, target):
@@ -127,6 +136,7 @@ def thd_point(fit, folder, freq, rtissue, target):
     values = {"OSDI": fit / "bedeit.osdi", "HEADER": fit / "header.spice", "CARD": fit / "bedeit_fitted.lib",
               "DRIVER": ROOT / "model" / "bedeit.spice", "FIXTURE": ROOT / "benches" / "fixture.spice",
               "FREQ": f"{freq:g}", "RTISSUE": f"{rtissue:g}", "TARGET": f"{target:g}",
+              "AMPLITUDE": f"{0.125 * target / 1e-3:g}",
               "STEP": f"{step:g}", "STOP": f"{stop:g}", "FROM": f"{stop - 5 * period:g}"}
     text = deck
     for key, value in values.items():
@@ -155,7 +165,7 @@ def frame(arguments):
     table = frequency_table()
     summary = []
     for corner in arguments.corners:
-        fit = fitted(corner, arguments.out)
+        fit = fitted(corner, arguments.out, "frame")
         for rtissue, amplitude in FRAME_LOADS:
             folder = arguments.out / f"frame_{corner}" / f"r{rtissue}"
             folder.mkdir(parents=True, exist_ok=True)

@@ -229,7 +229,7 @@ def plot_thd(csv_path, path, source="Verilog-A model, thd_sweep record"):
     axes.annotate("-40 dB", (axes.get_xlim()[0], -40), textcoords="offset points", xytext=(4, 4), fontsize=8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("THD of the load current (dB)")
-    axes.set_title(f"THD at 1 mApp against frequency, {source}", fontsize=10)
+    axes.set_title(f"THD against frequency, 1 mApp (7 kohm: 1.2 Vpp), {source}", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(title="Rtissue")
     figure.tight_layout()

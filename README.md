@@ -59,19 +59,30 @@ Every row that is built is met. The swing stretch is missed at ss_hot (1.50 Vpp)
 
 ## Use
 
-    make          # gm/ID tables, sizing scripts, layout, and the driver at tt (drive bench)
+    make          # gm/ID tables, sizing scripts, layout, the model, and the driver at tt (drive bench)
     make layout   # build/gds/{cell}.gds for each leaf block and the top cell bedeit
+    make model    # build/model/bedeit.osdi from model/bedeit.va (OpenVAF)
     make test     # pytest, then signoff run on each configuration in signoff/
-    make crossings mismatch recorded   # long runs outside CI, results in doc/crossings.md
+    make crossings mismatch recorded       # long runs on the transistors, results in doc/crossings.md
+    make model-check model-thd frame       # long records on the model, results in doc/model.md
+    make datasheet                         # the plots of doc/datasheet.md, each from its own run
 
-`make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim) run the same way. servo_ota needs `--schematic`, because it places the servo's integrator alone, which the flat extracted servo does not hold. `signoff run` also plants two faults: a bias without its start-up device, which must fail the startup row (signoff/bedeit.toml), and a clamp layout whose NMOS switch gate sits on rsthb, which must fail LVS (signoff/clamp.toml).
+`make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim, headroom, noise) run the same way. servo_ota and headroom need `--schematic`, because they read devices by instance name, which the extracted leaves do not keep.
+
+`signoff run` also plants four faults, each a patch applied to a copy:
+- a bias without its start-up device, which must fail the startup row (signoff/bedeit.toml);
+- a servo whose Cd has eight plates in the schematic and the layout, which must move the model's crossover at 7 kohm out of its window (model_crossover, signoff/bedeit.toml);
+- a sequencer whose servo wait is one tick short, which its testbench must catch (sequencer_bench, signoff/bedeit.toml);
+- a clamp layout whose NMOS switch gate sits on rsthb, which must fail LVS (signoff/clamp.toml).
 
 ## Tools
 
 The project needs these on the machine:
 - `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 or newer with NumPy, and pytest for the tests (`pip install -e '.[test]'`).
+- ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), and the sky130A kit under `$PDK_ROOT`.
+- OpenVAF for the Verilog-A model.
+- Icarus Verilog (iverilog, vvp) for the sequencer's testbench and the frame record, and Yosys, OpenROAD and the stock OpenROAD flow scripts under `$FLOW_HOME` for the sequencer's flow.
+- Python 3.11 or newer with NumPy, pytest for the tests and matplotlib for the plots (`pip install -e '.[test,plots]'`).
 - GNU make.
 - Magic, netgen and KLayout for the layout and its checks, and gdstk from PyPI (installed with the package).
 
@@ -80,13 +91,18 @@ The project needs these on the machine:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit for each block, and bedeit.spice, which only wires them |
-| benches/ | a deck for every row of the specification, named as in the limits file, and benches/blocks/ with the block benches used while designing |
-| bedeit/ | measurement code (THD, DC level and settling, swing, overshoot) called by the benches' post hooks |
+| benches/ | a deck for every row of the specification, named as in the limits file, benches/blocks/ with the block benches used while designing, and benches/plots/ with the decks of the datasheet's curves |
+| model/ | the Verilog-A model (bedeit.va), its subcircuit wrapper, the fit decks (fit/) and the record decks (records/, with the d_cosim harness of the sequencer) |
+| rtl/ | the sequencer and its package |
+| tb/ | the sequencer's Icarus testbench |
+| flow/ | the OpenROAD flow script and the sequencer's flow configuration and constraints |
+| bedeit/ | measurement code called by the benches' post hooks, the model fit (model_fit.py), the records (records.py), the sequencer bench runner and the flow report |
 | sizing/ | gm/ID tables (`make tables`) and a sizing script for each block |
 | layout/ | the gdstk layout script (`make layout`): build.py, the shared module common.py, one module for each leaf block and top.py for the top cell |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | pytest tests of the measurement code and the table look-up, with their inputs in tests/cases/ |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the configurations of the long runs on the transistors |
+| doc/ | datasheet, design review, design notes, model notes, crossings results, the plot script and its PNGs |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Layout
 

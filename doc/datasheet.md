@@ -39,7 +39,16 @@ While rst is high, the cascode gates of both output halves go to their rails, so
 - Later resets can be short, because the blocking capacitor stays charged. The planned frame below resets for 100 us before each frequency.
 - The input sine can run during reset. The recorded first-reset run drives it throughout.
 
-The sequencer is planned to run a frame of nine frequencies from a 50 MHz clock, all multiples of 10 kHz, so that a 100 us window holds whole periods of each. After its own reset it holds rst high for 0.5 s. For each frequency it holds rst high for 100 us, waits 10 ms for the servo, and flags 32 measurement windows of 100 us, which gives 120 ms a frame. This paragraph waits for the sequencer RTL and its bench, which are not built yet.
+The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a frame of nine frequencies from a 50 MHz clock. After its own reset it holds rst high for 0.5 s. For each frequency it holds rst high for 100 us, waits 10 ms for the servo, and raises measure for 32 windows of 100 us, so a slot takes 13.3 ms and a frame 119.7 ms (8.4 frames a second). The frequencies are 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, all multiples of 10 kHz, so every window holds whole periods and a demodulator over one window does not depend on the phase of the sine. The sequencer outputs the frequency index for the sine source.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 50 MHz clock |
+| reset_n | input | 1 | asynchronous reset, active low, released through two flip-flops |
+| rst | output | 1 | to the driver's rst, high during reset_n and each reset interval |
+| freq | output | 4 | frequency index 0 to 8, stepped as rst rises |
+| measure | output | 1 | high during the 32 windows |
+| window | output | 5 | index of the current window, 0 outside the windows |
 
 ## Servo placement
 

@@ -146,6 +146,21 @@ The leaves are placed around one vertical met3 corridor. The input stage, the ou
 - **Gate capacitance without overlap.** ngspice's `cgg` leaves out the overlap (19.8 fF against 26.1 fF from an AC gate current at W 10, L 1). The tables store cgg + cgso + cgdo.
 - **A file cut in the middle of a number parsed as a row.** The reader now refuses a file without a final newline.
 
+## Model
+
+The Verilog-A model, its fit and the records that run on it are described in doc/model.md. These failures were met while fitting it.
+
+- **Pole from the phase alone.** Each half's pole is taken from its phase at 10 MHz (128 and 79 MHz at tt), but the transistors lose 1.5% of amplitude at 10 MHz where one pole with that phase loses 0.1%. The model's first run at 10 MHz into 600 ohm gives 0.993 mApp against 0.984 mApp. Left as it is, because the row is at 1 MHz (0.26% at tt) and the THD runs set their input for the target current.
+- **Output capacitance from 10 MHz alone.** One capacitance read at 10 MHz gave |Zout| of 219 kohm at 1 MHz against 180 kohm, because the capacitance at out falls from 0.84 pF at 1 MHz to 0.70 pF at 10 MHz while the conductance rises. A series R-C branch, fitted from 100 kHz to 30 MHz, gives 181 kohm.
+- **Output conductance returned to vref.** With the output conductance tied to vref, the servo_pm bench (AC at vref) saw 1% of vref straight through to out at 7 kohm, and read a 10 kHz error of 1.38% against 0.12%. The conductance now returns to the supplies about the fit's output level, as the cascodes do.
+- **Integrator without excess phase.** The peak of |Zout| read 662 kohm against 986 kohm, because the transistors' servo lags beyond its integrator (the divider, the pair and the trim path), which turns its loss negative near the resonance. One pole that gives that lag at 100 kHz (161 kHz at tt) brings the peak to 991 kohm and the 10 kHz error at 7 kohm to 0.17% against 0.12%.
+- **Vector order of d_cosim.** d_cosim lists a vector from its top bit down. The first frame run wired rst to window[4], the driver ran with rst low from the start, and the model's output reached 78 V before the run stopped.
+- **A clock from ngspice.** Each clock edge from an ngspice source is an analog time point, about 1.2e8 for the frame. The harness clocks the sequencer inside Icarus, so ngspice sees only the output changes (a 2 ms test went from 200,000 points to 2,200).
+- **Outputs inside a long time step.** With d_cosim's default output delay of 1 ns, an output that changes inside a 1 us analog step makes d_cosim cut that step back to the output time. The outputs now reach the analog side 2 us after their clock edge, longer than the largest step, so no step is cut. This was set after the first failed run (the vector order above) and was not tested alone.
+- **A sine that jumped.** The first frame input computed sin(2 pi f t) from the selected frequency, so the sine jumped when the index stepped at 0.566 s and the run stopped. The phase is now the integral of the frequency.
+- **Interpolated output with XSPICE.** `.option interp` left a 19 ms gap in the written data of the frame. The frame now writes its vectors after `linearize` on a 0.2 us grid.
+- **Shared fit folders.** Two records started together used one fit folder, and signoff emptied it under the first. Each record has its own.
+
 ## Sequencer
 
 The sequencer (rtl/sequencer.sv, constants and frequency table in rtl/sequencer_pkg.sv) runs a frame of nine frequencies from the 50 MHz clock. A 13-bit prescaler gives a tick every 100 us, and every interval of the frame is a whole number of ticks, so one 13-bit tick counter and the window index time the whole frame. rst and measure are the state register themselves: reset (rst high), servo wait (both low) and windows (measure high). Every output comes straight from a flip-flop. reset_n is asserted asynchronously and released through a two-stage synchroniser, which starts the prescaler one count ahead so that the first reset lasts exactly 0.5 s from the first clock edge that sees reset_n high.
