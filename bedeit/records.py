@@ -23,13 +23,15 @@ LOADS = [(600, 1e-3), (1000, 1e-3), (7000, 1e-3), (7000, 1.2 / 7000)]
 DATASHEET_LOADS = [(600, 1e-3), (1000, 1e-3), (7000, 1.2 / 7000)]
 
 # FRAME
-# 600 ohm at the nominal input, and 7 kohm at the input for 1.2 Vpp.
+# 600 ohm at the nominal input, and 7 kohm at the input for 1.2 Vpp. A window fails when its
+# current is under half the nominal one (absent), differs by more than SPREAD from the slot's last
+# window (not settled), or its output level is more than LEVEL_MV from vref.
 FRAME_LOADS = [(600, 0.125), (7000, 0.125 * 1.2 / 7)]
 WINDOW = 100e-6
 WINDOWS = 32
 LEVEL_MV = 50
 SPREAD = 0.01
-PRESENT = 0.9
+PRESENT = 0.5
 
 
 # FITTED MODEL
@@ -188,7 +190,8 @@ def frame(arguments):
                 text = text.replace(f"@{key}@", str(value))
             run_deck(text, folder, "frame")
             wave = read_wrdata(folder / "frame.dat")
-            nominal = 2e3 * amplitude * (card_value(fit, "gp") + card_value(fit, "gn"))
+            # vinp and vinn each swing by the amplitude, so the input is 4 amplitude peak to peak
+            nominal = 4e3 * amplitude * (card_value(fit, "gp") + card_value(fit, "gn"))
             rows, failures = frame_windows(wave, table, nominal)
             write_csv(folder / "windows.csv",
                       ["slot", "window", "freq_hz", "start_s", "iout_mapp", "level_mv", "failed"], rows)

@@ -326,7 +326,7 @@ def step_layout(images, build, jobs):
 
 
 def step_thd(images, build, jobs):
-    return plot_thd("build/records/thd_sweep.csv", images / "thd.png")
+    return plot_thd("build/records/thd_sweep.csv", images / "thd.png", source="model fitted at tt, make model-thd")
 
 
 STEPS = {

@@ -45,4 +45,84 @@ fx is the pole that gives the sum of the integrator's and the trim path's phase 
 
 ## Agreement with the transistors
 
-Results are filled in from the runs named below.
+The row model compares the 1 MHz current of drive.sp on the model and on the transistors (the five leaves extracted) at each corner. From `signoff run signoff/bedeit.toml` on commit b77601c, at the five locked corners:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| iout_error_pct (row model, at most 3%) | 0.26 | 0.21 | 0.26 | 0.22 | 0.20 |
+| fc_7k_hz (row model_crossover, 400 to 1400 Hz) | 850 | 570 | 609 | 1320 | 548 |
+
+`make model-check` runs the other driver benches on both, each on the model fitted at the same corner. The table gives transistors / model, from `python3 -m bedeit.records check` at the five corners on commit b77601c (the model fitted on the extracted leaves, the transistor runs on the extracted leaves):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| 1 MHz current at the nominal input, mApp | 1.001 / 1.004 | 0.856 / 0.858 | 0.907 / 0.910 | 1.186 / 1.188 | 0.843 / 0.845 |
+| THD at 1 MHz into 1 kohm, dB | -61.9 / -61.6 | -60.0 / -63.2 | -59.6 / -58.5 | -61.1 / -63.2 | -58.8 / -60.4 |
+| 10 MHz current at the nominal input, mApp | 0.984 / 0.993 | 0.841 / 0.849 | 0.890 / 0.899 | 1.166 / 1.177 | 0.829 / 0.836 |
+| THD at 10 MHz into 600 ohm, dB | -47.3 / -48.2 | -47.3 / -48.8 | -44.2 / -45.2 | -46.6 / -47.5 | -47.5 / -48.8 |
+| \|Zout\| at 1 MHz, kohm | 179.7 / 180.9 | 177.0 / 176.4 | 184.2 / 184.7 | 181.0 / 182.4 | 173.5 / 172.8 |
+| \|Zout\| at 10 MHz, kohm | 21.96 / 21.76 | 22.77 / 22.65 | 23.05 / 22.97 | 21.16 / 20.88 | 22.25 / 22.12 |
+| peak of \|Zout\|, kohm | 986 / 991 | 762 / 672 | 1288 / 1283 | 1123 / 1164 | 772 / 695 |
+| swing at 2% THD, 100 kHz into 7 kohm, Vpp | 2.063 / 2.164 | 1.501 / 1.527 | 2.039 / 2.136 | 2.541 / 2.611 | 1.518 / 1.553 |
+| settling error 10 ms after reset, mV | 0.269 / 0.263 | 0.544 / 0.542 | 0.257 / 0.244 | 0.098 / 0.095 | 0.587 / 0.581 |
+| DC level while driving 10 kHz into 600 ohm, mV | -2.45 / -2.37 | -2.85 / -2.76 | -1.02 / -0.91 | -2.29 / -2.23 | -2.89 / -2.79 |
+| DC error, mV | 2.393 / 2.393 | 2.779 / 2.781 | 0.953 / 0.953 | 2.243 / 2.242 | 2.809 / 2.811 |
+| phase margin at 600 ohm, deg | 76.11 / 76.09 | 70.28 / 70.16 | 71.16 / 71.08 | 81.33 / 81.31 | 69.30 / 69.23 |
+| crossover at 7 kohm, Hz | 842 / 841 | 565 / 563 | 608 / 604 | 1305 / 1305 | 543 / 541 |
+| 10 kHz error at 7 kohm, % | 0.12 / 0.17 | 0.003 / 0.23 | 0.009 / 0.26 | 0.50 / 0.16 | 0.017 / 0.24 |
+
+The model follows the current, |Zout|, the settling and DC level and the servo's crossover and margin closely. Where it is weaker:
+- The THD is fitted at 10 MHz into 600 ohm with the loop open, and lands within 1.5 dB of the transistors there. At 1 MHz it is within 3.2 dB, on either side.
+- Each half's pole is read from its phase, so the model loses less amplitude at 10 MHz than the transistors (0.9% more current).
+- The swing is 1.7 to 5% wide, because the tanh knees of the halves round the clipping less than the cascodes do.
+- The 10 kHz error at 7 kohm comes from the real part of the loop gain, which one excess pole sets only roughly. The model reads 0.16 to 0.26% where the transistors read 0.003 to 0.50%, all under the 1% limit.
+- The peak of |Zout| at ss_hot and fs_hot reads 10% low.
+- The model has no noise, no supply rejection, no mismatch and no temperature: each corner is its own fit.
+
+## Long records
+
+These run on the model only, outside CI, each with the model fitted at its corner by the model bench in its own folder under build/records.
+
+### THD against frequency
+
+`make model-thd` (`python3 -m bedeit.records thd --corners tt ss_cold fs_hot`) sets the input for the target current by a first run at each point and takes THD of the load current over five periods after 20 periods (and at least 0.5 ms, 2 ms at 7 kohm, below 100 kHz) of settling. The curve at tt is plotted in the datasheet. The rows at 1 mApp into 7 kohm need 7 Vpp at out, beyond the output range, so they are run at 1 mApp as asked and again at the 1.2 Vpp of the swing row (0.171 mApp).
+
+| Load, current | Corner | 10 kHz | 100 kHz | 1 MHz | 2 MHz | 5 MHz | 10 MHz |
+|---|---|---|---|---|---|---|---|
+| 600 ohm, 1 mApp | tt | -62.2 | -62.2 | -61.3 | -59.3 | -53.8 | -48.3 |
+| | ss_cold | -59.3 | -59.2 | -58.3 | -56.3 | -50.8 | -45.3 |
+| | fs_hot | -63.2 | -63.2 | -62.1 | -60.0 | -54.4 | -48.8 |
+| 1 kohm, 1 mApp | tt | -62.7 | -62.5 | -61.6 | -59.6 | -53.9 | -48.3 |
+| | ss_cold | -59.6 | -59.4 | -58.5 | -56.4 | -50.8 | -45.2 |
+| | fs_hot | -61.1 | -61.0 | -60.3 | -58.9 | -54.2 | -49.0 |
+| 7 kohm, 0.171 mApp (1.2 Vpp) | tt | -70.7 | -69.7 | -70.1 | -70.4 | -71.0 | -68.3 |
+| | ss_cold | -73.6 | -74.9 | -74.5 | -74.3 | -71.8 | -65.9 |
+| | fs_hot | -40.2 | -40.5 | -40.7 | -40.9 | -41.7 | -42.8 |
+| 7 kohm, 1 mApp asked | tt | -10.1 (0.56 mApp) | -10.1 | -10.1 | -10.2 | -10.4 | -10.8 (0.56 mApp) |
+| | ss_cold | -9.8 (0.52 mApp) | -9.8 | -9.9 | -9.9 | -10.1 | -10.5 (0.52 mApp) |
+| | fs_hot | -10.3 (0.50 mApp) | -10.3 | -10.4 | -10.4 | -10.6 | -11.0 (0.50 mApp) |
+
+THD is in dB, from build/records/thd_sweep_all.csv. Below 1% (-40 dB) from 10 kHz to 10 MHz holds at 600 ohm and 1 kohm at all three corners, with at least 5 dB to spare (ss_cold at 10 MHz). Into 7 kohm at 1.2 Vpp it holds at tt and ss_cold. At fs_hot (3.0 V, 85 C) it sits at -40.2 to -42.8 dB, just inside 1%, which agrees with the swing row there (1.52 Vpp at 2% THD on the transistors, 1.55 Vpp on the model). At 1 mApp into 7 kohm the output clips at 0.50 to 0.56 mApp, as the output range of vref +/- 0.8 V allows no more than about 0.23 mApp there.
+
+### Frame of the sequencer
+
+`make frame` (`python3 -m bedeit.records frame --corners tt`) runs the sequencer's RTL in Icarus inside ngspice (d_cosim, harness model/records/sequencer_cosim.sv with one input and one output vector) against the model fitted at tt, from power-up with the blocking capacitor empty, through the 0.5 s first reset and the nine slots of one frame (0.6205 s in all). The input sine follows the frequency index, with its phase integrated from the frequency so that it never jumps. In-circuit integrators accumulate the in-phase and quadrature parts of the load current and the output level against vref, and each window's current and level come from their change over the window. A window fails when its current is under half the nominal one, differs by more than 1% from the last window of its slot, or its level is more than 50 mV from vref.
+
+| Load | Input | Out - vref at the end of the first reset | Windows | Failed |
+|---|---|---|---|---|
+| 600 ohm | nominal (0.5 Vpp) | 0.00 mV | 288 | 0 |
+| 7 kohm | for 1.2 Vpp (0.086 Vpp) | -0.35 mV | 288 | 0 |
+
+| Slot | Frequency | 600 ohm, mApp | 7 kohm, mApp | Spread over 32 windows (largest of both) | Output level (both) |
+|---|---|---|---|---|---|
+| 0 | 10 kHz | 1.005 | 0.1708 | 0.03% | -2.2 to -2.7 mV |
+| 1 | 20 kHz | 1.005 | 0.1713 | 0.04% | |
+| 2 | 50 kHz | 1.003 | 0.1710 | 0.07% | |
+| 3 | 100 kHz | 0.996 | 0.1700 | 0.26% | |
+| 4 | 200 kHz | 1.000 | 0.1703 | 0.05% | |
+| 5 | 500 kHz | 1.004 | 0.1705 | 0.05% | |
+| 6 | 1 MHz | 1.003 | 0.1703 | 0.09% | |
+| 7 | 2 MHz | 1.003 | 0.1692 | 0.12% | |
+| 8 | 10 MHz | 0.988 | 0.1520 | 0.10% | -2.3 to -2.4 mV |
+
+The output level stays between -2.2 and -2.8 mV in every window of both runs. The window readings are integrals over the simulator's own time steps (at most 1 us), so they carry about 0.5% of error at 100 kHz, where a period holds the fewest steps. At 10 MHz into 7 kohm the current is 11% under the rest, because |Zout| (22 kohm at 10 MHz) takes its share next to 7 kohm. The sequencer's outputs reach the analog side 2 us after their clock edge (d_cosim's output delay), so every interval keeps its length.
