@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand (headroom, range, stability and start-up at the worst corner, the budgets). Every finding was accepted and the plan was changed before the first circuit. The table keeps each failing case with its fix and the bench or run that covers it. Status is as of the second cut, where ``signoff run`` runs the five locked corners with the five leaves extracted from their layouts, and ``make crossings``, ``make mismatch`` and ``make recorded`` have run outside CI (doc/crossings.md).
+The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand (headroom, range, stability and start-up at the worst corner, the budgets). Every finding was accepted and the plan was changed before the first circuit. The table keeps each failing case with its fix and the bench or run that covers it. Status is as of the third cut, where ``signoff run`` runs the five locked corners with the five leaves extracted from their layouts together with the model, the sequencer's testbench and its flow, and ``make crossings``, ``make mismatch``, ``make recorded`` and the model's records have run outside CI (Crossings, mismatch and recorded runs; Verilog-A model).
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +24,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - high
      - Sense through a res_high_po divider toward vref (k = 1/3, 6 Mohm). OTA inputs saturated and gm within 5% over vref +/- 0.27 V.
      - settle (DC level while driving 10 kHz into 600 ohm); servo_ota block bench (gm within 2.6% at four corners); recorded 1.2 Vpp run at 100 kHz into 7 kohm
-     - settle in CI; the recorded run is in doc/crossings.md
+     - settle in CI; the recorded run is in Crossings, mismatch and recorded runs
    * - R3
      - A 100 ohm clamp with the servo closed through it: the servo must push Vos/Ron through the clamp, Cd winds to a rail, and 100 ohm is out of reach at ss_cold.
      - high
      - Both output halves cut off in reset, Cd tied to a replica of the nominal trim voltage, clamp of at most 2 kohm, first reset of at least 0.5 s.
      - settle at five corners; clamp block bench (1.36 kohm at worst over twelve corners and crossings); settle with 20 mismatch samples after a long reset and release into 7 kohm (recorded runs); first reset in the model's frame
-     - settle in CI; recorded runs in doc/crossings.md; the model is not built yet
+     - settle in CI; recorded runs in Crossings, mismatch and recorded runs; the model's frame from an empty blocking capacitor ends the first reset within 0.35 mV of vref into 7 kohm (Verilog-A model, Long records)
    * - R4
      - K follows 1/R^2 and 1/Cd, so at ff_cold fc(7 kohm) reaches 1.6 kHz and the 10 kHz gain error 1.28%.
      - medium
@@ -99,8 +99,8 @@ Four more cases came from a second reading of the plan and the specification, wi
      - Measurement windows of 10 us hold a tenth of a 10 kHz period, so a demodulated window depends on the phase of the sine.
      - medium
      - Windows of 100 us and nine frequencies that are multiples of 10 kHz, frame of 120 ms.
-     - the sequencer bench, which must check whole periods in every window
-     - not built yet, listed in the pending list
+     - sequencer_bench in CI, which counts a failure for every window that holds no whole number of periods of its frequency, and times every interval of the frame; the model's frame record, which demodulates each window over whole periods
+     - fixed, 0 failures
    * - P4
      - Only the leaves were extracted, so a swapped net or a heavy route between blocks would pass every row.
      - high
@@ -134,7 +134,7 @@ The first cut was read and simulated on the schematic at the four locked corners
      - high
      - M2 and its copies see the same cascode-held Vsd, and the cascode gates come from generators that track the mirror's Vdsat. The typical current is centred at 1.001 mApp.
      - drive at the five corners in CI (0.843 to 1.186 mApp); drive at the crossings, including sf and ss at -20 C with resistors low at 3.0 and 3.6 V
-     - fixed on the schematic at ten corners and crossings; the crossings run on the drawn leaves is recorded in doc/crossings.md
+     - fixed on the schematic at ten corners and crossings; the crossings run on the drawn leaves is recorded in Crossings, mismatch and recorded runs
    * - V3
      - Low-frequency output resistance of 207 to 511 kohm against 500 kohm, which takes 3.3% of the current into 7 kohm.
      - high
@@ -158,10 +158,33 @@ The first cut was read and simulated on the schematic at the four locked corners
      - low
      - Accepted, with the figure held by servo_error_10k (at most 1%).
      - servo_error_10k in CI; servo_fc_7k block row at the crossings
-     - accepted; see doc/crossings.md for the present figure
+     - accepted; see Crossings, mismatch and recorded runs for the present figure
    * - V7
      - The trim's negative end reaches -45 uA at out at ss_cold against the plan's +/-50 uA.
      - low
      - Recorded over the corners; no sample came near it.
      - servo_trim block row at the crossings; dc_error samples
      - recorded, no sample near the end
+
+Building the model and the sequencer
+------------------------------------
+
+One more case came up while the model's long records were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The plan asks for THD records at 1 mApp into 600 ohm, 1 kohm and 7 kohm, but 1 mApp into 7 kohm needs 7 Vpp at out, beyond the output range of vref +/- 0.8 V, so that record can only show clipping.
+     - low
+     - The record runs at 1 mApp into 7 kohm as asked, and again at the 1.2 Vpp of the swing row (0.171 mApp).
+     - ``make model-thd`` at tt, ss_cold and fs_hot (Verilog-A model, Long records)
+     - recorded: clips at 0.50 to 0.56 mApp; at 1.2 Vpp -40.2 dB worst (fs_hot)
+

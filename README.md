@@ -19,6 +19,8 @@ bedeit is a current driver for an electrical impedance tomography front end on S
 
 The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by Rx and an output mirror ratio of 2. The copies of M2a and M2b sit in input_stage beside M2a and M2b, so that the four are drawn as one common-centroid group, and output_stage holds their cascodes and the NMOS half.
 
+A sequencer (rtl/sequencer.sv, sky130_fd_sc_hd on vccd) drives rst and the frequency index for a frame of nine frequencies from 10 kHz to 10 MHz: a 0.5 s first reset, then for each frequency 100 us of reset, 10 ms for the servo and 32 measurement windows of 100 us. A Verilog-A model of the driver (model/bedeit.va), fitted at each corner from the extracted blocks, runs the records too long for the transistors: THD from 10 kHz to 10 MHz and the sequencer's whole frame, with the RTL in Icarus inside ngspice.
+
 ## Ports
 
 | Port | Direction | Range | Function |
@@ -33,7 +35,7 @@ The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by R
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` at commit 9b1b91d over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic, which carries no wiring capacitance between them. The extracted top cell is judged on its own (see Layout below). The worst column names the corner where it was found.
+The figures below come from `signoff run signoff/bedeit.toml` on commit b77601c, which ended SIGNOFF PASS, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic, which carries no wiring capacitance between them. The extracted top cell is judged on its own (see Layout below). The worst column names the corner where it was found.
 
 | Row | Limit | Typical (tt) | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -54,8 +56,13 @@ The figures below come from `signoff run signoff/bedeit.toml` at commit 9b1b91d 
 | the same with 25 uA of imbalance between the halves either way (own row) | at most 1% | 0.14% (7 kohm) | 0.56% (ff_cold, -25 uA, 7 kohm) | servo_imbalance |
 | overshoot of the Rx current for a small step | at most 20% | 0.006% | 0.07% (ss_cold) | input_step |
 | bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) | startup |
+| Verilog-A model against the transistors, 1 MHz current into 1 kohm | at most 3% | 0.26% | 0.26% (tt) | model |
+| servo crossover at 7 kohm from the fitted model (own row) | 400 to 1400 Hz | 850 Hz | 548 Hz (fs_hot), 1320 Hz (ff_cold) | model |
+| failed checks of the sequencer's testbench | 0 | 0 | | sequencer_bench |
+| setup and hold slack of the routed sequencer, slow and fast, 5% derate | at least 0 ns | 12.78 ns, 0.096 ns | | sequencer_flow |
+| routing DRC and antenna violations | 0 | 0 | | sequencer_flow |
 
-Every row that is built is met. The swing stretch is missed at ss_hot (1.50 Vpp) and fs_hot (1.52 Vpp). The run ends SIGNOFF OPEN because the model and the sequencer are not built yet, so their rows are not measured. The same rows at 21 crossings of process, supply, temperature and passives, with 50 mismatch samples, and the review's long runs are in doc/crossings.md. Everything that is not met or not built stands in `signoff/pending`, which CI prints.
+Every row is met. The swing stretch is missed at ss_hot (1.50 Vpp) and fs_hot (1.52 Vpp). The same rows at 21 crossings of process, supply, temperature and passives, with 50 mismatch samples, and the review's long runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. The datasheet has the table at every corner and the main curves. Everything that is not met stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -63,9 +70,9 @@ Every row that is built is met. The swing stretch is missed at ss_hot (1.50 Vpp)
     make layout   # build/gds/{cell}.gds for each leaf block and the top cell bedeit
     make model    # build/model/bedeit.osdi from model/bedeit.va (OpenVAF)
     make test     # pytest, then signoff run on each configuration in signoff/
-    make crossings mismatch recorded       # long runs on the transistors, results in doc/crossings.md
-    make model-check model-thd frame       # long records on the model, results in doc/model.md
-    make datasheet                         # the plots of doc/datasheet.md, each from its own run
+    make crossings mismatch recorded       # long runs on the transistors, results in Crossings, mismatch and recorded runs
+    make model-check model-thd frame       # long records on the model, results in Verilog-A model
+    make datasheet                         # the datasheet's plots (doc/img), each from its own run
 
 `make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim, headroom, noise) run the same way. servo_ota and headroom need `--schematic`, because they read devices by instance name, which the extracted leaves do not keep.
 

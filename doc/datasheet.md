@@ -102,29 +102,38 @@ Over the 21 crossings of process, supply, temperature and passives, fc at 7 kohm
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` at commit 9b1b91d, the run recorded in the README, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. This table will be replaced by the figures of the final sign-off run.
+The figures below come from `signoff run signoff/bedeit.toml` on commit b77601c, which ended SIGNOFF PASS, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples. The rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/bedeit/spec/values.csv` from that run; row names are those of the limits.
 
-| Row | Limit | Typical (tt) | Worst over the corners |
-|---|---|---|---|
-| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 1.001 mApp | 0.843 mApp (fs_hot), 1.186 mApp (ff_cold) |
-| supply power | at most 15 mW at tt | 7.32 mW | |
-| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -61.9 dB | -58.8 dB (fs_hot) |
-| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -47.3 dB | -44.4 dB (ss_cold), stretch met |
-| swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.06 Vpp | 1.50 Vpp (ss_hot), stretch missed |
-| \|Zout\| at 1 MHz | at least 50 kohm | 180 kohm | 174 kohm (fs_hot) |
-| \|Zout\| at 10 MHz | at least 5 kohm | 22.0 kohm | 20.9 kohm (ff_cold) |
-| peak of \|Zout\| below 1 MHz (own row) | at least 500 kohm | 986 kohm | 761 kohm (ss_hot) |
-| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.27 mV | 0.59 mV (fs_hot) |
-| settling error, 20 mismatch samples (own row) | at most 50 mV | | 1.54 mV (tt, sample 19) |
-| DC level while driving 10 kHz into 600 ohm, 20 mismatch samples (own row) | -30 to 30 mV | | -14.9 mV (tt, sample 19) |
-| DC error from vref, 20 mismatch samples | at most 30 mV | | 14.8 mV (tt, sample 19) |
-| servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 76.1 deg (600 ohm) | 69.3 deg (fs_hot, 600 ohm) |
-| 10 kHz error caused by the servo loop | at most 1% | 0.12% (7 kohm) | 0.51% (ff_cold, 7 kohm) |
-| the same with 25 uA of imbalance either way (own row) | at most 1% | 0.14% (7 kohm) | 0.56% (ff_cold, -25 uA, 7 kohm) |
-| overshoot of the Rx current for a small step | at most 20% | 0.006% | 0.07% (ss_cold) |
-| bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| drive_tt | 0.95 to 1.05 | mApp | 1.001 |  |  |  |  |
+| drive | 0.75 to 1.25 | mApp | 1.001 | 0.8551 | 0.9066 | 1.186 | 0.843 |
+| power | at most 15 | mW | 7.319 |  |  |  |  |
+| thd_1mhz | at most -40 | dB | -61.95 | -60.15 | -59.85 | -61.57 | -58.83 |
+| thd_10mhz | at most -34 | dB | -47.34 | -47.57 | -44.35 | -47.15 | -47.46 |
+| thd_10mhz_stretch (stretch) | at most -40 | dB | -47.34 | -47.57 | -44.35 | -47.15 | -47.46 |
+| swing | at least 1.2 | Vpp | 2.063 | 1.504 | 2.041 | 2.544 | 1.518 |
+| swing_stretch (stretch) | at least 1.6 | Vpp | 2.063 | 1.504 | 2.041 | 2.544 | 1.518 |
+| zout_1mhz | at least 50 | kohm | 179.7 | 176.6 | 184.2 | 178 | 173.5 |
+| zout_10mhz | at least 5 | kohm | 21.96 | 22.74 | 23.03 | 20.91 | 22.25 |
+| settle | at most 50 | mV | 0.2686 | 0.5328 | 0.2502 | 0.1035 | 0.5864 |
+| dc_error | at most 30 | mV | 14.82 |  |  |  |  |
+| servo_pm | at least 50 | deg | 76.11 | 70.22 | 71.08 | 81.36 | 69.3 |
+| servo_error_10k | at most 1 | % | 0.1217 | 0.0133 | 0.01483 | 0.5063 | 0.01725 |
+| input_step | at most 20 | % | 0.005909 | 0.03186 | 0.06654 | 0.003636 | 0.01062 |
+| startup | 5 to 40 | uA | 19.98 | 20.26 | 14.89 | 20.27 | 20.08 |
+| model | at most 3 | % | 0.2616 | 0.2113 | 0.2575 | 0.2201 | 0.1961 |
+| sequencer_bench | at most 0 |  | 0 |  |  |  |  |
+| sequencer_setup | at least 0 | ns | 12.78 |  |  |  |  |
+| sequencer_hold | at least 0 | ns | 0.0957 |  |  |  |  |
+| sequencer_violations | at most 0 |  | 0 |  |  |  |  |
+| zout_peak | at least 500 | kohm | 986.3 | 761 | 1291 | 1105 | 772.3 |
+| model_crossover | 400 to 1400 | Hz | 850 | 570.1 | 609 | 1320 | 548 |
+| settle_mismatch | at most 50 | mV | 1.542 |  |  |  |  |
+| drive_offset | -30 to 30 | mV | -14.88 |  |  |  |  |
+| servo_error_imbalance | at most 1 | % | 0.1391 | 0.01384 | 0.0158 | 0.5609 | 0.02059 |
 
-Every row that is built is met in that run. The swing stretch is missed at ss_hot and fs_hot. The model's agreement with the transistors and the sequencer's rows are not built yet, so that run ends SIGNOFF OPEN.
+Every row is met. The stretch row on swing (1.6 Vpp) is missed at ss_hot (1.50 Vpp) and fs_hot (1.52 Vpp), and the stretch row on THD at 10 MHz (-40 dB) is met. The model rows compare the Verilog-A model with the transistors (see Model). The circuits have not changed since commit 9b1b91d, on which the mismatch and crossings runs below were made.
 
 ### Mismatch
 
@@ -207,11 +216,15 @@ Output current noise density into 1 kohm at tt, from `signoff sim signoff/bedeit
 
 The top cell from build/gds/bedeit.gds (`make layout`), drawn with the kit's layer colours in KLayout, with the five leaf cells outlined.
 
-THD against frequency for 600 ohm, 1 kohm and 7 kohm at 1 mApp comes from the Verilog-A model's long records, which are not built yet. This section waits for the model's run. Its plot (img/thd.png) is drawn by `make datasheet` from build/records/thd_sweep.csv once that run exists, and `make datasheet THD=0` leaves it out until then.
+![THD against frequency](img/thd.png)
+
+THD of the load current from 10 kHz to 10 MHz on the Verilog-A model fitted at tt (`make model-thd`), at 1 mApp into 600 ohm and 1 kohm and at 1.2 Vpp (0.171 mApp) into 7 kohm. 1 mApp into 7 kohm would need 7 Vpp and clips. The model matches the transistors' THD within 1.5 dB at 10 MHz into 600 ohm and within 3.2 dB at 1 MHz into 1 kohm.
 
 ## Model
 
-The Verilog-A model (transconductance, output impedance, the servo loop and a fitted distortion term) and its agreement with the transistors at 1 MHz are not built yet. This section waits for the model's run.
+model/bedeit.va is a Verilog-A model of the driver (compiled with OpenVAF, ddt only) with the ports of the top cell. Each output half is a transconductance with second and third-order static and charge-like distortion behind its own pole, with a knee near its rail. The output node has a conductance with second and third-order terms, a capacitance and a series R-C branch. The servo has its divider gain, integrator with leak and one excess pole, Cd, and a limited trim source, and the reset cuts both halves off, clamps out to vref and presets Cd. The model bench (row model) fits every parameter at each corner from the extracted blocks and compares the 1 MHz current into 1 kohm with the transistors: 0.20 to 0.26% apart at the five corners, against the limit of 3%. The project's row model_crossover holds the fitted crossover at 7 kohm in the plan's window (548 to 1320 Hz against 400 to 1400 Hz).
+
+The model notes (Verilog-A model) give the equations, the fit, the agreement on every driver bench at the five corners, and the long records. The frame record runs the sequencer's RTL against the model in ngspice through d_cosim, from power-up with the blocking capacitor empty: the 0.5 s first reset brings out within 0.35 mV of vref into 7 kohm, and all 288 windows of the frame (nine frequencies, 32 windows each) hold the current within 1% of their slot's last window and the output within 3 mV of vref, into 600 ohm at 1 mApp and into 7 kohm at 1.2 Vpp.
 
 ## Layout
 

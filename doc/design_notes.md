@@ -148,7 +148,7 @@ The leaves are placed around one vertical met3 corridor. The input stage, the ou
 
 ## Model
 
-The Verilog-A model, its fit and the records that run on it are described in doc/model.md. These failures were met while fitting it.
+The Verilog-A model, its fit and the records that run on it are described in Verilog-A model. These failures were met while fitting it.
 
 - **Pole from the phase alone.** Each half's pole is taken from its phase at 10 MHz (128 and 79 MHz at tt), but the transistors lose 1.5% of amplitude at 10 MHz where one pole with that phase loses 0.1%. The model's first run at 10 MHz into 600 ohm gives 0.993 mApp against 0.984 mApp. Left as it is, because the row is at 1 MHz (0.26% at tt) and the THD runs set their input for the target current.
 - **Output capacitance from 10 MHz alone.** One capacitance read at 10 MHz gave |Zout| of 219 kohm at 1 MHz against 180 kohm, because the capacitance at out falls from 0.84 pF at 1 MHz to 0.70 pF at 10 MHz while the conductance rises. A series R-C branch, fitted from 100 kHz to 30 MHz, gives 181 kohm.
