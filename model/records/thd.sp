@@ -6,7 +6,7 @@ pre_osdi @OSDI@
 .include @CARD@
 .include @DRIVER@
 .include @FIXTURE@
-.param rst_start={vccd} release=1u amp=0.125 freq=@FREQ@
+.param rst_start={vccd} release=1u amp=@AMPLITUDE@ freq=@FREQ@
 
 * DIFFERENTIAL INPUT
 Vcm cm 0 {input_cm}
@@ -24,12 +24,12 @@ Cblock block 0 10u
 set wr_singlescale
 save i(vsense)
 
-* first run sets the input for the target current
+* first run, at the nominal input scaled to the target, sets the input for the target current
 tran @STEP@ @STOP@ 0 @STEP@
 meas tran imax max i(vsense) from=@FROM@ to=@STOP@
 meas tran imin min i(vsense) from=@FROM@ to=@STOP@
 let first_run_mapp = (imax - imin)*1e3
-let amp_set = 0.125*@TARGET@*1e3/first_run_mapp
+let amp_set = @AMPLITUDE@*@TARGET@*1e3/first_run_mapp
 echo "first_run_mapp = $&first_run_mapp"
 set amp_value = "$&amp_set"
 alterparam amp = $amp_value

@@ -20,7 +20,7 @@ The PMOS half (gp, b2p, ..., fpp) and the NMOS half (gn, ..., fpn) have their ow
 
 so that the output current is gp yp + gn yn + iimb + trim inside the output range, and the halves clip as the cascodes leave saturation.
 
-The output node has the conductance 1/rout with second and third-order terms r2 and r3, a capacitance cout, and a series branch rb-cb, which stands for the cascode sources seen through their gate capacitance. The branch moves the capacitance from 0.84 pF at 1 MHz to 0.70 pF at 10 MHz and adds conductance at 10 MHz.
+The output node has the conductance 1/rout with second and third-order terms r2 and r3, returned to the supplies about the output level of the fit (vlevel, vdd/2) as the cascodes are, a capacitance cout, and a series branch rb-cb, which stands for the cascode sources seen through their gate capacitance. The branch moves the capacitance from 0.84 pF at 1 MHz to 0.70 pF at 10 MHz and adds conductance at 10 MHz.
 
 The servo integrates out - vref through one excess pole fx (the divider, the integrator's pair and the trim path):
 
