@@ -36,7 +36,7 @@ The benches feed vinp, vinn, vref and rst through 50 ohm each, and every figure 
 While rst is high, the cascode gates of both output halves go to their rails, so no current reaches out. The clamp holds out at vref through at most 2 kohm, and the servo's integrating capacitor Cd is tied to a replica that gives the nominal trim current. When rst falls, only the DC imbalance of the two halves is left for the servo to learn. It appears as a step of I_imb Rtissue at out, which the loop removes well inside 10 ms (see Results).
 
 - The first reset after power-up must last at least 0.5 s. This is 5 (Ron + 7 kohm) Cblock with the clamp's 2 kohm, so that the blocking capacitor has charged to vref before the loop takes over.
-- Later resets can be short, because the blocking capacitor stays charged. The planned frame below resets for 100 us before each frequency.
+- Later resets can be short, because the blocking capacitor stays charged. The sequencer's frame below resets for 100 us before each frequency.
 - The input sine can run during reset. The recorded first-reset run drives it throughout.
 
 The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a frame of nine frequencies from a 50 MHz clock. After its own reset it holds rst high for 0.5 s. For each frequency it holds rst high for 100 us, waits 10 ms for the servo, and raises measure for 32 windows of 100 us, so a slot takes 13.3 ms and a frame 119.7 ms (8.4 frames a second). The frequencies are 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, all multiples of 10 kHz, so every window holds whole periods and a demodulator over one window does not depend on the phase of the sine. The sequencer outputs the frequency index for the sine source.
