@@ -7,7 +7,8 @@ from layout.common import MET2, MET2_LABEL, MET3, VIA2, Block, rect, snap
 
 NAME = "bedeit"
 MET3_LABEL = (70, 5)
-GAP = 5.0                         # between leaves stacked in one column
+GAP = 2.5                         # between the stacked stages and the bias
+WELL_GAP = 5.0                    # over the servo, whose deep n-well reaches its top edge
 CLEAR = 1.5                       # leaf outline to corridor metal
 CHANNEL_CLEAR = 2.0               # between the channels of the two columns
 SPACE = 0.3                       # met2 and met3 spacing kept by the checks below
@@ -81,9 +82,9 @@ def stack_down(block, above, x, align, mirrored=False):
     return place(block, x, above.y0 - GAP - block.cell.bounding_box()[1][1], align, mirrored)
 
 
-def stack_up(block, below, x, align, mirrored=False):
-    """Place a leaf GAP over another one."""
-    return place(block, x, below.y1 + GAP - block.cell.bounding_box()[0][1], align, mirrored)
+def stack_up(block, below, x, align, mirrored=False, gap=GAP):
+    """Place a leaf a gap over another one."""
+    return place(block, x, below.y1 + gap - block.cell.bounding_box()[0][1], align, mirrored)
 
 
 def via_array(cell, x0, y0, x1, y1):
@@ -118,8 +119,9 @@ def build(blocks):
 
     # FLOORPLAN
     # The stages and the bias stack right of the corridor, the servo and the clamp left of it. The
-    # servo's channel sits just under the output stage's, so out and trim cross the corridor almost
-    # straight. The input stage and the bias are mirrored to bring their corridor ports near it.
+    # servo's channel sits just over the output stage's, so out and trim cross the corridor almost
+    # straight, and the servo and the clamp stay within the height of the right column. The input
+    # stage and the bias are mirrored to bring their corridor ports near it.
     left_width = max(blocks[n].cell.bounding_box()[1][0] - blocks[n].cell.bounding_box()[0][0]
                      for n in ("servo", "clamp"))
     corridor_left = left_width + CLEAR
@@ -138,11 +140,13 @@ def build(blocks):
     right = {"input_stage": stack_up(blocks["input_stage"], output, corridor_right, "left", mirrored=True),
              "output_stage": output,
              "bias": stack_down(blocks["bias"], output, corridor_right, "left", mirrored=True)}
-    lowest = min(track[0] - track[1] / 2 for net, track in output.tracks.items() if net in LEAVES["output_stage"])
-    highest = max(track[0] + track[1] / 2 for net, track in Placed(blocks["servo"], 0, 0).tracks.items()
-                  if net in LEAVES["servo"])
-    servo = place(blocks["servo"], corridor_left - CLEAR, lowest - CHANNEL_CLEAR - highest, "right")
-    left = {"servo": servo, "clamp": stack_up(blocks["clamp"], servo, corridor_left - CLEAR, "right")}
+    highest = max(track[0] + track[1] / 2 for net, track in output.tracks.items() if net in LEAVES["output_stage"])
+    lowest = min(track[0] - track[1] / 2 for net, track in Placed(blocks["servo"], 0, 0).tracks.items()
+                 if net in LEAVES["servo"])
+    servo = place(blocks["servo"], corridor_left - CLEAR, highest + CHANNEL_CLEAR - lowest, "right")
+    left = {"servo": servo, "clamp": stack_up(blocks["clamp"], servo, corridor_left - CLEAR, "right", gap=WELL_GAP)}
+    if left["clamp"].y1 > right["input_stage"].y1 or servo.y0 < right["bias"].y0:
+        raise RuntimeError(f"{NAME}: the servo and the clamp reach past the height of the stages and the bias")
     placed = {**left, **right}
     for item in placed.values():
         top.cell.add(item.reference)

@@ -140,6 +140,8 @@ The leaves are placed around one vertical met3 corridor. The input stage, the ou
 | ff_cold | 163.0 | 180.8 | 173.6 | 18.76 | 21.23 | 20.19 |
 | fs_hot | 159.0 | 175.5 | 168.8 | 19.75 | 22.51 | 21.32 |
 
+**Smaller floorplan.** The servo now sits with its channel just over the output stage's instead of just under it, so the servo and the clamp fit within the height of the stages and the bias, and the gaps between the input stage, the output stage and the bias were closed from 5 to 2.5 um. The clamp keeps 5 um over the servo, because the servo's deep n-well comes to 0.55 um of its top edge and the KLayout deck keeps an n-well 4.5 um from a deep n-well (nwell.7). The leaves, the corridor and the ports are unchanged. The cell went from 472.7 x 298.7 um (141183 um2) to 472.7 x 254.3 um (120194 um2), still over the plan's 0.08 mm2, which the leaves alone (94672 um2) cannot meet without being redrawn. `signoff run signoff/bedeit_top.toml` on the new cell ends SIGNOFF PASS, with no DRC error in either deck and an LVS match, and gives a worst |Zout| of 167.5 kohm at 1 MHz (fs_hot) and 19.99 kohm at 10 MHz (ff_cold). The same run on the former floorplan gave 166.9 and 19.90 kohm. The top cell's wiring went from 7080 to 7073 fF (bedeit.wiring_fF).
+
 ## Measurement code and tables
 
 - **Negative pfet tables.** ngspice reports a pfet's id, vth and vdsat as positive, and the first table script flipped their sign. The values are kept as ngspice gives them.
