@@ -105,7 +105,7 @@ Four more cases came from a second reading of the plan and the specification, wi
      - Only the leaves were extracted, so a swapped net or a heavy route between blocks would pass every row.
      - high
      - The top cell bedeit is drawn and has its own configuration of kind analog with DRC and LVS of the whole driver and zout_1mhz and zout_10mhz on its extracted netlist.
-     - signoff/bedeit_top.toml (LVS matches 141 devices and 8 ports; 168 kohm at 1 MHz and 20.2 kohm at 10 MHz worst)
+     - signoff/bedeit_top.toml (LVS matches 157 devices and 8 ports; 167.5 kohm at 1 MHz and 19.99 kohm at 10 MHz worst)
      - fixed
 
 Review of the first cut

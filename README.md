@@ -122,11 +122,11 @@ Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell
 | servo | 36359 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
 | input_stage | 19027 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.851 mS (fs_hot), 1.194 mS (ff_cold) |
 | output_stage | 21565 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.990 (ff_cold), 1.995 (ss_cold) |
-| bedeit | 141183 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 166.9 kohm (fs_hot), 19.90 kohm (ff_cold) |
+| bedeit | 120194 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 167.5 kohm (fs_hot), 19.99 kohm (ff_cold) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The drawn driver is 0.141 mm2, over the plan's 0.08 mm2; the five leaves alone take 0.095 mm2, and the item stands in signoff/pending.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The drawn driver is 0.120 mm2, over the plan's 0.08 mm2; the five leaves alone take 0.095 mm2, and the item stands in signoff/pending.
 
-The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as 4 um straps. The servo's channel sits just under the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
+The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as 4 um straps. The servo's channel sits just over the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
 
 | Port | Layer | Edge of the cell |
 |---|---|---|

@@ -237,6 +237,6 @@ The whole driver with Cd is drawn by one gdstk script (`make layout`), with the 
 | servo | 36359 |
 | bias | 15941 |
 | clamp | 2180 |
-| bedeit (top, 472.7 x 298.7 um) | 141183 |
+| bedeit (top, 472.7 x 254.3 um) | 120194 |
 
-The drawn driver takes 0.141 mm2, over the plan's 0.08 mm2. The five leaves alone take 0.095 mm2, and the floorplan around the corridor leaves about 0.047 mm2 unused. This stands as an open item. The follower pair with Rx, the output mirrors and the servo OTA's pair and load are drawn in common centroid with dummies, and the servo's 23 pF Cd is sixteen MIM plates of 26.64 um on one met3 bottom plate.
+The drawn driver takes 0.120 mm2, over the plan's 0.08 mm2. The five leaves alone take 0.095 mm2, and the floorplan around the corridor leaves about 0.026 mm2 unused. This stands as an open item. The follower pair with Rx, the output mirrors and the servo OTA's pair and load are drawn in common centroid with dummies, and the servo's 23 pF Cd is sixteen MIM plates of 26.64 um on one met3 bottom plate.

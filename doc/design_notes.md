@@ -127,9 +127,9 @@ Open: the negative end of the trim range is 1.5 ib_sv at trim, so it reaches -22
 
 ## Top cell
 
-The leaves are placed around one vertical met3 corridor. The input stage, the output stage and the bias stack on its right, with the input stage and the bias mirrored so that their corridor ports lie near it, and the servo and the clamp stack on its left. The servo's channel sits just under the output stage's, so out and trim cross the corridor almost straight. Every corridor port leaves its leaf on met2 at its own track's height, and the out column is kept apart from the rsth and rsthb columns by the 4 um vss strap. The first drawing passed both DRC decks (KLayout and Magic's full rules) and LVS of the whole driver, so there is no failure of the top cell to note.
+The leaves are placed around one vertical met3 corridor. The input stage, the output stage and the bias stack on its right, with the input stage and the bias mirrored so that their corridor ports lie near it, and the servo and the clamp stack on its left. The servo's channel sits just over the output stage's (see Smaller floorplan below), so out and trim cross the corridor almost straight. Every corridor port leaves its leaf on met2 at its own track's height, and the out column is kept apart from the rsth and rsthb columns by the 4 um vss strap. The first drawing passed both DRC decks (KLayout and Magic's full rules) and LVS of the whole driver, so there is no failure of the top cell to note.
 
-- **Top cell on its extracted layout.** `signoff run signoff/bedeit_top.toml` (capacitance only) gives a worst |Zout| of 168.8 kohm at 1 MHz (fs_hot) and 20.19 kohm at 10 MHz (ff_cold). The top cell's own wiring adds 398 fF to the 6682 fF of the five extracted leaves (bedeit.wiring_fF is 7080 fF). Of that, 38 fF lies on out, which carries 193 fF of wiring in all against 154 fF in the leaves alone. Its largest added parts are 14 fF to vss and 13 fF to vref, whose column runs beside out's to the top edge. The reset lines add 1.8 fF (rsthb) and 0.8 fF (rsth) to out. The largest coupling added to a signal net is 10 fF between trim and ib_sv. ib_sv leaves the servo along 123 um of its channel beside the trim track (1 um pitch), the only long parallel run of the two.
+- **Top cell on its extracted layout.** On the first floorplan, an earlier `signoff run signoff/bedeit_top.toml` (capacitance only) gave a worst |Zout| of 168.8 kohm at 1 MHz (fs_hot) and 20.19 kohm at 10 MHz (ff_cold). The top cell's own wiring adds 398 fF to the 6682 fF of the five extracted leaves (bedeit.wiring_fF is 7080 fF). Of that, 38 fF lies on out, which carries 193 fF of wiring in all against 154 fF in the leaves alone. Its largest added parts are 14 fF to vss and 13 fF to vref, whose column runs beside out's to the top edge. The reset lines add 1.8 fF (rsthb) and 0.8 fF (rsth) to out. The largest coupling added to a signal net is 10 fF between trim and ib_sv. ib_sv leaves the servo along 123 um of its channel beside the trim track (1 um pitch), the only long parallel run of the two.
 - **Wire estimates against the extraction.** The estimates in the top schematic put 100 fF on out, more than the drawn wiring, so the models configuration read |Zout| 5.8 to 7.5% below the extracted top while it carried them. Without them it has no wiring between the blocks and reads 4.0 to 5.8% above it. The table gives |Zout| in kohm from three runs, all with the five leaves extracted: `signoff run signoff/bedeit.toml` before and after the estimates left, and `signoff run signoff/bedeit_top.toml` on the extracted top.
 
 | Corner | 1 MHz, estimates | 1 MHz, no wiring | 1 MHz, extracted top | 10 MHz, estimates | 10 MHz, no wiring | 10 MHz, extracted top |
