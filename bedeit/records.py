@@ -236,13 +236,20 @@ def frame_windows(wave, table, nominal):
         raise MeasurementError("frame: the measure flag never rose")
     index = sum(np.round(wave[f"v(f{bit})"]) * 2 ** bit for bit in range(4))
     rows, failures = [], 0
+
+    # A frame is one slot for each index, in order. Every window of a missing slot fails.
+    if len(starts) < len(table):
+        failures += (len(table) - len(starts)) * WINDOWS
     for slot, start in enumerate(starts):
         later = [end for end in ends if end > start]
         end = later[0] if later else None
         if end is None or abs(end - start - WINDOWS * WINDOW) > 1e-6:
             raise MeasurementError(f"frame: slot {slot} does not hold {WINDOWS} whole windows")
         chosen = int(np.interp(start + WINDOW / 2, time, index))
+        if chosen >= len(table):
+            raise MeasurementError(f"frame: slot {slot} has index {chosen}, outside the table")
         freq = table[chosen]
+        misplaced = chosen != slot % len(table)
         amplitudes = []
         for window in range(WINDOWS):
             t1, t2 = start + window * WINDOW, start + (window + 1) * WINDOW
@@ -255,7 +262,7 @@ def frame_windows(wave, table, nominal):
             rows.append([slot, window, freq, t1, amplitude, level, 0])
         # Settled means every window within SPREAD of the slot's last one.
         for row, amplitude in zip(rows[-WINDOWS:], amplitudes):
-            bad = (abs(row[5]) > LEVEL_MV or abs(amplitude / amplitudes[-1] - 1) > SPREAD
+            bad = (misplaced or abs(row[5]) > LEVEL_MV or abs(amplitude / amplitudes[-1] - 1) > SPREAD
                    or amplitude < PRESENT * nominal)
             row[6] = int(bad)
             failures += int(bad)

@@ -103,7 +103,7 @@ class Wave:
         return self.columns[name]
 
 
-def frame_wave(amplitude_mapp=1.0, level_mv=-2.0, windows=32, drop=None):
+def frame_wave(amplitude_mapp=1.0, level_mv=-2.0, windows=32, drop=None, index=0):
     """Integrals of a settled 10 kHz current over one slot of windows, on a 0.2 us grid."""
     time = np.arange(0, 0.5e-3 + windows * records.WINDOW, 0.2e-6)
     start = 0.2e-3
@@ -117,7 +117,7 @@ def frame_wave(amplitude_mapp=1.0, level_mv=-2.0, windows=32, drop=None):
     columns = {"v(qcos)": qcos, "v(qsin)": np.zeros_like(time),
                "v(qlevel)": 1e-3 * level_mv * time, "v(measure)": measure}
     for bit in range(4):
-        columns[f"v(f{bit})"] = np.zeros_like(time)
+        columns[f"v(f{bit})"] = np.full_like(time, (index >> bit) & 1, dtype=float)
     return Wave(columns, time)
 
 
@@ -147,3 +147,13 @@ def test_frame_windows_flag_a_level_off_vref():
 def test_frame_windows_refuse_a_short_slot():
     with pytest.raises(MeasurementError, match="whole windows"):
         records.frame_windows(frame_wave(windows=31), [10e3], 1.0)
+
+
+def test_frame_windows_count_a_missing_slot():
+    _, failures = records.frame_windows(frame_wave(), [10e3, 20e3], 1.0)
+    assert failures == records.WINDOWS
+
+
+def test_frame_windows_flag_a_slot_out_of_order():
+    _, failures = records.frame_windows(frame_wave(index=1), [10e3, 20e3], 1.0)
+    assert failures == records.WINDOWS + records.WINDOWS

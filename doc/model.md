@@ -125,4 +125,4 @@ THD is in dB, from build/records/thd_sweep_all.csv. Below 1% (-40 dB) from 10 kH
 | 7 | 2 MHz | 1.003 | 0.1692 | 0.12% | |
 | 8 | 10 MHz | 0.988 | 0.1520 | 0.10% | -2.3 to -2.4 mV |
 
-The output level stays between -2.2 and -2.8 mV in every window of both runs. The window readings are integrals over the simulator's own time steps (at most 1 us), so they carry about 0.5% of error at 100 kHz, where a period holds the fewest steps. At 10 MHz into 7 kohm the current is 11% under the rest, because |Zout| (22 kohm at 10 MHz) takes its share next to 7 kohm. The sequencer's outputs reach the analog side 2 us after their clock edge (d_cosim's output delay), so every interval keeps its length.
+After these runs the check also came to count every window of a missing slot and of a slot whose index is out of order; run again on the same two waveforms, it gives 0 failures of 288 in each. The output level stays between -2.2 and -2.8 mV in every window of both runs. The window readings are integrals over the simulator's own time steps (at most 1 us), so they carry about 0.5% of error at 100 kHz, where a period holds the fewest steps. At 10 MHz into 7 kohm the current is 11% under the rest, because |Zout| (22 kohm at 10 MHz) takes its share next to 7 kohm. The sequencer's outputs reach the analog side 2 us after their clock edge (d_cosim's output delay), so every interval keeps its length.
