@@ -162,6 +162,9 @@ The Verilog-A model, its fit and the records that run on it are described in Ver
 - **A sine that jumped.** The first frame input computed sin(2 pi f t) from the selected frequency, so the sine jumped when the index stepped at 0.566 s and the run stopped. The phase is now the integral of the frequency.
 - **Interpolated output with XSPICE.** `.option interp` left a 19 ms gap in the written data of the frame. The frame now writes its vectors after `linearize` on a 0.2 us grid.
 - **Shared fit folders.** Two records started together used one fit folder, and signoff emptied it under the first. Each record has its own.
+- **THD sweep at 7 kohm set from a clipped first run.** The sweep's first run used the nominal input at every point, which clips into 7 kohm, so the input scaled from it overshot and the 1.2 Vpp points ran at 0.37 mApp (-24 dB). The first run now uses the nominal input scaled to the target current, and the points land at 0.171 mApp.
+- **THD sweep's time step.** A step of a hundredth of a period was refused by the THD code at 10 kHz (it needs at most that step for five harmonics, and rounding put it just over). The sweep uses a two-hundredth.
+- **Frame's nominal current.** The frame record took the nominal current as gm times twice the amplitude, but vinp and vinn each swing by the amplitude, so the input is four amplitudes peak to peak. The check for an absent current compared against half the true nominal. It now uses four amplitudes, with a window counted absent under half of that.
 
 ## Sequencer
 
