@@ -18,8 +18,10 @@ Vmeter_out ib_out ib_out_load 0
 Vmeter_sv ib_sv ib_sv_load 0
 Xinput vdd 0 vinp vinn vbp po pbo ib_in_load input_stage
 Xoutput vdd 0 vbp po pbo trim rsth rsthb out ib_out_load output_stage
-Xservo vdd 0 out vref trim rsth rsthb ib_sv_load servo
-Xclamp vdd vccd 0 rst out vref rsth rsthb clamp
+Xservo vdd 0 out vref trim rsth rsthb run cut cutb ib_sv_load servo
+Rhold 0 hold 50
+Rslow 0 slow 50
+Xclamp vdd vccd 0 rst hold slow out vref rsth rsthb run cut cutb clamp
 Cw_ib_in ib_in 0 50f $ top cell wiring, from its extraction
 Cw_ib_out ib_out 0 30f $ top cell wiring, from its extraction
 Cw_ib_sv ib_sv 0 35f $ top cell wiring, from its extraction

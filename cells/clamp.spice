@@ -1,22 +1,57 @@
-.subckt clamp vdd vccd vss rst out vref rsth rsthb
+.subckt clamp vdd vccd vss rst hold slow out vref rsth rsthb run cut cutb
 
-* INPUT BUFFER ON VCCD
+* INPUT BUFFERS ON VCCD
 XMBP1 rstb_lv rst vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum L, light load
 XMBN1 rstb_lv rst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum L, light load
 XMBP2 rst_lv rstb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum L, light load
 XMBN2 rst_lv rstb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum L, light load
+XMHP1 holdb_lv hold vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the rst buffer
+XMHN1 holdb_lv hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHP2 hold_lv holdb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN2 hold_lv holdb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* LEVEL SHIFTER
+* The gain cut follows slow or hold, so the trim gate stays off cd for as long as the servo is held.
+XMCP1 cut_or slow vccd vccd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, twice the width
+XMCP2 cutb_lv hold cut_or vccd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN1 cutb_lv slow vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCN2 cutb_lv hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCP3 cut_lv cutb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN3 cut_lv cutb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* LEVEL SHIFTERS
 XMLN1 shift_b rst_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the latch by 18x at vccd 1.62 V
 XMLN2 shift rstb_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the latch by 18x at vccd 1.62 V
 XMLP1 shift_b shift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch, long L
 XMLP2 shift shift_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch, long L
+XMHLN1 hshift_b hold_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the rst shifter
+XMHLN2 hshift holdb_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHLP1 hshift_b hshift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHLP2 hshift hshift_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCLN1 cshift_b cut_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the rst shifter
+XMCLN2 cshift cutb_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCLP1 cshift_b cshift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCLP2 cshift cshift_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* STATE WITHOUT VCCD
+* With vccd absent no shifter input is driven and each latch would keep whatever state leakage
+* gives it. lvoff rises, and each latch is pulled into reset, hold low and cut low.
+XMVP lvoff vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+XMVN lvoff vccd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds lvoff low from vccd of about 1 V up
+XMPR shift_b lvoff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset state
+XMPH hshift lvoff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold low
+XMPC cshift lvoff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cut low
 
 * OUTPUT DRIVERS
 XMDP1 rsth shift_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 140 fF of gates and wire in about 0.5 ns
 XMDN1 rsth shift_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 140 fF of gates and wire in about 0.5 ns
 XMDP2 rsthb shift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 140 fF of gates and wire in about 0.5 ns
 XMDN2 rsthb shift vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 140 fF of gates and wire in about 0.5 ns
+XMDP3 run hshift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate
+XMDN3 run hshift vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDP4 cut cshift_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate
+XMDN4 cut cshift_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDP5 cutb cshift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate
+XMDN5 cutb cshift vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SWITCH
 XMSN out rsth tie vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the low end of 0.9 to 2.1 V

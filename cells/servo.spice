@@ -1,12 +1,17 @@
 * INTEGRATOR
-.subckt servo_integrator vdd vss inp inn cd ib_sv
+.subckt servo_integrator vdd vss inp inn cd run ib_sv
 
 * bias diode
 xbias_a ib_sv ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA unit, moderate inversion
 xbias_b ib_sv ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second unit of the diode
 
 * tail
-xtail tail ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/30 of a unit, 0.33 uA
+xtail tail_feed ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/30 of a unit, 0.33 uA
+
+* hold
+* Cutting the tail stops the integrator with cd untouched. Both output branches then carry only
+* leakage, which stays balanced within a few pA at 85 C.
+xrun tail run tail_feed vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with 0.33 uA, small for its charge
 
 * input pair
 * The pair sits in an isolated p-well tied to the tail. With its bulk on vss, the body effect
@@ -32,7 +37,9 @@ xload_out_c load_out_c load_out vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 3 
 
 * integrating capacitor
 * Cd returns to vdd, so supply ripple leaves the gate-source voltage of the trim source unchanged.
-xcd_01 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF, sixteen plates give 23 pF
+* Thirteen plates stay on cd, and three sit on the trim gate behind the cut switch. While the
+* switch is closed the integrator sees all sixteen, 23 pF.
+xcd_01 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_02 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_03 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_04 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
@@ -45,13 +52,10 @@ xcd_10 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_11 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_12 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_13 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
-xcd_14 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
-xcd_15 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
-xcd_16 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 .ends servo_integrator
 
 * SERVO
-.subckt servo vdd vss out vref trim rsth rsthb ib_sv
+.subckt servo vdd vss out vref trim rsth rsthb run cut cutb ib_sv
 
 * sense divider
 xdiv_out_a out div_a vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit, k = 2/6
@@ -67,14 +71,25 @@ xdiv_ref_b div_d vref vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xbalance vref reference vss sky130_fd_pr__res_high_po w=0.35 l=1337 $ 4 Mohm in parallel with 2 Mohm
 
 * integrator
-xintegrator vdd vss reference sense cd ib_sv servo_integrator
+xintegrator vdd vss reference sense cd run ib_sv servo_integrator
+
+* gain cut
+* With cut high the trim gate leaves cd and follows it only through xcouple, about 1/12 of its
+* moves, so the loop gain falls by ten. The trim current keeps its value at the cut, and the slower
+* loop then removes whatever ripple that value held.
+xcut_n gate cutb cd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for charge injection
+xcut_p gate cut cd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels part of the n charge
+xcouple gate cd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF against 4.7 pF of gate plates and gates
+xgate_01 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ three of the sixteen Cd plates
+xgate_02 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xgate_03 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 
 * trim source
 * Each trim unit and the replica sit in their own n-well tied to their source. The body effect
 * would otherwise push Cd below the pair's saturation at +25 uA and ss_cold.
-xtrim_a trim cd trim_source_a trim_source_a sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA unit, near weak inversion for low Vsg
-xtrim_b trim cd trim_source_b trim_source_b sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA unit
-xtrim_c trim cd trim_source_c trim_source_c sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA unit
+xtrim_a trim gate trim_source_a trim_source_a sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA unit, near weak inversion for low Vsg
+xtrim_b trim gate trim_source_b trim_source_b sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA unit
+xtrim_c trim gate trim_source_c trim_source_c sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA unit
 xtrim_resistor_a vdd trim_source_a vss sky130_fd_pr__res_high_po w=1.41 l=117 $ 27 kohm sets gm5 near 85 uS
 xtrim_resistor_b vdd trim_source_b vss sky130_fd_pr__res_high_po w=1.41 l=117 $ 27 kohm
 xtrim_resistor_c vdd trim_source_c vss sky130_fd_pr__res_high_po w=1.41 l=117 $ 27 kohm
@@ -92,4 +107,6 @@ xreplica_sink preset ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 
 * preset switch
 xpreset_p cd rsthb preset vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for charge injection
 xpreset_n cd rsth preset vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancels part of the p charge
+xgate_preset_p gate rsthb preset vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ presets the trim gate whatever cut is
+xgate_preset_n gate rsth preset vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends servo

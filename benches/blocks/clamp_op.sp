@@ -9,7 +9,9 @@ Rrst rst_source rst_toggle 50
 Vreftoggle vref_source_toggle 0 {vdd/2}
 Rreftoggle vref_source_toggle vref_toggle 50
 Rbleed out_toggle vref_toggle 1meg $ keeps out defined while the switch is off
-XTOGGLE vdd_toggle vccd_toggle 0 rst_toggle out_toggle vref_toggle rsth_toggle rsthb_toggle clamp
+Rholdtoggle 0 hold_toggle 50
+Rslowtoggle 0 slow_toggle 50
+XTOGGLE vdd_toggle vccd_toggle 0 rst_toggle hold_toggle slow_toggle out_toggle vref_toggle rsth_toggle rsthb_toggle run_toggle cut_toggle cutb_toggle clamp
 Cgatetoggle rsth_toggle 0 100f $ gates in the output stage and servo
 Cgatebtoggle rsthb_toggle 0 100f $ gates in the output stage and servo
 Cwiretoggle rsth_toggle 0 40f $ wire estimate across the driver
@@ -22,7 +24,9 @@ Rrston vccd_on rst_on 50
 Vrefon vref_source_on 0 {vdd/2}
 Rrefon vref_source_on vref_on 50
 Iforce 0 out_on 10u
-XON vdd_on vccd_on 0 rst_on out_on vref_on rsth_on rsthb_on clamp
+Rholdon 0 hold_on 50
+Rslowon 0 slow_on 50
+XON vdd_on vccd_on 0 rst_on hold_on slow_on out_on vref_on rsth_on rsthb_on run_on cut_on cutb_on clamp
 Cgateon rsth_on 0 140f $ gates and wire
 Cgatebon rsthb_on 0 140f $ gates and wire
 
@@ -31,7 +35,9 @@ Rrstoff 0 rst_off 50
 Vrefoff vref_source_off 0 {vdd/2}
 Rrefoff vref_source_off vref_off 50
 Vout out_off 0 0.9 ac 1
-XOFF vdd_on vccd_on 0 rst_off out_off vref_off rsth_off rsthb_off clamp
+Rholdoff 0 hold_off 50
+Rslowoff 0 slow_off 50
+XOFF vdd_on vccd_on 0 rst_off hold_off slow_off out_off vref_off rsth_off rsthb_off run_off cut_off cutb_off clamp
 Cgateoff rsth_off 0 140f $ gates and wire
 Cgateboff rsthb_off 0 140f $ gates and wire
 

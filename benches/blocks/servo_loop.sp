@@ -14,7 +14,7 @@ vmeter_supply vdd servo_vdd 0
 iib servo_vdd ib_sv 20u
 
 * DEVICE UNDER TEST
-xservo servo_vdd 0 out vref trim rsth rsthb ib_sv servo
+xservo servo_vdd 0 out vref trim rsth rsthb servo_run servo_cut servo_cutb ib_sv servo
 
 * OUTPUT STAGE MODEL
 itrim vdd trim 330u
@@ -26,6 +26,11 @@ rstage out half 2meg
 * LOAD
 rtissue out tissue {rtissue}
 cblock tissue 0 10u
+
+* INTEGRATOR RUNNING, GAIN CUT OPEN
+vservo_run servo_run 0 {vdd}
+vservo_cut servo_cut 0 0
+vservo_cutb servo_cutb 0 {vdd}
 
 .control
 save out vref trim xservo.cd vmeter_supply#branch

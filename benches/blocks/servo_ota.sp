@@ -21,9 +21,14 @@ vrsth rsth_source 0 0
 rrsth rsth_source rsth 50
 vrsthb rsthb_source 0 {vdd}
 rrsthb rsthb_source rsthb 50
-xservo vdd 0 reference_servo reference_servo trim rsth rsthb ib_servo servo
+xservo vdd 0 reference_servo reference_servo trim rsth rsthb servo_run servo_cut servo_cutb ib_servo servo
 vtrim trim 0 1.3
 vcd xservo.cd 0 {vdd/2}
+
+* INTEGRATOR RUNNING, GAIN CUT OPEN
+vservo_run servo_run 0 {vdd}
+vservo_cut servo_cut 0 0
+vservo_cutb servo_cutb 0 {vdd}
 
 .control
 save half vdd xservo.preset xservo.cd vtrim#branch vout#branch @m.xota.xin_ref.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xota.xin_ref.msky130_fd_pr__nfet_g5v0d10v5[vdsat]

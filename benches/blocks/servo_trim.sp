@@ -14,7 +14,7 @@ rrsth rsth_source rsth 50
 vrsthb rsthb_source 0 0
 rrsthb rsthb_source rsthb 50
 iib_reset vdd ib_reset 20u
-xreset vdd 0 out_reset reference_reset trim_reset rsth rsthb ib_reset servo
+xreset vdd 0 out_reset reference_reset trim_reset rsth rsthb servo_run servo_cut servo_cutb ib_reset servo
 vmeter_reset trim_reset diode_reset 0
 itrim_reset vdd diode_reset 330u
 xdiode_reset diode_reset diode_reset 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -27,7 +27,7 @@ vrsthb_off rsthb_off_source 0 {vdd}
 rrsthb_off rsthb_off_source rsthb_off 50
 rref_forced half reference_forced 50
 iib_forced vdd ib_forced 20u
-xforced vdd 0 reference_forced reference_forced trim_forced rsth_off rsthb_off ib_forced servo
+xforced vdd 0 reference_forced reference_forced trim_forced rsth_off rsthb_off servo_run servo_cut servo_cutb ib_forced servo
 vcd xforced.cd 0 {vdd/2}
 vmeter_forced trim_forced diode_forced 0
 itrim_forced vdd diode_forced 330u
@@ -39,10 +39,15 @@ rref_open half reference_open 50
 vout_open out_open_source 0 {vdd/2}
 rout_open out_open_source out_open 50
 iib_open vdd ib_open 20u
-xopen vdd 0 out_open reference_open trim_open rsth_off rsthb_off ib_open servo
+xopen vdd 0 out_open reference_open trim_open rsth_off rsthb_off servo_run servo_cut servo_cutb ib_open servo
 vmeter_open trim_open diode_open 0
 itrim_open vdd diode_open 330u
 xdiode_open diode_open diode_open 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* INTEGRATOR RUNNING, GAIN CUT OPEN
+vservo_run servo_run 0 {vdd}
+vservo_cut servo_cut 0 0
+vservo_cutb servo_cutb 0 {vdd}
 
 .control
 save half vdd xreset.cd trim_reset vmeter_reset#branch xforced.cd vmeter_forced#branch xopen.cd vmeter_open#branch

@@ -9,7 +9,9 @@ Vvref vref_src 0 {vdd/2}
 Rvref vref_src vref 50
 Vrst rst_src 0 {vccd}
 Rrst rst_src rst 50
-Xclamp vdd vccd 0 rst out vref rsth rsthb clamp
+Rhold 0 hold 50
+Rslow 0 slow 50
+Xclamp vdd vccd 0 rst hold slow out vref rsth rsthb run cut cutb clamp
 Iforce 0 out 0
 
 .control

@@ -25,14 +25,21 @@ Xbias vdd 0 ib_in ib_out ib_sv bias
 Xinput vdd 0 vinp vinn vbp po_meter pbo ib_in input_stage
 Vpo po_meter po 0
 Xoutput vdd 0 vbp po pbo trim rsth rsthb out ib_out output_stage
-Xservo vdd 0 out vref trim rsth rsthb ib_sv servo
-Xclamp vdd vccd 0 rst out vref rsth rsthb clamp
+Xservo vdd 0 out vref trim rsth rsthb servo_run servo_cut servo_cutb ib_sv servo
+Rhold 0 hold 50
+Rslow 0 slow 50
+Xclamp vdd vccd 0 rst hold slow out vref rsth rsthb run cut cutb clamp
 Vcd xservo.cd 0 {vcd_preset} ac 0
 Vout out 0 {vdd/2} ac 0
 
 .csparam span={span}
 .csparam supply={vdd}
 .csparam logic_supply={vccd}
+
+* INTEGRATOR RUNNING, GAIN CUT OPEN
+vservo_run servo_run 0 {vdd}
+vservo_cut servo_cut 0 0
+vservo_cutb servo_cutb 0 {vdd}
 
 .control
 save i(vout) i(vpo) i(vdd) i(vccd) i(vcd)

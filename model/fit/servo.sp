@@ -21,19 +21,24 @@ Vtrim trim 0 1
 
 * IN RESET
 * A small current into Cd reads the preset switch.
-Xreset vdd 0 vref vref trim rsth_on rsthb_on ib_reset servo
+Xreset vdd 0 vref vref trim rsth_on rsthb_on servo_run servo_cut servo_cutb ib_reset servo
 Ipreset 0 xreset.cd 0
 
 * OPEN LOOP WITH CD HELD
 Vout_open out_open 0 {vdd/2} ac 0
-Xopen vdd 0 out_open vref trim rsth_off rsthb_off ib_open servo
+Xopen vdd 0 out_open vref trim rsth_off rsthb_off servo_run servo_cut servo_cutb ib_open servo
 Vcd xopen.cd 0 {vdd/2} ac 0
 
 * OPEN LOOP WITH CD FREE
 Vout_swing out_swing 0 {vdd/2}
-Xswing vdd 0 out_swing vref trim rsth_off rsthb_off ib_swing servo
+Xswing vdd 0 out_swing vref trim rsth_off rsthb_off servo_run servo_cut servo_cutb ib_swing servo
 
 .csparam supply={vdd}
+
+* INTEGRATOR RUNNING, GAIN CUT OPEN
+vservo_run servo_run 0 {vdd}
+vservo_cut servo_cut 0 0
+vservo_cutb servo_cutb 0 {vdd}
 
 .control
 save xreset.cd i(vcd) xswing.cd

@@ -24,8 +24,10 @@ Xbias vdd 0 ib_in ib_out ib_sv bias
 Xinput vdd 0 vinp vinn vbp po_meter pbo ib_in input_stage
 Vpo po_meter po 0
 Xoutput vdd 0 vbp po pbo trim rsth rsthb out ib_out output_stage
-Xservo vdd 0 out vref trim rsth rsthb ib_sv servo
-Xclamp vdd vccd 0 rst out vref rsth rsthb clamp
+Xservo vdd 0 out vref trim rsth rsthb run cut cutb ib_sv servo
+Rhold 0 hold 50
+Rslow 0 slow 50
+Xclamp vdd vccd 0 rst hold slow out vref rsth rsthb run cut cutb clamp
 Vcd xservo.cd 0 {vcd_preset}
 
 * LOAD RETURNED TO VREF
