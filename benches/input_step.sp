@@ -3,10 +3,11 @@ bedeit input stage step response
 .include fixture.spice
 .param rst_start=0 release=1u step=10m
 
-* SMALL DIFFERENTIAL STEP WITH 5 NS EDGES
+* SMALL DIFFERENTIAL STEP
+* A 0.2 ns edge is faster than the follower loop, so its ringing shows.
 Vcm cm 0 {input_cm}
-Vinp_src inp_src cm pwl(0 0 1u 0 1.005u {step})
-Vinn_src inn_src cm pwl(0 0 1u 0 1.005u {-step})
+Vinp_src inp_src cm pwl(0 0 1u 0 1.0002u {step})
+Vinn_src inn_src cm pwl(0 0 1u 0 1.0002u {-step})
 Rinp inp_src vinp 50
 Rinn inn_src vinn 50
 

@@ -39,5 +39,15 @@ let gain_error_pct = abs(1/sqrt((1 + l10k_re)^2 + l10k_im^2) - 1)*100
 echo "fc_hz = $&fc_hz"
 echo "pm_deg = $&pm_deg"
 echo "gain_error_10k_pct = $&gain_error_pct"
+
+* CLOSED LOOP AT 10 KHZ
+* T = L/(1 + L) is the share of the load current that the servo takes away, for the datasheet.
+let t_mag = mag(t)
+let t_phase = 180/pi*cph(t)
+meas ac t10k_mag find t_mag at=10e3
+meas ac t10k_phase find t_phase at=10e3
+let t10k_pct = 100*t10k_mag
+echo "t10k_pct = $&t10k_pct"
+echo "t10k_phase_deg = $&t10k_phase"
 .endc
 .end

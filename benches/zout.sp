@@ -17,14 +17,9 @@ ac dec 20 1e3 100e6
 let zmag = mag(v(out))
 meas ac z1 find zmag at=1e6
 meas ac z10 find zmag at=10e6
-* The servo's inductive branch resonates with the output capacitance near 100 kHz, where |Zout|
-* peaks at the output resistance in parallel with the servo's loss, so the peak bounds Rout from below.
-meas ac zpeak max zmag
 let zout_1mhz_kohm = z1/1e3
 let zout_10mhz_kohm = z10/1e3
-let zout_peak_kohm = zpeak/1e3
 echo "zout_1mhz_kohm = $&zout_1mhz_kohm"
 echo "zout_10mhz_kohm = $&zout_10mhz_kohm"
-echo "zout_peak_kohm = $&zout_peak_kohm"
 .endc
 .end

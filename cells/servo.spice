@@ -37,8 +37,8 @@ xload_out_c load_out_c load_out vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 3 
 
 * integrating capacitor
 * Cd returns to vdd, so supply ripple leaves the gate-source voltage of the trim source unchanged.
-* Thirteen plates stay on cd, and three sit on the trim gate behind the cut switch. While the
-* switch is closed the integrator sees all sixteen, 23 pF.
+* Twelve plates stay on cd, and one column of four sits on the trim gate behind the cut switch.
+* While the switch is closed the integrator sees all sixteen, 23 pF.
 xcd_01 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_02 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_03 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
@@ -51,7 +51,6 @@ xcd_09 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_10 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_11 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xcd_12 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
-xcd_13 cd vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 .ends servo_integrator
 
 * SERVO
@@ -74,15 +73,16 @@ xbalance vref reference vss sky130_fd_pr__res_high_po w=0.35 l=1337 $ 4 Mohm in 
 xintegrator vdd vss reference sense cd run ib_sv servo_integrator
 
 * gain cut
-* With cut high the trim gate leaves cd and follows it only through xcouple, about 1/12 of its
+* With cut high the trim gate leaves cd and follows it only through xcouple, about 1/14 of its
 * moves, so the loop gain falls by ten. The trim current keeps its value at the cut, and the slower
 * loop then removes whatever ripple that value held.
 xcut_n gate cutb cd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for charge injection
 xcut_p gate cut cd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels part of the n charge
-xcouple gate cd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF against 4.7 pF of gate plates and gates
-xgate_01 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ three of the sixteen Cd plates
+xcouple gate cd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF against 6.1 pF of gate plates and gates
+xgate_01 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ four of the sixteen Cd plates
 xgate_02 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xgate_03 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
+xgate_04 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 
 * trim source
 * Each trim unit and the replica sit in their own n-well tied to their source. The body effect

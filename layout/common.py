@@ -321,8 +321,12 @@ class Block:
         self.blockages.append((px0 - 1.2, py0 - 1.2, px1 + 1.2, py1 + 1.2, bottom))
         return ox, oy
 
-    def mim_array(self, device, x, y, columns, rows, top, bottom, toward="down", gap=1.5):
-        """Place plates in a grid on one met3 sheet (the bottom plate) and join the tops on met4."""
+    def mim_array(self, device, x, y, columns, rows, top, bottom, toward="down", gap=1.5, column_tops=None):
+        """Place plates in a grid on one met3 sheet (the bottom plate) and join the tops on met4.
+
+        column_tops names the top net of each column, where the columns do not all share top.
+        """
+        column_tops = column_tops or [top] * columns
         pitch_x, pitch_y = device.width + gap, device.height + gap
         top_metal = max(shapes(device.cell, MET4), key=lambda m: (m[2] - m[0]) * (m[3] - m[1]))
         origins = []
@@ -335,7 +339,7 @@ class Block:
 
         # The kit keeps unrelated met3 1.2 um from a bottom plate, so the top's landing sits 2.2 um out.
         bus_y = y1 + 2.2 if toward == "up" else y0 - 2.2
-        bridge_xs = []
+        bridge_xs = {}
         for i, j, ox, oy in origins:
             bx = snap(ox + top_metal[0] + 1.0)
             low, high = oy + top_metal[1], oy + top_metal[3]
@@ -344,10 +348,11 @@ class Block:
             if (toward == "up" and j == rows - 1) or (toward == "down" and j == 0):
                 end = bus_y + 0.4 if toward == "up" else bus_y - 0.4
                 rect(self.cell, MET4, bx - 0.5, high - 0.5 if toward == "up" else low + 0.5, bx + 0.5, end)
-                bridge_xs.append(bx)
-        rect(self.cell, MET4, min(bridge_xs) - 0.5, bus_y - 0.4, max(bridge_xs) + 0.5, bus_y + 0.4)
-        # The landing may sit anywhere along the bus, where the channel has room for it.
-        self.terminals.append(Terminal(top, min(bridge_xs), bus_y, min(bridge_xs), max(bridge_xs), layer=MET4))
+                bridge_xs.setdefault(column_tops[i], []).append(bx)
+        # One bus for each top net. The landing may sit anywhere along it, where the channel has room.
+        for net, xs in bridge_xs.items():
+            rect(self.cell, MET4, min(xs) - 0.5, bus_y - 0.4, max(xs) + 0.5, bus_y + 0.4)
+            self.terminals.append(Terminal(net, min(xs), bus_y, min(xs), max(xs), layer=MET4))
         bottom_x = snap(x1 - 1.0)
         bottom_y = y1 - 0.3 if toward == "up" else y0 + 0.3
         self.terminals.append(Terminal(bottom, bottom_x, bottom_y, bottom_x, bottom_x, layer=MET3))

@@ -6,6 +6,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 UNIT = "sky130_fd_pr__res_high_po_0p35"
 TRIM = "sky130_fd_pr__res_high_po_1p41"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+COUPLE = 15.0                     # xcouple, trim gate to cd while the gain is cut
 
 # A 1 Mohm unit is eight stripes of 125 um, so every chain ends on the channel side.
 STRIPE_L = 125
@@ -13,9 +14,9 @@ BALANCE_STRIPES, BALANCE_L = 10, 133.7
 CHAINS = [("source_ref", "tail", 16), ("source_sense", "tail", 16),
           ("vdd", "load_diode", 24), ("vdd", "load_out", 24),
           ("out", "sense", 32), ("sense", "vref", 16)]
-NETS = ["vdd", "load_diode", "load_out", "mirror", "cd", "reference", "sense", "source_ref",
-        "source_sense", "tail", "ib_sv", "trim", "preset", "rsth", "rsthb", "trim_source_a",
-        "trim_source_b", "trim_source_c", "replica_source", "out", "vref", "vss"]
+NETS = ["vdd", "load_diode", "load_out", "mirror", "cd", "gate", "reference", "sense", "source_ref",
+        "source_sense", "tail", "tail_feed", "ib_sv", "trim", "preset", "rsth", "rsthb", "run", "cut",
+        "cutb", "trim_source_a", "trim_source_b", "trim_source_c", "replica_source", "out", "vref", "vss"]
 WELL_MARGIN = 2.8                 # pair rings to the deep n-well box
 WELL_GAP = 6.0                    # deep n-well to any other n-well, rule 4.5 um
 
@@ -29,6 +30,8 @@ def request(library):
         "tail": library.request(NFET, w=1, l=3, nf=1, viagt=100),
         "preset_p": library.request(PFET, w=2, l=0.5, nf=1, viagb=100),
         "preset_n": library.request(NFET, w=1, l=0.5, nf=1, viagt=100),
+        "switch_n": library.request(NFET, w=1, l=0.5, nf=1, viagb=100),
+        "couple": library.request(MIM, w=COUPLE, l=COUPLE),
         "bank": library.request(UNIT, w=0.35, l=STRIPE_L, nx=sum(c[2] for c in CHAINS)),
         "balance": library.request(UNIT, w=0.35, l=BALANCE_L, nx=BALANCE_STRIPES),
         "trim_resistor": library.request(TRIM, w=1.41, l=117),
@@ -60,16 +63,24 @@ def build(library, names):
             ("mirror", "load_out", "cd"), ("mirror", "load_diode", "mirror"), ("vdd", "vdd", "vdd")]
     parts = [Part(device["load"], "mos", gate=g, source=s, drain=d, gap=1.5) for g, s, d in load]
     parts[0].nets["bulk"] = "vdd"
-    parts.append(Part(device["preset_p"], "mos", gate="rsthb", source="preset", drain="cd", gap=4.0))
+    parts.append(Part(device["preset_p"], "mos", gate="rsthb", source="preset", drain="cd", gap=2.0))
+    parts.append(Part(device["preset_p"], "mos", gate="rsthb", source="preset", drain="gate", gap=2.0))
+    parts.append(Part(device["preset_p"], "mos", gate="cut", source="cd", drain="gate", gap=4.0))
     load_placed, x = place_row(block, parts, x, channel, "down")
     block.fill(NWELL, *extent(load_placed))
     block.fill(HVI, *extent(load_placed))
 
     # Each trim unit and the replica sit in their own n-well tied to their source.
-    trim = [("cd", "trim_source_a", "trim"), ("cd", "trim_source_b", "trim"),
-            ("cd", "trim_source_c", "trim"), ("preset", "replica_source", "preset")]
+    trim = [("gate", "trim_source_a", "trim"), ("gate", "trim_source_b", "trim"),
+            ("gate", "trim_source_c", "trim"), ("preset", "replica_source", "preset")]
     parts = [Part(device["trim"], "mos", gate=g, source=s, drain=d, bulk=s, gap=4.0) for g, s, d in trim]
-    place_row(block, parts, x, channel, "down")
+    _, x = place_row(block, parts, x, channel, "down")
+
+    # HOLD AND CUT SWITCHES
+    switches = [("run", "tail_feed", "tail"), ("cutb", "cd", "gate"), ("rsth", "preset", "gate")]
+    parts = [Part(device["switch_n"], "mos", gate=g, source=s, drain=d, gap=2.0) for g, s, d in switches]
+    switch_placed, _ = place_row(block, parts, x, channel, "down")
+    block.fill(HVI, *extent(switch_placed))
 
     # SINK AND PASSIVES ROW
     # The bias diode units sit among the sink units that copy them.
@@ -79,7 +90,7 @@ def build(library, names):
             Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="preset"),
             Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="ib_sv"),
             Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim"),
-            Part(device["tail"], "mos", gate="ib_sv", source="vss", drain="tail", gap=2.0),
+            Part(device["tail"], "mos", gate="ib_sv", source="vss", drain="tail_feed", gap=2.0),
             Part(device["preset_n"], "mos", gate="rsth", source="preset", drain="cd", gap=4.0)]
     nmos_placed, x = place_row(block, nmos, 0.0, 0.0, "up")
     block.fill(HVI, *extent(nmos_placed))
@@ -91,11 +102,17 @@ def build(library, names):
                  for s in ("trim_source_a", "trim_source_b", "trim_source_c", "replica_source")]
     place_row(block, passives, x, 0.0, "up")
 
-    # Cd lies over the resistor bodies, clear of the stripe ends on the channel side.
+    # Cd lies over the resistor bodies, clear of the stripe ends on the channel side. Its last
+    # column is the part on the trim gate.
     plate = device["plate"]
     top = -4.0
     block.mim_array(plate, bank_x, top - (4 * plate.height + 3 * 1.5), 4, 4, top="cd", bottom="vdd",
-                    toward="up")
+                    toward="up", column_tops=["cd", "cd", "cd", "gate"])
+
+    # The coupling plate sits under the sink row, in the corner that the resistor bank leaves.
+    couple = device["couple"]
+    block.mim(couple, 1.0, -nmos_placed[0][0].device.height - 6.0 - couple.height, top="gate", bottom="cd",
+              toward="up")
 
     return block
 
@@ -106,7 +123,7 @@ def finish(library, block):
     widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}
     channel = Block.channel_height(NETS, widths) + 2.0
     _, tracks = block.channel(channel - 1.0, block.terminals, NETS, widths)
-    for port in ("vdd", "vss", "out", "vref", "trim", "rsth", "rsthb", "ib_sv"):
+    for port in ("vdd", "vss", "out", "vref", "trim", "rsth", "rsthb", "run", "cut", "cutb", "ib_sv"):
         y, width, left, right = tracks[port]
         block.label(port, left + 0.3, y)
     return block
