@@ -12,6 +12,11 @@ CASCODE = [("nb", "p1"), ("pg", "p2"), ("ib_in", "pi"), ("ib_out", "po"), ("ib_s
 NETS = ["vdd", "pg", "pc", "p1", "p2", "pi", "po", "ps", "ib_in", "ib_out", "ib_sv",
         "sm", "sx", "nb", "ns", "vss"]
 
+# SUPPLY TRACKS
+# A supply track is fed from its end nearest the corridor. Its width keeps the drop to the farthest
+# tap under 1 mV, as sizing/supply_tracks.py works it out.
+WIDTHS = {"vdd": 1.6, "vss": SUPPLY_WIDTH}
+
 
 def request(library):
     names = {
@@ -58,8 +63,7 @@ def build(library, names):
                Part(device["decoupling"], "cap", top="pc", bottom="vdd", gap=2.0),
                Part(device["decoupling"], "cap", top="nb", bottom="vss", gap=2.0)]
 
-    widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}
-    channel = Block.channel_height(NETS, widths) + 2.0
+    channel = Block.channel_height(NETS, WIDTHS) + 2.0
     bottom_placed, _ = place_row(block, bottom, 0.0, 0.0, "up")
     top_placed, _ = place_row(block, top, 0.0, channel, "down")
 
@@ -73,7 +77,7 @@ def build(library, names):
 
     # ROUTING
     terminals = [t for placed in (top_placed, bottom_placed) for p in placed for t in p[3]]
-    _, tracks = block.channel(channel - 1.0, terminals, NETS, widths)
+    _, tracks = block.channel(channel - 1.0, terminals, NETS, WIDTHS)
     for port in ("vdd", "vss", "ib_in", "ib_out", "ib_sv"):
         y, width, left, right = tracks[port]
         block.label(port, left + 0.3, y)

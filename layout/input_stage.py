@@ -1,4 +1,4 @@
-from layout.common import HVI, NWELL, SUPPLY_WIDTH, Block, Part, extent, place_row
+from layout.common import HVI, NWELL, Block, Part, extent, place_row
 
 NAME = "input_stage"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -9,6 +9,11 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 WELL_GAP = 2.5                    # HV n-wells on different nets keep 2 um
 NETS = ["vdd", "vinp", "vinn", "vbp", "po", "pbo", "ya", "yb", "xa", "xb", "ga", "gb",
         "sh", "da", "db", "ib_in", "vss"]
+
+# SUPPLY TRACKS
+# A supply track is fed from its end nearest the corridor. Its width keeps the drop to the farthest
+# tap under 1 mV, as sizing/supply_tracks.py works it out.
+WIDTHS = {"vdd": 16.0, "vss": 8.0}
 
 # MIRROR GROUP
 # Units of two 20 um fingers; the sequence is mirrored about its centre, so the centroids of
@@ -44,7 +49,7 @@ def build(library, names):
 
     # FOLLOWER PAIR
     # M1a and M1b need wells on their own sources, so the pair is interleaved by whole wells.
-    channel = Block.channel_height(NETS, {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}) + 2.0
+    channel = Block.channel_height(NETS, WIDTHS) + 2.0
     follower_a = [dummy("xa"), pfet("follower", "vinp", "xa", "da", bulk="xa"), dummy("xa", WELL_GAP)]
     follower_b = [dummy("xb"), pfet("follower", "vinn", "xb", "db", bulk="xb"),
                   pfet("follower", "vinn", "xb", "db"), dummy("xb", WELL_GAP)]
@@ -118,10 +123,9 @@ def build(library, names):
     block.fill(HVI, *extent(right_placed))
 
     # ROUTING
-    widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}
     bottom = nmos_placed + rx_placed + [p for group in cascode_wells for p in group] + passive_placed
     terminals = [t for p in top + bottom for t in p[3]]
-    _, tracks = block.channel(channel - 1.0, terminals, NETS, widths)
+    _, tracks = block.channel(channel - 1.0, terminals, NETS, WIDTHS)
     for port in ("vdd", "vss", "vinp", "vinn", "vbp", "po", "pbo", "ib_in"):
         y, width, left, right = tracks[port]
         block.label(port, left + 0.3, y)

@@ -10,6 +10,11 @@ WELL_GAP = 2.5                    # HV n-wells on different nets keep 2 um
 NETS = ["vdd", "pbo", "gp1", "gp2", "pk", "rsthb", "vbp", "vbpo", "po", "out", "no", "trim", "nd",
         "vbn", "vbno", "gn1", "gn2", "ib_out", "rsth", "vss"]
 
+# SUPPLY TRACKS
+# A supply track is fed from its end nearest the corridor. Its width keeps the drop to the farthest
+# tap under 1 mV, as sizing/supply_tracks.py works it out.
+WIDTHS = {"vdd": SUPPLY_WIDTH, "vss": 8.0, "out": 1.0}
+
 # NMOS MIRROR
 # Units of two 20 um fingers, mirrored about the centre of the group.
 MIRROR_HALF = ["no", "nd", "no"]
@@ -48,8 +53,7 @@ def build(library, names):
     def mos(key, gate, source, drain, bulk=None, gap=1.0):
         return Part(device[key], "mos", gap=gap, gate=gate, source=source, drain=drain, bulk=bulk)
 
-    widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH, "out": 1.0}
-    channel = Block.channel_height(NETS, widths) + 2.0
+    channel = Block.channel_height(NETS, WIDTHS) + 2.0
 
     # PMOS ROW
     # XMpc, XMpbc and the generator diodes each sit in an n-well on their own source.
@@ -109,7 +113,7 @@ def build(library, names):
 
     # ROUTING
     terminals = [t for placed in (top, hold_placed, nmos_placed, resistor_placed) for p in placed for t in p[3]]
-    _, tracks = block.channel(channel - 1.0, terminals, NETS, widths)
+    _, tracks = block.channel(channel - 1.0, terminals, NETS, WIDTHS)
     for port in ("vdd", "vss", "vbp", "po", "pbo", "trim", "rsth", "rsthb", "out", "ib_out"):
         y, width, left, right = tracks[port]
         block.label(port, left + 0.3, y)
