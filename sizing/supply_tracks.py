@@ -171,8 +171,7 @@ def operating_point_deck(corner, subcircuits):
               "if abs(i(vsense)) > 1e-6",
               "  echo \"operating point failed: the blocking capacitor carries DC\"",
               "  quit 1",
-              "end",
-              "print i(vdd) i(vccd)"]
+              "end"]
     instances = block_instances(subcircuits)
     for cell in CELLS:
         for device in flatten(subcircuits, cell):
@@ -214,7 +213,7 @@ def simulate(corner_name, corner, subcircuits):
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    return path, -float(values["i(vdd)"])
+    return path
 
 
 def read_currents(path):
@@ -568,7 +567,7 @@ def print_report(results, supply_currents):
     corners = list(results)
     worst = corners[-1]
     print("Supply wires of the drawn driver. Currents from schematic operating points with rst low and a quiet "
-          "input, " + ", ".join(f"{c} (vdd {supply_currents[c] * 1e3:.3f} mA)" for c in corners) + ".")
+          "input, " + ", ".join(f"{c} ({supply_currents[c] * 1e3:.3f} mA into the vdd taps)" for c in corners) + ".")
     print(f"Sheet resistance met2 {SHEET['met2']}, met3 {SHEET['met3']} ohm/sq, via2 {VIA_RESISTANCE['via2']} ohm. "
           f"DC limits met2 {DENSITY_LIMIT['met2']}, met3 {DENSITY_LIMIT['met3']} mA/um, via2 {VIA_LIMIT['via2']} mA "
           "per cut, at Tj = 90 C.")
@@ -641,26 +640,26 @@ def main():
     try:
         subcircuits = read_subcircuits()
         corners = load_corners()
-        supply_currents = {}
         if not args.reuse:
             with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-                runs = {c: pool.submit(simulate, c, {**corners[c], "name": c}, subcircuits) for c in CORNERS}
-                for corner_name, run in runs.items():
-                    supply_currents[corner_name] = run.result()[1]
-        blocks, top, record, parameters = build_layout()
-        notes, results = [], {}
+                runs = [pool.submit(simulate, c, {**corners[c], "name": c}, subcircuits) for c in CORNERS]
+                for run in runs:
+                    run.result()
+        _, top, record, parameters = build_layout()
+        notes, results, tap_drops, options, supply_currents = [], {}, {}, {}, {}
         for corner_name in CORNERS:
-            results[corner_name], tap_drops, options = analyse(corner_name, record, parameters, top,
-                                                               subcircuits, notes)
-            supply_currents.setdefault(corner_name, sum(t[1][3] for t in tap_drops if t[1][0] == "vdd"))
+            results[corner_name], tap_drops[corner_name], options[corner_name] = analyse(
+                corner_name, record, parameters, top, subcircuits, notes)
+            supply_currents[corner_name] = sum(t[1][3] for t in tap_drops[corner_name] if t[1][0] == "vdd")
+        worst = CORNERS[-1]
         failing = print_report(results, supply_currents)
-        print_units(tap_drops, CORNERS[-1])
-        print_options(options, CORNERS[-1])
+        print_units(tap_drops[worst], worst)
+        print_options(options[worst], worst)
         if args.taps:
             print()
-            print(f"Taps at {CORNERS[-1]}: cell, net, column x, terminal y, current uA, drop mV at the track "
+            print(f"Taps at {worst}: cell, net, column x, terminal y, current uA, drop mV at the track "
                   "and at the terminal, device")
-            for cell, tap, at_track, at_terminal in tap_drops:
+            for cell, tap, at_track, at_terminal in tap_drops[worst]:
                 print(f"  {cell:13s} {tap[0]} {tap[1]:8.2f} {tap[2]:8.2f} {tap[3] * 1e6:9.2f} "
                       f"{at_track * 1e3:7.3f} {at_terminal * 1e3:7.3f}  {tap[4]}")
     except (RuntimeError, OSError, ValueError, np.linalg.LinAlgError) as error:
