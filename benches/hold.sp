@@ -30,6 +30,11 @@ Rinn inn_src vinn 50
 .nodeset v(out)={vdd/2}
 Xdut vdd vccd 0 vinp vinn vref rst hold slow out bedeit
 
+* WINDOW EDGES
+* Breakpoints put time steps on the edges of the windows that the measures integrate over.
+Vgrid grid 0 pwl(0 0 30u 0 104u 1 130u 0 304u 1)
+Rgrid grid 0 1k
+
 * LOAD AND TEST CURRENT
 * The load only keeps the DC level of out. Vport meters the current into out itself, so the
 * driver's admittance is read without subtracting the load.

@@ -38,8 +38,17 @@ Vsense out load 0
 Rtissue load block {rtissue}
 Cblock block 0 10u
 
+* LEVEL INTEGRATOR
+* v(level) is the integral of out - vref, so the difference of two exact samples gives a window's
+* DC level. meas avg would start and end a window on the nearest time step, which at 10 kHz and
+* 5 us steps shifts the mean of a 1.2 Vpp sine by tens of mV.
+Venable enable 0 pwl(0 0 1n 1)
+Blevel 0 level I=(v(out)-v(vref))*v(enable)
+Clevel level 0 1
+Rlevel level 0 1e12
+
 .control
-save out vref vsense#branch
+save out vref level vsense#branch
 
 * AMPLITUDE
 * 1.2 Vpp into 7 kohm, 1 mApp into 600 ohm, set from the closed loop's gain at 10 kHz.
@@ -75,7 +84,13 @@ foreach phase 0 45 90 135 180 225 270 315
     echo "operating point failed: out does not start at vref"
     quit 1
   end
-  meas tran before avg v(out) from=5.9m to=6m
+  meas tran before_start find v(level) at=5.9m
+  meas tran before_end find v(level) at=6m
+  let before = (before_end - before_start)/100u
+  if abs(before) > 0.1
+    echo "level integrator failed: out sits $&before V from vref before hold"
+    quit 1
+  end
   let shift = 0
   let k = 0
   while k < 32
@@ -83,8 +98,10 @@ foreach phase 0 45 90 135 180 225 270 315
     let to_t = from_t + 100u
     set from_value = "$&from_t"
     set to_value = "$&to_t"
-    meas tran level avg v(out) from=$from_value to=$to_value
-    let moved = abs(level - before)
+    meas tran window_start find v(level) at=$from_value
+    meas tran window_end find v(level) at=$to_value
+    let window = (window_end - window_start)/100u
+    let moved = abs(window - before)
     if moved > shift
       let shift = moved
     end

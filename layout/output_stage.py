@@ -1,4 +1,4 @@
-from layout.common import HVI, NWELL, SUPPLY_WIDTH, Block, Part, extent, place_row
+from layout.common import HVI, NWELL, Block, Part, extent, place_row
 
 NAME = "output_stage"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -13,7 +13,7 @@ NETS = ["vdd", "pbo", "gp1", "gp2", "pk", "rsthb", "vbp", "vbpo", "po", "out", "
 # SUPPLY TRACKS
 # A supply track is fed from its end nearest the corridor. Its width keeps the drop to the farthest
 # tap under 1 mV, as sizing/supply_tracks.py works it out.
-WIDTHS = {"vdd": SUPPLY_WIDTH, "vss": 8.0, "out": 1.0}
+WIDTHS = {"vdd": 3.2, "vss": 8.0, "out": 1.0}       # supply drops under 1 mV to the corridor
 
 # NMOS MIRROR
 # Units of two 20 um fingers, mirrored about the centre of the group.

@@ -42,7 +42,7 @@ def request(library):
 def build(library, names):
     block = Block(NAME)
     device = {key: library[name] for key, name in names.items()}
-    widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}
+    widths = {"vdd": SUPPLY_WIDTH, "vss": 1.4}
     channel = Block.channel_height(NETS, widths) + 2.0
 
     # PAIR, LOAD AND TRIM ROW
@@ -120,7 +120,7 @@ def build(library, names):
 def finish(library, block):
     for name, x, y in block.pending_rings:
         block.isolated_well(library[name], x, y, "vdd", 4.0)
-    widths = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH}
+    widths = {"vdd": SUPPLY_WIDTH, "vss": 1.4}
     channel = Block.channel_height(NETS, widths) + 2.0
     _, tracks = block.channel(channel - 1.0, block.terminals, NETS, widths)
     for port in ("vdd", "vss", "out", "vref", "trim", "rsth", "rsthb", "run", "cut", "cutb", "ib_sv"):

@@ -16,21 +16,21 @@ SPACE = 0.3                       # met2 and met3 spacing kept by the checks bel
 # CORRIDOR
 # Columns from the servo's side to the stages' side. The vss strap lies between the sense line and
 # the reset lines, and the vdd strap between the bias lines and the signal group.
-CORRIDOR = [("out", 1.0), ("vref", 0.4), ("trim", 0.4), ("vss", 4.0), ("rsth", 0.4), ("rsthb", 0.4),
-            ("ib_sv", 0.4), ("ib_out", 0.4), ("ib_in", 0.4), ("vdd", 4.0), ("vbp", 0.4), ("pbo", 0.4),
+CORRIDOR = [("out", 1.0), ("vref", 0.4), ("trim", 0.4), ("vss", 6.0), ("rsth", 0.4), ("rsthb", 0.4),
+            ("run", 0.4), ("cut", 0.4), ("cutb", 0.4), ("ib_sv", 0.4), ("ib_out", 0.4), ("ib_in", 0.4), ("vdd", 4.0), ("vbp", 0.4), ("pbo", 0.4),
             ("po", 0.4), ("vinn", 0.4), ("vinp", 0.4)]
 COLUMN_SPACE = 0.8
 STRAP_SPACE = 1.5                 # keeps the straps clear of the wide-metal rules
 
 # PORTS
 TOP_EDGE = ["out", "vref", "vinn", "vinp"]
-BOTTOM_EDGE = ["vdd", "vss"]
-CLAMP_EDGE = ["vccd", "rst"]
+SUPPLY_EDGES = ["vdd", "vss"]          # both ends, so that each strap is fed from both
+CLAMP_EDGE = ["vccd", "rst", "hold", "slow"]
 
 # Ports that each leaf brings out to the corridor. The clamp's other two are top ports on its far side.
 LEAVES = {
-    "servo": ["vdd", "vss", "out", "vref", "trim", "rsth", "rsthb", "ib_sv"],
-    "clamp": ["vdd", "vss", "out", "vref", "rsth", "rsthb"],
+    "servo": ["vdd", "vss", "out", "vref", "trim", "rsth", "rsthb", "run", "cut", "cutb", "ib_sv"],
+    "clamp": ["vdd", "vss", "out", "vref", "rsth", "rsthb", "run", "cut", "cutb"],
     "input_stage": ["vdd", "vss", "vinp", "vinn", "vbp", "po", "pbo", "ib_in"],
     "output_stage": ["vdd", "vss", "vbp", "po", "pbo", "trim", "rsth", "rsthb", "out", "ib_out"],
     "bias": ["vdd", "vss", "ib_in", "ib_out", "ib_sv"],
@@ -173,8 +173,20 @@ def build(blocks):
                 x0, x1 = cx - cw / 2 - 0.2, track_left + 0.3
             stubs.append((net, x0, y - width / 2, x1, y + width / 2))
             rect(top.cell, MET2, x0, y - width / 2, x1, y + width / 2)
-            via_array(top.cell, cx - cw / 2, y - width / 2, cx + cw / 2, y + width / 2)
             spans[net] += [y - width / 2, y + width / 2]
+
+    # Stubs of one net that overlap on their column share one via array, so no two cuts meet.
+    landings = {}
+    for net, _, y0, _, y1 in sorted(stubs, key=lambda stub: stub[2]):
+        merged = landings.setdefault(net, [])
+        if merged and y0 <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], y1))
+        else:
+            merged.append((y0, y1))
+    for net, merged in landings.items():
+        cx, cw = columns[net]
+        for y0, y1 in merged:
+            via_array(top.cell, cx - cw / 2, y0, cx + cw / 2, y1)
 
     for i, (net, ax0, ay0, ax1, ay1) in enumerate(stubs):
         for other, bx0, by0, bx1, by1 in stubs[i + 1:]:
@@ -184,18 +196,19 @@ def build(blocks):
     # COLUMNS AND TOP PORTS
     for net in TOP_EDGE:
         spans[net].append(y_high)
-    for net in BOTTOM_EDGE:
+    for net in SUPPLY_EDGES:
         spans[net] += [y_low, y_high]
     for net, (cx, cw) in columns.items():
         rect(top.cell, MET3, cx - cw / 2, min(spans[net]), cx + cw / 2, max(spans[net]))
     for net in TOP_EDGE:
         cx, _ = columns[net]
         top.cell.add(gdstk.Label(net, (cx, snap(y_high - 0.5)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
-    for net in BOTTOM_EDGE:
+    for net in SUPPLY_EDGES:
         cx, _ = columns[net]
-        top.cell.add(gdstk.Label(net, (cx, snap(y_low + 0.5)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+        for y in (y_low + 0.5, y_high - 0.5):
+            top.cell.add(gdstk.Label(net, (cx, snap(y)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
-    # The clamp's logic supply and reset leave on its far side, out to the cell's left edge.
+    # The clamp's logic supply and inputs leave on its far side, out to the cell's left edge.
     clamp = placed["clamp"]
     for net in CLAMP_EDGE:
         y, width, track_left, _ = clamp.tracks[net]
