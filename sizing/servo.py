@@ -34,6 +34,11 @@ LOAD_W, LOAD_L = 12.0, 8.0
 UNIT_L = 1000.0                 # 1 Mohm res_high_po unit, w = 0.35
 PAIR_UNITS, LOAD_UNITS = 2, 3
 CD_SIDE, CD_PLATES = 26.64, 16     # the generator draws plates of at most 30 um
+GATE_PLATES = 4                 # of the sixteen, behind the cut switch on the trim gate
+COUPLE_SIDE = 15.0              # xcouple, trim gate to cd while the gain is cut
+# Gates of the three trim units and the switches on the trim gate, from the operating point
+# of the servo at tt (Cgg of the 40/1 units is about 0.1 pF each).
+GATE_EXTRA = 0.35e-12
 # The pair's bulk is the tail, so each source moves against its bulk and the degeneration
 # is seen as (1 + gmb/gm) Rs. The tables hold no gmb, and the pair operating point in
 # simulation gives gmb/gm of about 0.4.
@@ -66,10 +71,19 @@ def resistance(width, length, corner):
     return body + HEAD[extreme] / (effective + 0.1558)
 
 
-def capacitance(corner):
+def capacitance(corner, plates=CD_PLATES, side=CD_SIDE):
     extreme = CORNERS[corner][2]
-    side = CD_SIDE + MIM_GROWTH[extreme]
-    return CD_PLATES * MIM_AREA[extreme] * side * side
+    side = side + MIM_GROWTH[extreme]
+    return plates * MIM_AREA[extreme] * side * side
+
+
+def gain_cut(corner):
+    """Share of cd's moves that reach the trim gate with cut high, and the loop gain that is left."""
+    couple = capacitance(corner, 1, COUPLE_SIDE)
+    gate = capacitance(corner, GATE_PLATES) + GATE_EXTRA
+    share = couple / (couple + gate)
+    integrator = capacitance(corner, CD_PLATES - GATE_PLATES) + couple * gate / (couple + gate)
+    return share, share * (capacitance(corner) + GATE_EXTRA) / integrator
 
 
 def vgs_at(lut, density, length, vds):
@@ -156,6 +170,12 @@ def main():
     needed = 2 * pi * TARGET_FC / RTISSUE
     achieved = figures["fc_7k"] * 2 * pi / RTISSUE
     print(f"K needed {needed:.3f} S/s, estimated {achieved:.3f} S/s at tt")
+
+    # GAIN CUT
+    print("corner   gate share  loop gain left  slow fc7k Hz")
+    for corner in CORNERS:
+        share, left = gain_cut(corner)
+        print(f"{corner:8s} {share:10.4f} {left:15.4f} {left * corner_figures(corner)['fc_7k']:13.1f}")
 
 
 if __name__ == "__main__":
