@@ -6,7 +6,8 @@ module sequencer
   input  logic       reset_n,
   output logic       rst,
   output logic [3:0] freq,
-  output logic       measure,
+  output logic       hold,
+  output logic       slow,
   output logic [4:0] window
 );
 
@@ -42,30 +43,35 @@ module sequencer
   assign tick = prescale == PRESCALE_BITS'(WINDOW_CYCLES - 1);
 
   // SLOT STATE
-  // rst and measure are the state: reset (1, 0), servo wait (0, 0), windows (0, 1).
+  // rst, slow and hold are the state: reset (1, 0, 0), wait at full servo gain (0, 0, 0), wait at
+  // low gain (0, 1, 0) and windows (0, 1, 1). slow rises when SLOW_TICKS of the wait are left.
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
       rst <= 1'b1;
-      measure <= 1'b0;
+      slow <= 1'b0;
+      hold <= 1'b0;
       freq <= '0;
       window <= '0;
       count <= COUNT_BITS'(FIRST_RESET_TICKS - 1);
     end else if (tick) begin
-      if (measure) begin
+      if (hold) begin
         window <= window + 1'b1;
         if (window == 5'(WINDOWS - 1)) begin
           rst <= 1'b1;
-          measure <= 1'b0;
+          slow <= 1'b0;
+          hold <= 1'b0;
           freq <= freq == 4'(FREQUENCIES - 1) ? '0 : freq + 1'b1;
           count <= COUNT_BITS'(RESET_TICKS - 1);
         end
       end else if (count != '0) begin
         count <= count - 1'b1;
+        if (!rst && count == COUNT_BITS'(SLOW_TICKS))
+          slow <= 1'b1;
       end else if (rst) begin
         rst <= 1'b0;
         count <= COUNT_BITS'(WAIT_TICKS - 1);
       end else begin
-        measure <= 1'b1;
+        hold <= 1'b1;
       end
     end
 

@@ -10,6 +10,7 @@ package sequencer_pkg;
   localparam int unsigned FIRST_RESET_TICKS = 5_000;             // 0.5 s
   localparam int unsigned RESET_TICKS = 1;                       // 100 us
   localparam int unsigned WAIT_TICKS = 100;                      // 10 ms
+  localparam int unsigned SLOW_TICKS = 50;                       // last 5 ms of the wait at low servo gain
   localparam int unsigned WINDOWS = 32;
   localparam int unsigned FREQUENCIES = 9;
 

@@ -12,7 +12,8 @@ module sequencer_tb;
   logic       reset_n = 1'b0;
   logic       rst;
   logic [3:0] freq;
-  logic       measure;
+  logic       hold;
+  logic       slow;
   logic [4:0] window;
 
   sequencer dut (.*);
@@ -29,7 +30,7 @@ module sequencer_tb;
   endfunction
 
   // STATE OF THE CHECKS
-  typedef enum logic [1:0] {NONE, RESET, WAIT, WINDOW} segment_t;
+  typedef enum logic [2:0] {NONE, RESET, SETTLE, SLOW, WINDOW} segment_t;
 
   logic            running = 1'b0;      // reset_n released and seen by a rising edge
   logic            first = 1'b1;        // the next reset is the long one
@@ -42,7 +43,8 @@ module sequencer_tb;
   longint unsigned cycles = 0;
   int unsigned     first_resets = 0;
   int unsigned     resets = 0;
-  int unsigned     waits = 0;
+  int unsigned     settles = 0;
+  int unsigned     slows = 0;
   int unsigned     windows = 0;
   int unsigned     wraps = 0;
 
@@ -64,15 +66,18 @@ module sequencer_tb;
   endfunction
 
   // SEGMENTS
-  // A segment is a run of cycles with the same rst, measure and window. Its length in cycles
-  // comes from the times of the output changes, which must fall on rising edges.
-  function automatic segment_t kind_of(input logic rst_now, input logic measure_now);
+  // A segment is a run of cycles with the same rst, slow, hold and window. Its length in cycles
+  // comes from the times of the output changes, which must fall on rising edges. The servo wait
+  // is two segments, the first half at full gain (SETTLE) and the second with slow high (SLOW).
+  function automatic segment_t kind_of(input logic rst_now, input logic slow_now, input logic hold_now);
     if (rst_now)
       return RESET;
-    else if (measure_now)
+    else if (hold_now)
       return WINDOW;
+    else if (slow_now)
+      return SLOW;
     else
-      return WAIT;
+      return SETTLE;
   endfunction
 
   function automatic void close_segment(input longint unsigned now, input segment_t next);
@@ -96,16 +101,25 @@ module sequencer_tb;
           resets++;
         end
         first = 1'b0;
-        if (next != WAIT)
-          fail($sformatf("reset followed by %s, expected the servo wait", next.name()));
+        if (next != SETTLE)
+          fail($sformatf("reset followed by %s, expected the servo wait at full gain", next.name()));
       end
 
-      WAIT: begin
-        if (length != WAIT_CYCLES)
-          fail($sformatf("servo wait lasted %0d cycles, expected %0d", length, WAIT_CYCLES));
-        waits++;
+      SETTLE: begin
+        if (length != WAIT_CYCLES / 2)
+          fail($sformatf("servo wait at full gain lasted %0d cycles, expected %0d", length, WAIT_CYCLES / 2));
+        settles++;
+        if (next != SLOW)
+          fail($sformatf("servo wait at full gain followed by %s, expected slow", next.name()));
+      end
+
+      SLOW: begin
+        if (length != WAIT_CYCLES - WAIT_CYCLES / 2)
+          fail($sformatf("servo wait with slow high lasted %0d cycles, expected %0d",
+                         length, WAIT_CYCLES - WAIT_CYCLES / 2));
+        slows++;
         if (next != WINDOW)
-          fail($sformatf("servo wait followed by %s, expected a window", next.name()));
+          fail($sformatf("servo wait with slow high followed by %s, expected a window", next.name()));
         else if (window != 0)
           fail($sformatf("first window has index %0d", window));
       end
@@ -125,7 +139,7 @@ module sequencer_tb;
           if (slot_window != WINDOWS - 1)
             fail($sformatf("slot ended after window %0d, expected %0d", slot_window, WINDOWS - 1));
         end else begin
-          fail($sformatf("window %0d followed by the servo wait", slot_window));
+          fail($sformatf("window %0d followed by %s", slot_window, next.name()));
         end
       end
 
@@ -138,22 +152,26 @@ module sequencer_tb;
 
     if (unknown)
       close_unknown(now);
-    if ((^{rst, freq, measure, window}) === 1'bx) begin
+    if ((^{rst, freq, slow, hold, window}) === 1'bx) begin
       unknown = 1'b1;
       unknown_since = now;
       return;
     end
 
     if (!running) begin
-      if (rst !== 1'b1 || measure !== 1'b0 || freq !== 4'd0 || window !== 5'd0)
-        fail($sformatf("in reset rst=%b measure=%b freq=%0d window=%0d", rst, measure, freq, window));
+      if (rst !== 1'b1 || slow !== 1'b0 || hold !== 1'b0 || freq !== 4'd0 || window !== 5'd0)
+        fail($sformatf("in reset rst=%b slow=%b hold=%b freq=%0d window=%0d", rst, slow, hold, freq, window));
       return;
     end
 
-    next = kind_of(rst, measure);
-    if (rst && measure)
-      fail("measure high while rst is high");
-    if (!measure && window != 0)
+    next = kind_of(rst, slow, hold);
+    if (rst && hold)
+      fail("hold high while rst is high");
+    if (rst && slow)
+      fail("slow high while rst is high");
+    if (hold && !slow)
+      fail("slow low in a window");
+    if (!hold && window != 0)
       fail($sformatf("window index %0d outside the windows", window));
     if (freq >= FREQUENCIES)
       fail($sformatf("index %0d out of the table", freq));
@@ -182,7 +200,7 @@ module sequencer_tb;
   // The delay lets every output of one time step settle, so a step is judged once.
   longint unsigned change_time;
 
-  always @(rst, freq, measure, window) begin
+  always @(rst, freq, slow, hold, window) begin
     change_time = $time;
     #1;
     observe(change_time);
@@ -198,7 +216,7 @@ module sequencer_tb;
     segment_start = $time;
     slot_freq = 0;
     slot_window = 0;
-    if (rst !== 1'b1 || freq !== 4'd0 || measure !== 1'b0)
+    if (rst !== 1'b1 || freq !== 4'd0 || slow !== 1'b0 || hold !== 1'b0)
       fail("sequence did not start in reset at index 0");
   endtask
 
@@ -207,9 +225,9 @@ module sequencer_tb;
     segment = NONE;
     reset_n = 1'b0;
     #1;
-    if (rst !== 1'b1 || measure !== 1'b0 || freq !== 4'd0 || window !== 5'd0)
-      fail($sformatf("reset not taken at once: rst=%b measure=%b freq=%b window=%b",
-                     rst, measure, freq, window));
+    if (rst !== 1'b1 || slow !== 1'b0 || hold !== 1'b0 || freq !== 4'd0 || window !== 5'd0)
+      fail($sformatf("reset not taken at once: rst=%b slow=%b hold=%b freq=%b window=%b",
+                     rst, slow, hold, freq, window));
   endtask
 
   task automatic expect_count(input string name, input int unsigned seen, input int unsigned expected);
@@ -220,7 +238,8 @@ module sequencer_tb;
   task automatic clear_counts();
     first_resets = 0;
     resets = 0;
-    waits = 0;
+    settles = 0;
+    slows = 0;
     windows = 0;
     wraps = 0;
   endtask
@@ -230,20 +249,22 @@ module sequencer_tb;
     repeat (10) @(posedge clk);
     release_reset();
 
-    // first frame, the whole first slot of the second, then half of the next wait
+    // first frame, the whole first slot of the second, then three quarters of the next wait
     repeat (FIRST_RESET_CYCLES + WAIT_CYCLES + WINDOWS * WINDOW_CYCLES
-            + (FREQUENCIES - 1) * SLOT_CYCLES + SLOT_CYCLES + RESET_CYCLES + WAIT_CYCLES / 2)
+            + (FREQUENCIES - 1) * SLOT_CYCLES + SLOT_CYCLES + RESET_CYCLES + 3 * WAIT_CYCLES / 4)
       @(posedge clk);
     #1;
     expect_count("first resets", first_resets, 1);
     expect_count("resets", resets, FREQUENCIES + 1);
-    expect_count("servo waits", waits, FREQUENCIES + 1);
+    expect_count("waits at full gain", settles, FREQUENCIES + 2);
+    expect_count("waits with slow high", slows, FREQUENCIES + 1);
     expect_count("windows", windows, (FREQUENCIES + 1) * WINDOWS);
     expect_count("frame wraps", wraps, 1);
-    if (freq !== 4'd1 || rst !== 1'b0 || measure !== 1'b0)
-      fail($sformatf("mid-frame freq=%0d rst=%b measure=%b, expected index 1 waiting", freq, rst, measure));
+    if (freq !== 4'd1 || rst !== 1'b0 || slow !== 1'b1 || hold !== 1'b0)
+      fail($sformatf("mid-frame freq=%0d rst=%b slow=%b hold=%b, expected index 1 waiting with slow high",
+                     freq, rst, slow, hold));
 
-    // reset mid-frame, away from the clock edges
+    // reset mid-frame with slow high, away from the clock edges
     #2;
     cycles += ($time - segment_start) / PERIOD;
     assert_reset();
@@ -257,10 +278,12 @@ module sequencer_tb;
     #1;
     expect_count("first resets after restart", first_resets, 1);
     expect_count("resets after restart", resets, 0);
-    expect_count("servo waits after restart", waits, 1);
+    expect_count("waits at full gain after restart", settles, 1);
+    expect_count("waits with slow high after restart", slows, 1);
     expect_count("windows after restart", windows, WINDOWS);
-    if (freq !== 4'd1 || rst !== 1'b1)
-      fail($sformatf("after restart freq=%0d rst=%b, expected index 1 in reset", freq, rst));
+    if (freq !== 4'd1 || rst !== 1'b1 || slow !== 1'b0 || hold !== 1'b0)
+      fail($sformatf("after restart freq=%0d rst=%b slow=%b hold=%b, expected index 1 in reset",
+                     freq, rst, slow, hold));
     cycles += ($time - segment_start) / PERIOD;
 
     if (unknown)

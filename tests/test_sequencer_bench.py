@@ -14,11 +14,11 @@ def read(name):
 
 # SUMMARY LINE
 def test_passing_log():
-    assert sequencer_bench.parse_summary(read("sequencer_vvp_pass.log")) == {"failures": 0, "cycles": 57562500}
+    assert sequencer_bench.parse_summary(read("sequencer_vvp_pass.log")) == {"failures": 0, "cycles": 57687500}
 
 
 def test_failures_are_counted():
-    assert sequencer_bench.parse_summary(read("sequencer_vvp_fail.log"))["failures"] == 13
+    assert sequencer_bench.parse_summary(read("sequencer_vvp_fail.log"))["failures"] == 14
 
 
 @pytest.mark.parametrize("name", [
