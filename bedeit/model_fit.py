@@ -15,6 +15,7 @@ FIT = ROOT / "model" / "fit"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 TRIM_SPAN = 0.1  # V on Cd either side of its preset for the trim slope
 CD_PROBE = 0.3  # V of out - vref for the integrator's large-signal current
+CUT_AT = 1e3  # Hz, where the gain cut is read, far above the open trim gate's leak
 
 
 # RUNS
@@ -128,10 +129,52 @@ def fit_servo(folder, common):
     at = np.argmin(abs(ota[:, 0] - 1e5))
     lag_ota = -np.angle((ota[at, 1] + 1j * ota[at, 2]) / ota[0, 1])
 
+    # gain cut, from Cd and the open copy's trim current with the cut closed and open
+    sweeps = [columns(folder / name, 3) for name in ("cd_open_ac.dat", "trim_closed_ac.dat", "trim_open_ac.dat")]
+    if not all(len(sweep) == len(cd) and np.allclose(sweep[:, 0], frequency) for sweep in sweeps):
+        raise MeasurementError("servo: the gain cut sweeps do not share the frequencies of cd_ac.dat")
+    cut = gain_cut(frequency, admittance, -(sweeps[0][:, 1] + 1j * sweeps[0][:, 2]),
+                   sweeps[1][:, 1] + 1j * sweeps[1][:, 2], sweeps[2][:, 1] + 1j * sweeps[2][:, 2])
+    if not cut["ccut_b"] < cint:
+        raise MeasurementError("servo: the trim gate holds more capacitance than Cd")
+
     return {
         "preset": preset, "gs": gs, "lag_ota": lag_ota, "lag_frequency": ota[at, 0], "vos": vos, "ios": ios, "cint": cint, "rint": 1 / leak,
-        "rpreset": rpreset_kohm * 1e3, "vcd_low": cd_low - preset, "vcd_high": cd_high - preset,
+        "rpreset": rpreset_kohm * 1e3, "vcd_low": cd_low - preset, "vcd_high": cd_high - preset, **cut,
     }
+
+
+def gain_cut(frequency, closed, opened, trim_closed, trim_open, at=CUT_AT):
+    """Coupling ratio, gate capacitances and gate leak of the gain cut.
+
+    closed and opened are the admittances at cd with the cut closed and open, trim_closed and
+    trim_open the trim current for the same drive of cd. With the cut open the gate sees Ca to cd
+    and Cb to ground, and leaks to ground through gleak, so the trim current falls to
+    a = Ca/(Ca + Cb) of its closed value above the leak's corner and to nothing at DC.
+    """
+    values = np.concatenate([closed, opened, trim_closed, trim_open])
+    if not np.all(np.isfinite(values)) or np.any(trim_closed == 0):
+        raise MeasurementError("servo: the gain cut sweeps hold a value that is not finite or no trim current")
+    ratio = trim_open / trim_closed
+    k = int(np.argmin(abs(frequency - at)))
+    omega = 2 * np.pi * frequency[k]
+    coupling = abs(ratio[k])
+    if not 0 < coupling < 1 or abs(np.angle(ratio[k])) > np.radians(5):
+        raise MeasurementError(f"servo: the open cut passes {coupling:.3g} at {np.degrees(np.angle(ratio[k])):.3g} deg "
+                               f"of the trim current at {frequency[k]:.3g} Hz")
+    c_closed, c_open = closed[k].imag / omega, opened[k].imag / omega
+    if not 0 < c_open < c_closed:
+        raise MeasurementError("servo: opening the cut does not take capacitance off cd")
+    cb = (c_closed - c_open) / (1 - coupling)
+    ca = coupling * cb / (1 - coupling)
+
+    # The leak's time constant comes from the lead of the ratio nearest 45 degrees, below the reading.
+    lead = np.angle(ratio[: k + 1])
+    j = int(np.argmin(abs(lead - np.pi / 4)))
+    if not 0 < lead[j] < np.pi / 2:
+        raise MeasurementError("servo: the open cut's trim current shows no leak corner")
+    tau = 1 / (2 * np.pi * frequency[j] * math.tan(lead[j]))
+    return {"coupling": coupling, "ccut_a": ca, "ccut_b": cb, "gleak": (ca + cb) / tau, "c_open": c_open}
 
 
 def saturation(measured, linear):
@@ -326,7 +369,7 @@ def fit_charge(folder, common, preset, vdd, params, freq, rload):
 # MODEL CARD
 CARD = ["gp", "b2p", "b3p", "q2p", "q3p", "fpp", "gn", "b2n", "b3n", "q2n", "q3n", "fpn", "ip0", "iimb",
         "vkp", "vkn", "vlevel", "rout", "r2", "r3", "cout", "cb", "rb", "gs", "ios", "vos", "cint", "rint", "gtrim", "itrim",
-        "vcd_low", "vcd_high", "fx", "ron", "rpreset", "idd_on", "idd_reset", "iccd"]
+        "vcd_low", "vcd_high", "fx", "ccut_a", "ccut_b", "gleak", "ron", "rpreset", "idd_on", "idd_reset", "iccd"]
 
 
 def card(params, corner):
@@ -410,6 +453,7 @@ def main(argv=None):
 
     transistors, model = result["transistors"], result["model"]
     loop = params["gs"] * params["gtrim"] / params["cint"]
+    cut_loop = params["gs"] * params["gtrim"] * params["coupling"] / params["c_open"]
     figures = {
         "gm_ms": 1e3 * (params["gp"] + params["gn"]),
         "gm_pmos_half_ms": 1e3 * params["gp"],
@@ -425,12 +469,17 @@ def main(argv=None):
         "servo_pole_khz": params["fx"] / 1e3,
         "offset_mv": params["vos"] * 1e3,
         "cd_pf": params["cint"] * 1e12,
+        "coupling_ratio": params["coupling"],
+        "gate_coupling_pf": params["ccut_a"] * 1e12,
+        "gate_pf": params["ccut_b"] * 1e12,
+        "gate_leak_s": (params["ccut_a"] + params["ccut_b"]) / params["gleak"],
         "leak_ms": params["rint"] * params["cint"] * 1e3,
         "trim_gm_us": params["gtrim"] * 1e6,
         "trim_range_ua": params["itrim"] * 1e6,
         "clamp_kohm": params["ron"] / 1e3,
         "fc_600_hz": loop * 600 / (2 * np.pi),
         "fc_7k_hz": loop * 7000 / (2 * np.pi),
+        "fc_7k_cut_hz": cut_loop * 7000 / (2 * np.pi),
         "iout_transistors_mapp": transistors[0],
         "iout_model_mapp": model[0],
         "thd_1mhz_transistors_db": transistors[1],

@@ -1,11 +1,13 @@
 import argparse
 import csv
+import math
 import os
 import re
 import shlex
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,14 +37,14 @@ PRESENT = 0.5
 
 
 # FITTED MODEL
-def fitted(corner, out, purpose):
+def fitted(corner, out, purpose, schematic=False):
     """Runs the model bench at one corner and returns its folder, with header, cells, card and OSDI.
 
     Each purpose has its own folder, because signoff empties a run folder first.
     """
     target = out / f"fit_{purpose}_{corner}"
-    result = subprocess.run(["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--out", str(target)],
-                            cwd=ROOT, capture_output=True, text=True)
+    command = ["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--out", str(target)]
+    result = subprocess.run(command + (["--schematic"] if schematic else []), cwd=ROOT, capture_output=True, text=True)
     (out / f"fit_{purpose}_{corner}.log").write_text(result.stdout + result.stderr)
     folder = target / "spec" / "model" / corner
     needed = [folder / name for name in ("header.spice", "cells.spice", "bedeit_fitted.lib", "bedeit.osdi")]
@@ -92,7 +94,7 @@ def vccd(fit):
 def check(arguments):
     rows = []
     for corner in arguments.corners:
-        fit = fitted(corner, arguments.out, "check")
+        fit = fitted(corner, arguments.out, "check", arguments.schematic)
         for name in arguments.benches:
             for params in VARIANTS.get(name, [{}]):
                 label = name + "".join(f"_{key}{value}" for key, value in params.items())
@@ -111,7 +113,7 @@ def check(arguments):
 def sweep(arguments):
     rows = []
     for corner in arguments.corners:
-        fit = fitted(corner, arguments.out, "thd")
+        fit = fitted(corner, arguments.out, "thd", arguments.schematic)
         for rtissue, target in LOADS:
             for freq in FREQUENCIES:
                 folder = arguments.out / f"thd_{corner}" / f"r{rtissue}_{target * 1e3:.3g}m_f{freq:g}"
@@ -167,43 +169,69 @@ def frame(arguments):
     table = frequency_table()
     summary = []
     for corner in arguments.corners:
-        fit = fitted(corner, arguments.out, "frame")
-        for rtissue, amplitude in FRAME_LOADS:
-            folder = arguments.out / f"frame_{corner}" / f"r{rtissue}"
-            folder.mkdir(parents=True, exist_ok=True)
-            vvp = folder / "sequencer.vvp"
-            sources = [ROOT / "rtl" / "sequencer_pkg.sv", ROOT / "rtl" / "sequencer.sv",
-                       ROOT / "model" / "records" / "sequencer_cosim.sv"]
-            result = subprocess.run(["iverilog", "-g2012", "-s", "sequencer_cosim", "-o", str(vvp)]
-                                    + [str(path) for path in sources], capture_output=True, text=True)
-            if result.returncode != 0:
-                raise MeasurementError(f"iverilog: {result.stderr.strip()[-300:]}")
-            choice = " : ".join(f"v(index) < {index + 0.5} ? {value:g}" for index, value in enumerate(table[:-1]))
-            values = {"OSDI": fit / "bedeit.osdi", "HEADER": fit / "header.spice", "CARD": fit / "bedeit_fitted.lib",
-                      "DRIVER": ROOT / "model" / "bedeit.spice", "INPUT_CM": f"{input_cm(supply(fit)):.6g}",
-                      "AMPLITUDE": f"{amplitude:g}", "VVP": vvp, "VCCD": vccd(fit),
-                      "TABLE": f"({choice} : {table[-1]:g})", "RTISSUE": f"{rtissue:g}",
-                      "STEP": arguments.step, "STOP": arguments.stop, "START": arguments.start,
-                      "MAXSTEP": arguments.max_step}
-            text = (ROOT / "model" / "records" / "frame.sp").read_text()
-            for key, value in values.items():
-                text = text.replace(f"@{key}@", str(value))
-            run_deck(text, folder, "frame")
-            wave = read_wrdata(folder / "frame.dat")
-            # vinp and vinn each swing by the amplitude, so the input is 4 amplitude peak to peak
-            nominal = 4e3 * amplitude * (card_value(fit, "gp") + card_value(fit, "gn"))
-            rows, failures = frame_windows(wave, table, nominal)
-            write_csv(folder / "windows.csv",
-                      ["slot", "window", "freq_hz", "start_s", "iout_mapp", "level_mv", "failed"], rows)
-            # out against vref 1 us before the first release, while the clamp still holds it
-            release = edges(wave.scale, wave["v(rst)"] / float(vccd(fit)), False)[0]
-            first_reset = 1e3 * (np.interp(release - 1e-6, wave.scale, wave["v(out)"] - wave["v(vref)"]))
-            summary.append([corner, rtissue, amplitude, release, first_reset, len(rows), failures])
-            print(f"{corner:8s} {rtissue:6d} ohm: first release at {release:.6f} s with out {first_reset:.2f} mV "
-                  f"from vref, {len(rows)} windows, {failures} failed", flush=True)
+        fit = fitted(corner, arguments.out, "frame", arguments.schematic)
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            runs = list(pool.map(lambda load: frame_run(arguments, table, corner, fit, *load), FRAME_LOADS))
+        for run in runs:
+            summary.append([corner, run["rtissue"], run["amplitude"], run["release"], run["first_reset"],
+                            len(run["rows"]), run["failures"]])
+            print(f"{corner:8s} {run['rtissue']:6d} ohm: first release at {run['release']:.6f} s with out "
+                  f"{run['first_reset']:.2f} mV from vref, {len(run['rows'])} windows, {run['failures']} failed",
+                  flush=True)
+
+        # the two loads against each other, slot by slot
+        first, second = runs
+        compared = load_difference(first["rows"], first["nominal"], second["rows"], second["nominal"])
+        low, high = first["rtissue"], second["rtissue"]
+        write_csv(arguments.out / f"frame_{corner}" / "loads.csv",
+                  ["slot", "freq_hz", f"iout_{low}_mapp", f"phase_{low}_deg", f"iout_{high}_mapp", f"phase_{high}_deg",
+                   "difference_pct", "amplitude_difference_pct", "phase_difference_deg",
+                   f"spread_{low}_pct", f"spread_{high}_pct", f"phase_spread_{low}_deg", f"phase_spread_{high}_deg"],
+                  compared)
+        print(f"{'slot':>4s} {'freq':>9s} {low:>6d} ohm mApp, deg {high:>6d} ohm mApp, deg  difference  "
+              f"spread % and deg", flush=True)
+        for row in compared:
+            print(f"{row[0]:4d} {row[1]:9.4g} {row[2]:10.4f} {row[3]:7.2f} {row[4]:12.5f} {row[5]:7.2f}  "
+                  f"{row[6]:6.2f} %  {max(row[9], row[10]):6.3f} {max(row[11], row[12]):6.3f}", flush=True)
     write_csv(arguments.out / "frame_summary.csv",
               ["corner", "rtissue_ohm", "input_amplitude_v", "first_release_s", "first_reset_error_mv", "windows",
                "failed"], summary)
+
+
+def frame_run(arguments, table, corner, fit, rtissue, amplitude):
+    """One frame into one load, with its windows judged and written to windows.csv."""
+    folder = arguments.out / f"frame_{corner}" / f"r{rtissue}"
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "sequencer.vvp"
+    sources = [ROOT / "rtl" / "sequencer_pkg.sv", ROOT / "rtl" / "sequencer.sv",
+               ROOT / "model" / "records" / "sequencer_cosim.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "sequencer_cosim", "-o", str(vvp)]
+                            + [str(path) for path in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog: {result.stderr.strip()[-300:]}")
+    choice = " : ".join(f"v(index) < {index + 0.5} ? {value:g}" for index, value in enumerate(table[:-1]))
+    values = {"OSDI": fit / "bedeit.osdi", "HEADER": fit / "header.spice", "CARD": fit / "bedeit_fitted.lib",
+              "DRIVER": ROOT / "model" / "bedeit.spice", "INPUT_CM": f"{input_cm(supply(fit)):.6g}",
+              "AMPLITUDE": f"{amplitude:g}", "VVP": vvp, "VCCD": vccd(fit),
+              "TABLE": f"({choice} : {table[-1]:g})", "RTISSUE": f"{rtissue:g}",
+              "STEP": arguments.step, "STOP": arguments.stop, "START": arguments.start,
+              "MAXSTEP": arguments.max_step}
+    text = (ROOT / "model" / "records" / "frame.sp").read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    run_deck(text, folder, "frame")
+    wave = read_wrdata(folder / "frame.dat")
+    # vinp and vinn each swing by the amplitude, so the input is 4 amplitude peak to peak
+    nominal = 4e3 * amplitude * (card_value(fit, "gp") + card_value(fit, "gn"))
+    logic = float(vccd(fit))
+    rows, failures = frame_windows(wave, table, nominal, logic)
+    write_csv(folder / "windows.csv",
+              ["slot", "window", "freq_hz", "start_s", "iout_mapp", "phase_deg", "level_mv", "failed"], rows)
+    # out against vref 1 us before the first release, while the clamp still holds it
+    release = edges(wave.scale, wave["v(rst)"] / logic, False)[0]
+    first_reset = 1e3 * (np.interp(release - 1e-6, wave.scale, wave["v(out)"] - wave["v(vref)"]))
+    return {"rtissue": rtissue, "amplitude": amplitude, "release": release, "first_reset": first_reset,
+            "rows": rows, "failures": failures, "nominal": nominal}
 
 
 def card_value(fit, name):
@@ -228,12 +256,17 @@ def edges(time, signal, rising):
                       [time[k], time[k + 1]] if rising else [time[k + 1], time[k]]) for k in picked]
 
 
-def frame_windows(wave, table, nominal):
-    """Amplitude and output level in each 100 us window, and the windows that break the frame's checks."""
+def frame_windows(wave, table, nominal, logic=1.0):
+    """Amplitude, phase and output level in each 100 us window, and the windows that break the frame's checks.
+
+    The windows are the intervals with hold high. The phase is that of the load current against the
+    input sine, positive when the current leads.
+    """
     time = wave.scale
-    starts, ends = edges(time, wave["v(measure)"], True), edges(time, wave["v(measure)"], False)
+    hold = wave["v(hold)"] / logic
+    starts, ends = edges(time, hold, True), edges(time, hold, False)
     if not starts:
-        raise MeasurementError("frame: the measure flag never rose")
+        raise MeasurementError("frame: hold never rose")
     index = sum(np.round(wave[f"v(f{bit})"]) * 2 ** bit for bit in range(4))
     rows, failures = [], 0
 
@@ -254,19 +287,70 @@ def frame_windows(wave, table, nominal):
         for window in range(WINDOWS):
             t1, t2 = start + window * WINDOW, start + (window + 1) * WINDOW
             part = {name: np.interp([t1, t2], time, wave[name]) for name in ("v(qcos)", "v(qsin)", "v(qlevel)")}
-            inphase = 2 * np.diff(part["v(qcos)"])[0] / WINDOW
-            quadrature = 2 * np.diff(part["v(qsin)"])[0] / WINDOW
+            inphase = 2 * np.diff(part["v(qsin)"])[0] / WINDOW
+            quadrature = 2 * np.diff(part["v(qcos)"])[0] / WINDOW
             amplitude = 2 * np.hypot(inphase, quadrature)
+            phase = np.degrees(np.arctan2(quadrature, inphase))
             level = 1e3 * np.diff(part["v(qlevel)"])[0] / WINDOW
             amplitudes.append(amplitude)
-            rows.append([slot, window, freq, t1, amplitude, level, 0])
+            rows.append([slot, window, freq, t1, amplitude, phase, level, 0])
         # Settled means every window within SPREAD of the slot's last one.
         for row, amplitude in zip(rows[-WINDOWS:], amplitudes):
-            bad = (misplaced or abs(row[5]) > LEVEL_MV or abs(amplitude / amplitudes[-1] - 1) > SPREAD
+            bad = (misplaced or abs(row[6]) > LEVEL_MV or abs(amplitude / amplitudes[-1] - 1) > SPREAD
                    or amplitude < PRESENT * nominal)
-            row[6] = int(bad)
+            row[7] = int(bad)
             failures += int(bad)
     return rows, failures
+
+
+def slot_phasors(rows, nominal):
+    """The windows of each slot as phasors of the load current relative to the nominal current."""
+    if not (math.isfinite(nominal) and nominal > 0):
+        raise MeasurementError(f"frame: nominal current {nominal!r} is not positive")
+    slots = {}
+    for row in rows:
+        slot, window, freq, amplitude, phase = int(row[0]), int(row[1]), row[2], row[4], row[5]
+        if not (math.isfinite(amplitude) and math.isfinite(phase) and amplitude > 0):
+            raise MeasurementError(f"frame: window {window} of slot {slot} has no usable current")
+        entry = slots.setdefault(slot, {"freq": freq, "windows": {}})
+        if freq != entry["freq"] or window in entry["windows"]:
+            raise MeasurementError(f"frame: slot {slot} mixes frequencies or repeats window {window}")
+        entry["windows"][window] = amplitude / nominal * np.exp(1j * np.radians(phase))
+    for slot, entry in slots.items():
+        if sorted(entry["windows"]) != list(range(WINDOWS)):
+            raise MeasurementError(f"frame: slot {slot} does not hold windows 0 to {WINDOWS - 1}")
+    return slots
+
+
+def load_difference(first_rows, first_nominal, second_rows, second_nominal):
+    """Slot by slot, each load's mean current and phase, their vector difference and each load's spread.
+
+    Both currents are taken relative to their own nominal current, because the two loads run at
+    different inputs. The difference is |z1 - z2|/|z1| in percent, the spread the range of the
+    amplitude over the slot's windows in percent of its mean and the range of the phase about it.
+    """
+    first, second = slot_phasors(first_rows, first_nominal), slot_phasors(second_rows, second_nominal)
+    if sorted(first) != sorted(second):
+        raise MeasurementError("frame: the two loads do not hold the same slots")
+    rows = []
+    for slot in sorted(first):
+        if first[slot]["freq"] != second[slot]["freq"]:
+            raise MeasurementError(f"frame: slot {slot} runs at two frequencies")
+        means, spreads, phase_spreads = [], [], []
+        for entry in (first[slot], second[slot]):
+            phasors = np.array([entry["windows"][window] for window in range(WINDOWS)])
+            mean = phasors.mean()
+            means.append(mean)
+            spreads.append(100 * np.ptp(abs(phasors)) / abs(mean))
+            phase_spreads.append(np.degrees(np.ptp(np.angle(phasors / mean))))
+        difference = 100 * abs(means[0] - means[1]) / abs(means[0])
+        amplitude_difference = 100 * (abs(means[1]) / abs(means[0]) - 1)
+        phase_difference = np.degrees(np.angle(means[1] / means[0]))
+        rows.append([slot, first[slot]["freq"],
+                     abs(means[0]) * first_nominal, np.degrees(np.angle(means[0])),
+                     abs(means[1]) * second_nominal, np.degrees(np.angle(means[1])),
+                     difference, amplitude_difference, phase_difference, *spreads, *phase_spreads])
+    return rows
 
 
 def write_csv(path, header, rows):
@@ -286,6 +370,8 @@ def main(argv=None):
     parser.add_argument("--stop", default="0.6205", help="frame: end of the run, s")
     parser.add_argument("--step", default="0.2u", help="frame: output grid")
     parser.add_argument("--max-step", default="1u", help="frame: largest time step, under d_cosim's delay")
+    parser.add_argument("--schematic", action="store_true", help="fit the model on the schematics of the blocks")
+    parser.add_argument("--jobs", type=int, default=1, help="frame: loads run at the same time")
     arguments = parser.parse_args(argv)
     arguments.out = arguments.out.resolve()
     arguments.out.mkdir(parents=True, exist_ok=True)

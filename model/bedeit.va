@@ -2,11 +2,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
-    inout vdd, vccd, vss, vinp, vinn, vref, rst, out;
-    electrical vdd, vccd, vss, vinp, vinn, vref, rst, out;
+module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out);
+    inout vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out;
+    electrical vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out;
     electrical yp, yn;  // input as each half passes it on, in volts of vinp - vinn
     electrical cd;      // integrator voltage, counted from its preset
+    electrical gate;    // trim gate, counted from its preset
     electrical zb;      // inner end of the output's series R-C branch
     electrical xs;      // out - vref as the integrator sees it
 
@@ -43,7 +44,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     parameter real gs = 1e-7 from (0:inf);       // integrator current per volt of out - vref
     parameter real ios = 1e-6 from (0:inf);      // integrator's largest output current
     parameter real vos = 0.0;                    // out - vref where the integrator gives no current
-    parameter real cint = 20e-12 from (0:inf);   // Cd
+    parameter real cint = 20e-12 from (0:inf);   // Cd with the gain cut closed, gate plates included
     parameter real rint = 1e9 from (0:inf);      // integrator output resistance, the leak
     parameter real gtrim = 100e-6 from (0:inf);  // output current per volt on Cd
     parameter real itrim = 60e-6 from (0:inf);   // largest trim current at the output
@@ -51,6 +52,14 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     parameter real vcd_high = 1.0;
     parameter real fx = 400e3 from (0:inf);      // excess pole of the divider, integrator and trim path
     parameter real rswing = 1e3 from (0:inf);    // beyond the swing
+
+    // GAIN CUT
+    // With the cut open the gate follows cd only through ccut_a against ccut_b, and drifts to its
+    // preset through gleak. ccut_b is part of cint, so the closed cut leaves the loop as it was.
+    parameter real ccut_a = 0.4e-12 from [0:inf);  // cd to gate
+    parameter real ccut_b = 4.7e-12 from (0:inf);  // gate to ground
+    parameter real gleak = 1e-12 from [0:inf);     // open gate to its preset, in the fit ngspice's gmin
+    parameter real gcut = 1e-3 from (0:inf);       // closed switch, its pole far above the servo's
 
     // RESET
     parameter real ron = 1e3 from (0:inf);       // clamp from out to vref
@@ -62,10 +71,12 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
     parameter real idd_reset = 1e-3;
     parameter real iccd = 0.0;
 
-    real on, x, up, un, ip, in, vcd, error, beyond, trim, v;
+    real on, run, closed, x, up, un, ip, in, vcd, error, beyond, trim, v;
 
     analog begin
         on = 0.5*(1 - tanh((V(rst, vss) - 0.5*V(vccd, vss))/vrst));
+        run = 0.5*(1 - tanh((V(hold, vss) - 0.5*V(vccd, vss))/vrst));
+        closed = run*0.5*(1 - tanh((V(slow, vss) - 0.5*V(vccd, vss))/vrst));
 
         // halves
         x = V(vinp, vinn);
@@ -76,21 +87,26 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, out);
         I(yn) <+ V(yn) - un;
         I(yn) <+ ddt(V(yn))/(`M_TWO_PI*fpn);
 
-        // servo integrator
+        // servo integrator, stopped with cd untouched while hold is high
         I(xs) <+ V(xs) - V(out, vref);
         I(xs) <+ ddt(V(xs))/(`M_TWO_PI*fx);
         vcd = V(cd);
         error = V(xs) - vos;
-        I(cd) <+ ios*tanh(gs*error/ios) + vcd/rint;
-        I(cd) <+ cint*ddt(vcd);
-        I(cd) <+ (1 - on)*vcd/rpreset;
         beyond = 0.0;
         if (vcd > vcd_high)
             beyond = (vcd - vcd_high)/rswing;
         else if (vcd < vcd_low)
             beyond = (vcd - vcd_low)/rswing;
-        I(cd) <+ beyond;
-        trim = itrim*tanh(gtrim*vcd/itrim);
+        I(cd) <+ run*(ios*tanh(gs*error/ios) + vcd/rint + beyond);
+        I(cd) <+ (cint - ccut_b)*ddt(vcd);
+        I(cd) <+ (1 - on)*vcd/rpreset;
+
+        // gain cut and trim gate, both preset in reset
+        I(cd, gate) <+ closed*gcut*V(cd, gate);
+        I(cd, gate) <+ ccut_a*ddt(V(cd, gate));
+        I(gate) <+ ccut_b*ddt(V(gate));
+        I(gate) <+ ((1 - closed)*gleak + (1 - on)/rpreset)*V(gate);
+        trim = itrim*tanh(gtrim*V(gate)/itrim);
 
         // output halves, each losing its current near its rail, both cut off in reset
         ip = tanh(V(vdd, out)/vkp)*(ip0 + gp*V(yp));

@@ -1,4 +1,4 @@
-bedeit model fit: servo integrator, preset and reset switch
+bedeit model fit: servo integrator, preset, reset switch and gain cut
 .include @HEADER@
 .include @NETLIST@
 
@@ -41,7 +41,7 @@ vservo_cut servo_cut 0 0
 vservo_cutb servo_cutb 0 {vdd}
 
 .control
-save xreset.cd i(vcd) xswing.cd
+save xreset.cd i(vcd) i(vtrim) xswing.cd
 
 * PRESET AND RESET SWITCH
 op
@@ -88,6 +88,7 @@ alter vout_open ac=0
 alter vcd ac=1
 ac dec 10 0.01 1e5
 wrdata cd_ac.dat i(vcd)
+wrdata trim_closed_ac.dat i(vtrim)
 
 * SWING OF CD
 alter vout_swing dc=$near_above
@@ -98,5 +99,13 @@ alter vout_swing dc=$near_below
 op
 let cd_high_v = v(xswing.cd)
 echo "cd_high_v = $&cd_high_v"
+
+* GAIN CUT OPEN
+* Only the open copy's Cd is driven, so vtrim carries its trim current alone.
+alter vservo_cut dc=$&supply
+alter vservo_cutb dc=0
+ac dec 10 0.01 1e5
+wrdata cd_open_ac.dat i(vcd)
+wrdata trim_open_ac.dat i(vtrim)
 .endc
 .end

@@ -21,12 +21,14 @@ Vreset reset_src 0 pwl(0 0 1u 0 1.002u {vccd})
 areset [reset_src] [reset_d] logic_in
 .model logic_in adc_bridge in_low=0.5 in_high=1.0
 * d_cosim lists a vector from its top bit down.
-asequencer [reset_d] [w4_d w3_d w2_d w1_d w0_d measure_d f3_d f2_d f1_d f0_d rst_d] null sequencer
+asequencer [reset_d] [w4_d w3_d w2_d w1_d w0_d slow_d hold_d f3_d f2_d f1_d f0_d rst_d] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=2e-6
-arst [rst_d] [rst_src] logic_out
+alogic [rst_d hold_d slow_d] [rst_src hold_src slow_src] logic_out
 .model logic_out dac_bridge out_low=0 out_high=@VCCD@ t_rise=1n t_fall=1n
 Rrst rst_src rst 50
-aflags [f0_d f1_d f2_d f3_d measure_d] [f0 f1 f2 f3 measure] flag_out
+Rhold hold_src hold 50
+Rslow slow_src slow 50
+aflags [f0_d f1_d f2_d f3_d] [f0 f1 f2 f3] flag_out
 .model flag_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 * INPUT SINE AT THE SELECTED FREQUENCY
@@ -45,7 +47,7 @@ Rinn inn_src vinn 50
 
 * DRIVER AND TISSUE
 * The blocking capacitor starts empty, so the first reset must charge it to vref.
-Xdut vdd vccd 0 vinp vinn vref rst out bedeit
+Xdut vdd vccd 0 vinp vinn vref rst hold slow out bedeit
 Vsense out load 0
 Rtissue load block @RTISSUE@
 Cblock block 0 10u
@@ -65,11 +67,11 @@ Rlevel qlevel 0 1e15
 .ic v(block)=0 v(phase)=0 v(qcos)=0 v(qsin)=0 v(qlevel)=0
 
 .control
-save qcos qsin qlevel rst measure f0 f1 f2 f3 out vref block
+save qcos qsin qlevel rst hold slow f0 f1 f2 f3 out vref block
 tran @STEP@ @STOP@ @START@ @MAXSTEP@ uic
-linearize qcos qsin qlevel rst measure f0 f1 f2 f3 out vref block
+linearize qcos qsin qlevel rst hold slow f0 f1 f2 f3 out vref block
 set wr_singlescale
 set wr_vecnames
-wrdata frame.dat v(qcos) v(qsin) v(qlevel) v(rst) v(measure) v(f0) v(f1) v(f2) v(f3) v(out) v(vref) v(block)
+wrdata frame.dat v(qcos) v(qsin) v(qlevel) v(rst) v(hold) v(slow) v(f0) v(f1) v(f2) v(f3) v(out) v(vref) v(block)
 .endc
 .end

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module sequencer_cosim (
   input  logic [0:0]  inputs,   // reset_n
-  output logic [10:0] outputs   // window, measure, freq, rst from the top bit down
+  output logic [11:0] outputs   // window, slow, hold, freq, rst from the top bit down
 );
 
   logic clk = 1'b0;
@@ -14,8 +14,9 @@ module sequencer_cosim (
     .reset_n (inputs[0]),
     .rst     (outputs[0]),
     .freq    (outputs[4:1]),
-    .measure (outputs[5]),
-    .window  (outputs[10:6])
+    .hold    (outputs[5]),
+    .slow    (outputs[6]),
+    .window  (outputs[11:7])
   );
 
 endmodule
