@@ -46,7 +46,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out);
     parameter real vos = 0.0;                    // out - vref where the integrator gives no current
     parameter real cint = 20e-12 from (0:inf);   // Cd with the gain cut closed, gate plates included
     parameter real rint = 1e9 from (0:inf);      // integrator output resistance, the leak
-    parameter real gtrim = 100e-6 from (0:inf);  // output current per volt on Cd
+    parameter real gtrim = 100e-6 from (0:inf);  // output current per volt on the trim gate
     parameter real itrim = 60e-6 from (0:inf);   // largest trim current at the output
     parameter real vcd_low = -1.0;               // swing of Cd about its preset
     parameter real vcd_high = 1.0;
