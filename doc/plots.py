@@ -98,7 +98,10 @@ def plot_zout(runs, path):
     figure, axes = new_figure()
     for corner, folder in runs.items():
         wave = read_wrdata(folder / "zout.dat")
-        axes.loglog(wave.scale, wave["zmag"] / 1e3, color=CORNER_COLOURS.get(corner), label=corner)
+        axes.loglog(wave.scale, wave["zmag"] / 1e3, color=CORNER_COLOURS.get(corner), label=f"{corner}, servo running")
+        held = read_wrdata(folder / "zout_hold.dat")
+        axes.loglog(held.scale, held["zmag_hold"] / 1e3, color=CORNER_COLOURS.get(corner), linestyle="--",
+                    label=f"{corner}, hold")
 
     # limit markers
     for freq, floor in ((1e6, 50.0), (10e6, 5.0)):
