@@ -5,7 +5,8 @@ import numpy as np
 from bedeit.errors import MeasurementError
 from bedeit.harmonics import checked, dc_level, fundamental
 
-AMPLITUDE_HARMONICS = 3
+# The current check needs the fundamental alone, so 25 steps a period (4 us at 10 kHz) are enough.
+AMPLITUDE_HARMONICS = 1
 
 
 @dataclass(frozen=True)

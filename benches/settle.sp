@@ -34,8 +34,8 @@ alterparam amp = $amp_value
 reset
 
 * release at 1 ms; the final value is read 45 ms later, over five slow loop time constants
-* Steps of 2 us moved the DC levels by under 0.1 mV against 1 us and take half the time.
-tran 2u 46m 0 2u
+* Steps of 4 us moved the DC levels by under 1 uV against 1 us and take a third of the time.
+tran 4u 46m 0 4u
 wrdata settle.dat v(out) v(vref) v(rst) i(vsense)
 .endc
 .end

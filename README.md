@@ -1,6 +1,6 @@
 # bedeit
 
-bedeit is a current driver for an electrical impedance tomography front end on SKY130. It turns a differential input sine into a sinusoidal tissue current of 1 mApp, below 1% THD from 10 kHz to 10 MHz, and pushes it into 600 ohm to 7 kohm of tissue through an off-chip 10 uF blocking capacitor. The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high.
+bedeit is a current driver for an electrical impedance tomography front end on SKY130. It turns a differential input sine into a sinusoidal tissue current, 1 mApp below 1% THD from 10 kHz to 10 MHz, and pushes it through an off-chip 10 uF blocking capacitor into 600 ohm to 7 kohm of tissue. The current is 1 mApp up to the compliance, about 1.5 kohm at the slow hot corners, and 1.2 Vpp at out into 7 kohm (0.17 mApp). The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high. During measurement the servo is held (pin hold), so the current into the tissue does not depend on the load through the servo.
 
 ```
                  +--------------------------+ po   +------------------------+
@@ -14,24 +14,28 @@ bedeit is a current driver for an electrical impedance tomography front end on S
   | bias |--------------+------------------------>| servo: divider k = 1/3,    |
   |      |  ib_out, ib_sv                         | OTA-C integrator, Ms5/6    |<-- vref
   +------+                                        +----------------------------+
-  rst (1.8 V) --> clamp: level shifter, rsth/rsthb, switch out to vref
+  rst, hold, slow (1.8 V) --> clamp: level shifters, rsth/rsthb, run, cut/cutb, switch out to vref
 ```
 
 The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by Rx and an output mirror ratio of 2. The copies of M2a and M2b sit in input_stage beside M2a and M2b, so that the four are drawn as one common-centroid group, and output_stage holds their cascodes and the NMOS half.
 
-A sequencer (rtl/sequencer.sv, sky130_fd_sc_hd on vccd) drives rst and the frequency index for a frame of nine frequencies from 10 kHz to 10 MHz: a 0.5 s first reset, then for each frequency 100 us of reset, 10 ms for the servo and 32 measurement windows of 100 us. A Verilog-A model of the driver (model/bedeit.va), fitted at each corner from the extracted blocks, runs the records too long for the transistors: THD from 10 kHz to 10 MHz and the sequencer's whole frame, with the RTL in Icarus inside ngspice.
+A sequencer (rtl/sequencer.sv, sky130_fd_sc_hd on vccd) drives rst, slow, hold and the frequency index for a frame of nine frequencies from 10 kHz to 10 MHz: a 0.5 s first reset, then for each frequency 100 us of reset, 10 ms for the servo (slow high for the second 5 ms) and 32 measurement windows of 100 us with hold high. A Verilog-A model of the driver (model/bedeit.va), fitted at each corner from the extracted blocks, runs the records too long for the transistors: THD from 10 kHz to 10 MHz and the sequencer's whole frame, with the RTL in Icarus inside ngspice.
+
+While hold is high the OTA's tail is open, so the integrator stops and the trim current stays as the loop left it. The output admittance in the band is then the output stage's own, and the 10 kHz current into 7 kohm differs from that into 600 ohm by about 1% in vector, against about 8% with the servo running, where the closed loop is a shunt inductance at out. A freeze at full gain would keep the 10 kHz ripple of the trim current as a DC error in the load (55 mV at out into 7 kohm at tt), so slow comes first. With cut (slow or hold) high, the trim gate leaves the integrator node and follows it through a small capacitor, the loop runs ten times slower, and the ripple at the gate is ten times smaller when hold rises. With vccd absent the clamp's level shifters take the reset state, hold low and cut low.
 
 ## Ports
 
 | Port | Direction | Range | Function |
 |---|---|---|---|
 | vdd | supply | 3.0 to 3.6 V | analog supply |
-| vccd | supply | 1.62 to 1.98 V | rst input buffer |
+| vccd | supply | 1.62 to 1.98 V | input buffers of rst, hold and slow |
 | vss | ground | 0 V | common ground |
 | vinp, vinn | input | common mode vdd - 2.4 V, 0.5 Vpp differential for 1 mApp | input sine |
 | vref | input | vdd/2 | output DC level |
 | rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
-| out | output | vref +/- 0.8 V | current into the blocking capacitor |
+| hold | input | 1.8 V logic | high freezes the servo, so the trim current stays as the loop left it |
+| slow | input | 1.8 V logic | high cuts the servo's loop gain by ten; raised for the second half of the settle interval, before hold |
+| out | output | vref +/- 0.6 V at every corner (1.2 Vpp row), +/- 0.75 V at ss_hot and +/- 1.03 V at tt at 2% THD | current into the blocking capacitor |
 
 ## Results
 
