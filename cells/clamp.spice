@@ -35,9 +35,11 @@ XMCLP2 cshift cshift_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0
 * STATE WITHOUT VCCD
 * With vccd absent no shifter input is driven and each latch would keep whatever state leakage
 * gives it. lvoff rises, and each latch is pulled into reset, hold low and cut low.
-XMVP lvoff vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
-XMVN lvoff vccd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds lvoff low from vccd of about 1 V up
-XMPR shift_b lvoff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset state
+* The pull-up's gate is on vccd rather than vss, so it draws 0.9 uA at most with vccd up instead
+* of 2.6 uA, and turns fully on only when vccd is gone.
+XMVP lvoff vccd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.9 uA at most (ff, -20 C, 3.6 V)
+XMVN lvoff vccd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvoff under 10 mV with vccd up
+XMPR shift_b lvoff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset state, 5x a fully on latch PMOS
 XMPH hshift lvoff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold low
 XMPC cshift lvoff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cut low
 

@@ -13,6 +13,7 @@ CORNERS = {
     "ss_hot": (3.0, 1.62, "high"),
     "ss_cold": (3.0, 1.62, "high"),
     "ff_cold": (3.6, 1.62, "low"),
+    "fs_hot": (3.0, 1.62, "high"),
 }
 
 RON_LIMIT = 2000.0
@@ -28,6 +29,14 @@ SHIFTER_RATIO_MIN = 5
 DRIVER_NMOS_W, DRIVER_PMOS_W, DRIVER_L = 2.0, 4.0, 0.5
 GATE_LOAD = 100e-15
 WIRE_LOAD = 40e-15
+
+# run, cut and cutb each drive one small switch gate in the servo
+MODE_NMOS_W, MODE_PMOS_W = 0.5, 1.0
+MODE_LOAD = 10e-15 + WIRE_LOAD
+
+# With vccd absent the pull-downs on lvoff must flip a latch whose PMOS is fully on.
+PULL_DOWN_W, PULL_DOWN_L = 0.42, 1.0
+PULL_DOWN_RATIO_MIN = 2
 
 # res_high_po of the kit: body sheet and head
 SHEET = {"typical": 325.0, "high": 370.0, "low": 277.0}
@@ -78,24 +87,36 @@ def main():
 
     # LEVEL SHIFTER
     # The pull-down must beat the latch PMOS at its full drive with the gate at the low vccd.
-    print("corner    pull-down (uA)  latch PMOS (uA)  ratio")
+    print("corner    shifter NMOS (uA)  latch PMOS (uA)  ratio")
     for corner, (vdd, vccd, _) in CORNERS.items():
         nfet, pfet = Lut("nfet_g5v0d10v5", corner), Lut("pfet_g5v0d10v5", corner)
         down = nfet.lookup("id_w", L=SHIFTER_NMOS_L, vds=min(vdd / 2, 3.0), vgs=vccd) * SHIFTER_NMOS_W
         drive = min(vdd, float(pfet.vgs_grid[-1]))
         up = pfet.lookup("id_w", L=SHIFTER_PMOS_L, vds=min(vdd / 2, 3.0), vgs=drive) * SHIFTER_PMOS_W
         flag = "" if down / up >= SHIFTER_RATIO_MIN else "  too weak"
-        print(f"{corner:8s} {down * 1e6:15.1f} {up * 1e6:16.1f} {down / up:6.1f}{flag}")
+        print(f"{corner:8s} {down * 1e6:18.1f} {up * 1e6:16.1f} {down / up:6.1f}{flag}")
+
+    # STATE WITHOUT VCCD
+    print("corner    lvoff pull-down (uA)  latch PMOS (uA)  ratio")
+    for corner, (vdd, _, _) in CORNERS.items():
+        nfet, pfet = Lut("nfet_g5v0d10v5", corner), Lut("pfet_g5v0d10v5", corner)
+        drive = min(vdd, float(nfet.vgs_grid[-1]))
+        down = nfet.lookup("id_w", L=PULL_DOWN_L, vds=min(vdd / 2, 3.0), vgs=drive) * PULL_DOWN_W
+        up = pfet.lookup("id_w", L=SHIFTER_PMOS_L, vds=min(vdd / 2, 3.0), vgs=drive) * SHIFTER_PMOS_W
+        flag = "" if down / up >= PULL_DOWN_RATIO_MIN else "  too weak"
+        print(f"{corner:8s} {down * 1e6:21.1f} {up * 1e6:16.1f} {down / up:6.1f}{flag}")
 
     # OUTPUT DRIVERS
-    print("corner    rsth rise (ns)  rsth fall (ns)")
+    print("corner    rsth rise (ns)  rsth fall (ns)  run rise (ns)  run fall (ns)")
     load = GATE_LOAD + WIRE_LOAD
     for corner, (vdd, _, _) in CORNERS.items():
         nfet, pfet = Lut("nfet_g5v0d10v5", corner), Lut("pfet_g5v0d10v5", corner)
         drive = min(vdd, float(nfet.vgs_grid[-1]))
-        sink = nfet.lookup("id_w", L=DRIVER_L, vds=min(vdd / 2, 3.0), vgs=drive) * DRIVER_NMOS_W
-        source = pfet.lookup("id_w", L=DRIVER_L, vds=min(vdd / 2, 3.0), vgs=drive) * DRIVER_PMOS_W
-        print(f"{corner:8s} {load * vdd / 2 / source * 1e9:15.2f} {load * vdd / 2 / sink * 1e9:15.2f}")
+        sink = nfet.lookup("id_w", L=DRIVER_L, vds=min(vdd / 2, 3.0), vgs=drive)
+        source = pfet.lookup("id_w", L=DRIVER_L, vds=min(vdd / 2, 3.0), vgs=drive)
+        times = (load / (source * DRIVER_PMOS_W), load / (sink * DRIVER_NMOS_W),
+                 MODE_LOAD / (source * MODE_PMOS_W), MODE_LOAD / (sink * MODE_NMOS_W))
+        print(f"{corner:8s}" + "".join(f"{t * vdd / 2 * 1e9:15.2f}" for t in times))
 
 
 if __name__ == "__main__":
