@@ -188,3 +188,73 @@ One more case came up while the model's long records were built.
      - ``make model-thd`` at tt, ss_cold and fs_hot (Verilog-A model, Long records)
      - recorded: clips at 0.50 to 0.56 mApp; at 1.2 Vpp -40.2 dB worst (fs_hot)
 
+
+Review of the drawn driver and of the plan for the modes
+--------------------------------------------------------
+
+The landed driver was reviewed again as a whole, with single schematic runs of the cases the reviewer suspected, and the plan for the modes beyond the specification was read against it by hand. The cases below are those that the mode Hold and its rows cover. Figures in the status column come from the runs that the README's results name, on the extracted leaves unless the entry says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - At 10 kHz into 7 kohm the tissue current is off by 8.8% in vector and 5 deg with the servo running, against 0.44 deg into 600 ohm, because above the tissue zero the closed servo is a shunt inductance at out. servo_error_10k keeps only the amplitude term.
+     - high
+     - Mode Hold: the servo is frozen during the measurement windows, so the admittance at out is the output stage's own. servo_pm also prints \|L/(1 + L)\| and its phase at 10 kHz.
+     - hold_vector_10k (hold bench) at five corners and the crossings; servo_pm prints t10k_pct and t10k_phase_deg
+     - HOLD_VECTOR_STATUS
+   * - W2
+     - zout_peak reads above the output stage's own resistance, because the servo's excess phase makes its loss negative near the resonance, so it bounds nothing.
+     - high
+     - zout_peak is gone. rout_hold reads 1/Re(1/Zout) at 10, 20 and 50 kHz with hold high and the divider in place.
+     - rout_hold (hold bench) at five corners and the crossings
+     - ROUT_STATUS
+   * - W3
+     - The drawn driver is 0.120 mm2 against the plan's 0.08 mm2.
+     - medium
+     - Budget of 0.20 mm2 for the whole IP with the modes.
+     - bedeit.area_um2 (signoff/bedeit_top.toml)
+     - AREA_STATUS
+   * - W4
+     - With vdd up and vccd at 0 V the rst shifter's node floats, so rsth and rsthb can both end low, which cuts the PMOS half and leaves the NMOS half pulling about 0.7 mA from the blocking capacitor.
+     - medium
+     - lvoff, a weak pull-up on vdd held low by an NMOS on vccd, pulls each shifter latch into its reset state (rsth high, hold low, cut low) while vccd is absent.
+     - vccd_off at five corners and the crossings
+     - VCCD_STATUS
+   * - W5
+     - input_step used a 5 ns edge, which hides the follower loop's ringing.
+     - low
+     - A 0.2 ns edge.
+     - input_step
+     - INPUT_STEP_STATUS
+   * - W6
+     - README and datasheet gave 1 mApp into 600 ohm to 7 kohm and out at vref +/- 0.8 V.
+     - low
+     - Both state the compliance (1 mApp up to about 1.5 kohm at ss_hot, 1.2 Vpp into 7 kohm) and the range of out from the swing run.
+     - documents
+     - done
+   * - W7
+     - The 1.2 um met2 vdd track of the input stage carries about 1.4 mA, and capacitance-only extraction sees no drop.
+     - to check
+     - Every vdd and vss track worked from the drawn widths (sizing/supply_tracks.py); tracks with 1 mV or more widened.
+     - design notes (Supply tracks)
+     - TRACKS_STATUS
+   * - M2
+     - Entering hold at 10 kHz into 7 kohm freezes a trim ripple of 7.5 to 11.6 uA, which steps out by 52 to 85 mV.
+     - high
+     - slow cuts the loop gain by ten (the trim gate leaves cd and follows it through a 0.47 pF plate) for the second 5 ms of the settle interval before hold, so the slower loop removes the ripple that the cut froze.
+     - hold_shift and hold_shift_600 at five corners and the crossings, eight phases; the planted fault cut_switch_on_run
+     - SHIFT_STATUS
+   * - M4
+     - A hold row on \|Zout\| at 100 kHz would fail inside both budgets, and the plan ran the hold rows only at the locked corners.
+     - medium
+     - The row is 1/Re(1/Zout) between 10 and 50 kHz, and the hold rows run at the crossings, where a miss is listed.
+     - rout_hold at the crossings
+     - see W2
