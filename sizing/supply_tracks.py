@@ -241,19 +241,19 @@ def recording(record):
             before = len(self.terminals)
             result = originals[name](self, device, *args, **kwargs)
             arguments = dict(zip(PARAMETERS[name], args), **kwargs)
-            record["parts"][self.name].append({"kind": kind, "device": device.name, "arguments": arguments,
+            record["parts"][id(self)].append({"kind": kind, "device": device.name, "arguments": arguments,
                                                "terminals": self.terminals[before:]})
             return result
         return method
 
     def free_column(self, terminal, y0, y1, used):
         x = originals["free_column"](self, terminal, y0, y1, used)
-        record["columns"][self.name][id(terminal)] = x
+        record["columns"][id(self)][id(terminal)] = x
         return x
 
     def channel(self, y_top, terminals, nets, widths=None):
         result = originals["channel"](self, y_top, terminals, nets, widths)
-        record["tracks"][self.name] = result[1]
+        record["tracks"][id(self)] = result[1]
         return result
 
     Block.mos = wrap("mos", "mos")
@@ -291,6 +291,17 @@ def build_layout():
             if hasattr(BLOCKS[cell], "finish"):
                 BLOCKS[cell].finish(library, block)
     top = top_module.build(blocks)
+
+    # A leaf may build a trial block of its own name first (the clamp does), so the records are
+    # kept by block and only those of the block that was drawn are used.
+    for key in ("parts", "columns", "tracks"):
+        record[key] = {cell: record[key].get(id(block), {} if key != "parts" else [])
+                       for cell, block in blocks.items()}
+    # A leaf that routes its channel itself (the clamp) leaves no record of its tracks, so they
+    # are read from its port labels as the top cell reads them.
+    for cell, block in blocks.items():
+        if not record["tracks"][cell]:
+            record["tracks"][cell] = top_module.Placed(block, 0.0, 0.0).tracks
     parameters = {name: (generator, dict(params)) for (generator, params), name in library.requests.items()}
     return blocks, top, record, parameters
 
