@@ -13,7 +13,7 @@ NETS = ["vdd", "vinp", "vinn", "vbp", "po", "pbo", "ya", "yb", "xa", "xb", "ga",
 # SUPPLY TRACKS
 # A supply track is fed from its end nearest the corridor. Its width keeps the drop to the farthest
 # tap under 1 mV, as sizing/supply_tracks.py works it out.
-WIDTHS = {"vdd": 16.0, "vss": 8.0}
+WIDTHS = {"vdd": 16.0, "vss": 17.0}           # drops under 1 mV to the corridor, see sizing/supply_tracks.py
 
 # MIRROR GROUP
 # Units of two 20 um fingers; the sequence is mirrored about its centre, so the centroids of

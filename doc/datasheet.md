@@ -1,6 +1,6 @@
 # bedeit current driver
 
-bedeit drives a sinusoidal current into tissue for an electrical impedance tomography front end on SKY130. A differential input sine becomes a load current of 1 mApp, with THD below 1% from 10 kHz to 10 MHz, pushed through an off-chip 10 uF blocking capacitor into 600 ohm to 7 kohm of tissue. The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high. Every device on the 3.3 V supply is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor, and only the rst input buffer uses 1.8 V devices.
+bedeit drives a sinusoidal current into tissue for an electrical impedance tomography front end on SKY130. A differential input sine becomes a load current of 1 mApp, with THD below 1% from 10 kHz to 10 MHz, pushed through an off-chip 10 uF blocking capacitor into 600 ohm to 7 kohm of tissue. The current is 1 mApp up to the compliance, about 1.5 kohm at the slow hot corners, and out swings 1.2 Vpp into 7 kohm (0.17 mApp) at every corner. The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high. The servo can be held during measurement (pin hold), after a spell at a tenth of its loop gain (pin slow), so that the current into the tissue does not depend on the load through the servo. Every device on the 3.3 V supply is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor, and only the input buffers of rst, hold and slow use 1.8 V devices.
 
 The nominal transconductance is 2 mS, set by Rx (1.96 kohm) and an output mirror ratio (alpha) of 2. The noise bench reads 2.004 mS at 1 MHz into 1 kohm at tt on the extracted leaves.
 
@@ -9,12 +9,14 @@ The nominal transconductance is 2 mS, set by Rx (1.96 kohm) and an output mirror
 | Port | Direction | Range | Function |
 |---|---|---|---|
 | vdd | supply | 3.0 to 3.6 V | analog supply |
-| vccd | supply | 1.62 to 1.98 V | rst input buffer |
+| vccd | supply | 1.62 to 1.98 V | input buffers of rst, hold and slow |
 | vss | ground | 0 V | common ground |
 | vinp, vinn | input | common mode vdd - 2.4 V, 0.5 Vpp differential for 1 mApp | input sine |
 | vref | input | vdd/2 | output DC level |
 | rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
-| out | output | vref +/- 0.8 V | current into the blocking capacitor |
+| hold | input | 1.8 V logic | high freezes the servo, so the trim current stays as the loop left it |
+| slow | input | 1.8 V logic | high cuts the servo's loop gain by ten, for the second half of the settle interval before hold |
+| out | output | vref +/- 0.6 V at every corner, +/- 0.75 V at ss_hot and +/- 1.03 V at tt at 2% THD (swing row) | current into the blocking capacitor |
 
 ## Operating conditions
 
@@ -39,7 +41,7 @@ While rst is high, the cascode gates of both output halves go to their rails, so
 - Later resets can be short, because the blocking capacitor stays charged. The sequencer's frame below resets for 100 us before each frequency.
 - The input sine can run during reset. The recorded first-reset run drives it throughout.
 
-The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a frame of nine frequencies from a 50 MHz clock. After its own reset it holds rst high for 0.5 s. For each frequency it holds rst high for 100 us, waits 10 ms for the servo, and raises measure for 32 windows of 100 us, so a slot takes 13.3 ms and a frame 119.7 ms (8.4 frames a second). The frequencies are 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, all multiples of 10 kHz, so every window holds whole periods and a demodulator over one window does not depend on the phase of the sine. The sequencer outputs the frequency index for the sine source.
+The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a frame of nine frequencies from a 50 MHz clock. After its own reset it holds rst high for 0.5 s. For each frequency it holds rst high for 100 us, waits 10 ms for the servo (raising slow after the first 5 ms), and raises hold for 32 windows of 100 us, so a slot takes 13.3 ms and a frame 119.7 ms (8.4 frames a second). The frequencies are 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, all multiples of 10 kHz, so every window holds whole periods and a demodulator over one window does not depend on the phase of the sine. The sequencer outputs the frequency index for the sine source.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -47,8 +49,21 @@ The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a fra
 | reset_n | input | 1 | asynchronous reset, active low, released through two flip-flops |
 | rst | output | 1 | to the driver's rst, high during reset_n and each reset interval |
 | freq | output | 4 | frequency index 0 to 8, stepped as rst rises |
-| measure | output | 1 | high during the 32 windows |
+| slow | output | 1 | to the driver's slow, high from the middle of each settle interval to the end of the slot's windows |
+| hold | output | 1 | to the driver's hold, high during the 32 windows |
 | window | output | 5 | index of the current window, 0 outside the windows |
+
+## Hold
+
+With the servo running, the closed loop is a shunt inductance at out above the tissue zero (|Zout| about 80 kohm at 10 kHz at tt), so the servo takes a share L/(1 + L) of the load current that grows with the load. servo_pm prints that share at 10 kHz: HOLD_T10K. Into 7 kohm the 10 kHz current is then off by about 8% in vector from its value into 600 ohm, which EIT would read as tissue. While hold is high the OTA's tail is open, the integrator stops, and the trim current stays as the loop left it, so the output admittance in the band is the output stage's own.
+
+Holding at full loop gain would keep the 10 kHz ripple of the trim current as a DC error in the load, up to 11.6 uA at ff_cold into 7 kohm at 1.2 Vpp, which steps out by over 80 mV. slow is therefore raised first, for the second 5 ms of the 10 ms settle interval. With slow or hold high the trim gate leaves the integrator node and follows it through a 0.47 pF plate, so the loop runs ten times slower and the ripple on the gate is ten times smaller. The cut freezes the ripple of its own instant, and the slower loop removes it before hold rises. The edges may meet the sine at any phase. The sequencer drives both pins, and a user who drives them directly must keep this order: slow at least 5 ms before hold, both low in reset. Leaving hold happens at the next reset, where the integrator is preset as before.
+
+| Figure (own rows) | Limit | tt | Worst over the corners | Bench |
+|---|---|---|---|---|
+HOLD_TABLE
+
+The curve of |Zout| in Plots shows both states. In hold the output resistance is flat from 1 kHz to about 50 kHz, where the output capacitance takes over.
 
 ## Servo placement
 

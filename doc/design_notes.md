@@ -178,7 +178,7 @@ The Verilog-A model, its fit and the records that run on it are described in Ver
 
 ## Sequencer
 
-The sequencer (rtl/sequencer.sv, constants and frequency table in rtl/sequencer_pkg.sv) runs a frame of nine frequencies from the 50 MHz clock. A 13-bit prescaler gives a tick every 100 us, and every interval of the frame is a whole number of ticks, so one 13-bit tick counter and the window index time the whole frame. rst and measure are the state register themselves: reset (rst high), servo wait (both low) and windows (measure high). Every output comes straight from a flip-flop. reset_n is asserted asynchronously and released through a two-stage synchroniser, which starts the prescaler one count ahead so that the first reset lasts exactly 0.5 s from the first clock edge that sees reset_n high.
+The sequencer (rtl/sequencer.sv, constants and frequency table in rtl/sequencer_pkg.sv) runs a frame of nine frequencies from the 50 MHz clock. A 13-bit prescaler gives a tick every 100 us, and every interval of the frame is a whole number of ticks, so one 13-bit tick counter and the window index time the whole frame. rst, slow and hold are the state register themselves: reset (rst high), the first half of the servo wait (all low), its second half (slow high) and the windows (slow and hold high). Every output comes straight from a flip-flop. reset_n is asserted asynchronously and released through a two-stage synchroniser, which starts the prescaler one count ahead so that the first reset lasts exactly 0.5 s from the first clock edge that sees reset_n high.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -186,7 +186,8 @@ The sequencer (rtl/sequencer.sv, constants and frequency table in rtl/sequencer_
 | reset_n | input | 1 | asynchronous reset, active low |
 | rst | output | 1 | reset of the driver, high while reset_n is low and during each reset interval |
 | freq | output | 4 | frequency index 0 to 8 |
-| measure | output | 1 | high during the 32 measurement windows |
+| slow | output | 1 | high from the middle of the servo wait to the end of the slot's windows |
+| hold | output | 1 | high during the 32 measurement windows |
 | window | output | 5 | index of the current window, 0 outside the windows |
 
 The frequency table is 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, kept in units of 10 kHz, so a 100 us window holds whole periods of each. The sequencer only gives the index.
@@ -195,7 +196,8 @@ The frequency table is 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, kept i
 |---|---|---|
 | first reset after reset_n | 25,000,000 | 0.5 s |
 | reset of each later slot | 5,000 | 100 us |
-| servo wait after rst falls | 500,000 | 10 ms |
+| servo wait after rst falls, at full loop gain | 250,000 | 5 ms |
+| servo wait with slow high | 250,000 | 5 ms |
 | measurement window (32 back to back) | 5,000 | 100 us |
 | slot | 665,000 | 13.3 ms |
 | frame of nine slots | 5,985,000 | 119.7 ms |
@@ -209,11 +211,11 @@ tb/sequencer_tb.sv runs in Icarus (`python3 -m bedeit.sequencer_bench`, row sequ
 - a reset, wait or window of the wrong length in cycles, or an output that changes away from a rising edge;
 - an index out of order or out of the table, a missed wrap, or an index change inside a slot;
 - a window index out of order, a slot with other than 32 windows, or a non-zero index outside the windows;
-- measure high while rst is high;
+- hold or slow high while rst is high, hold high without slow, slow high in the first half of a wait or low in its second half or in a window;
 - a window that holds no whole number of periods of its frequency (cycles x f / 50 MHz);
 - a count of resets, waits, windows or wraps at the end of each part that differs from what the run length gives.
 
-The run covers 57,562,500 cycles and took 193 s of vvp time (`signoff sim signoff/bedeit.toml sequencer_bench --corner tt`, failures = 0). The planted fault sequencer_short_wait loads the wait one tick short, and the same command on a patched copy counted 13 failures (eleven waits of 495,000 cycles, and the restart's slot ending one window early).
+The run stops three quarters into a wait rather than half way, so that the mid-frame reset is asserted while slow is high and the check sees the reset clear it. It covers 57,687,500 cycles and took 280 s of vvp time (`signoff sim signoff/bedeit.toml sequencer_bench`, failures = 0). The planted fault sequencer_short_wait loads the wait one tick short, and the bench runner on a patched copy counted 14 failures (twelve full-gain halves of 245,000 cycles, and the restart's slot ending early). Copies with slow rising one tick late and with slow not cleared at the end of a slot (checks of our own, not committed) counted 23 and 32 failures.
 
 ### Flow
 
@@ -221,11 +223,11 @@ flow/run.sh runs the stock flow on sky130hd with the slow corner at ss, 100 C, 1
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 12.78 ns | 14.97 ns |
-| hold slack | 0.82 ns | 0.096 ns |
+| setup slack | 12.82 ns | 14.96 ns |
+| hold slack | 0.835 ns | 0.098 ns |
 | max slew, capacitance, fanout violations | 0 | 0 |
 
-The router ended with 0 violations after three iterations (68 after the first), and no antenna violation. The block has 39 flip-flops and 197 cells without taps and fill, 30 of them hold delay cells (2545 um2, 54% of the 4723 um2 core). The flow took 163 s on 2 cores.
+The router ended with 0 violations after four passes (31, 9, 15, 0), and no antenna violation. The block has 40 flip-flops, 2635 um2 of cells at 56% utilisation, and the flow took 226 s.
 
 ### Failures met
 

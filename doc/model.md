@@ -1,6 +1,6 @@
 # Verilog-A model
 
-model/bedeit.va describes the driver by its equations, with the ports of the top cell (vdd, vccd, vss, vinp, vinn, vref, rst, out). It is compiled by OpenVAF (`make model`) and uses ddt only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay without error but gives wrong results. model/bedeit.spice wraps it in a subcircuit named bedeit, so every driver bench runs on it unchanged.
+model/bedeit.va describes the driver by its equations, with the ports of the top cell (vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out). It is compiled by OpenVAF (`make model`) and uses ddt only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay without error but gives wrong results. model/bedeit.spice wraps it in a subcircuit named bedeit, so every driver bench runs on it unchanged.
 
 The model is not a design view. Each corner gets its own parameters, fitted from the blocks at that corner, and the long records below run on those parameters.
 
@@ -28,6 +28,12 @@ The servo integrates out - vref through one excess pole fx (the divider, the int
 
 where vcd is the Cd voltage counted from its preset, gs the integrator's current per volt at out (the divider's k included), rint the leak and vos the output level at which the integrator gives no current. Beyond its swing (vcd_low, vcd_high) Cd is held by rswing. The trim current at the output is gtrim vcd, limited to itrim. The loop gain above the tissue zero is then K Rtissue/s with K = gs gtrim/cint, which the model bench prints as fc = K Rtissue/(2 pi).
 
+hold and slow are smooth switches at vccd/2 like rst. While hold is high the integrator gives no current and vcd keeps its value. The trim current follows a gate node, which is tied to cd through a switch while hold and slow are both low (closed = 1) and otherwise sees ccut_a to cd, ccut_b to ground and a leak gleak to its preset:
+
+    ccut_a d(vcd - vgate)/dt + closed gcut (vcd - vgate) = ccut_b dvgate/dt + (1 - closed) gleak vgate
+
+so with the cut open the gate moves by a = ccut_a/(ccut_a + ccut_b) of cd's moves, and the loop gain falls by a times cint over the capacitance that cd then sees. cint includes ccut_b, so with the cut closed the loop is the one above.
+
 The reset is a smooth switch on = (1 - tanh((rst - vccd/2)/vrst))/2. While rst is high both halves are off, the clamp ron ties out to vref, and rpreset ties Cd to its preset. The supply currents are idd_on with rst low and idd_reset with rst high.
 
 ## Fit
@@ -37,7 +43,7 @@ The command bench model (bedeit/model_fit.py) lists the five leaf blocks in `cel
 | Deck | Blocks | Parameters |
 |---|---|---|
 | clamp.sp | clamp in reset, 10 uA forced into out | ron |
-| servo.sp | bias and three servo copies: in reset, open loop with Cd held at the preset, open loop with Cd free | preset, rpreset, gs, vos, ios, cint, rint, vcd_low, vcd_high, the integrator's phase lag |
+| servo.sp | bias and three servo copies: in reset, open loop with Cd held at the preset, open loop with Cd free; then an AC sweep of cd with the cut open, read through the open copy's trim current | preset, rpreset, gs, vos, ios, cint, rint, vcd_low, vcd_high, the integrator's phase lag; a at 1 kHz, ccut_a, ccut_b, gleak |
 | path.sp | the whole driver with the PMOS half metered at po, out held at vref and Cd at its preset | gp, gn, b2, b3 (cubic fit over 1.2 times the input for 1 mApp), fpp, fpn (phase at 10 MHz), ip0, iimb, rout, r2, r3, cout, cb, rb, vkp, vkn, gtrim, itrim, the trim path's phase lag, idd_on, idd_reset |
 | tran.sp | the same with 600 ohm to vref, 10 MHz at the input for 1 mApp | q2, q3 of each half, from the imaginary part of its second and third harmonic |
 
@@ -106,23 +112,27 @@ THD is in dB, from build/records/thd_sweep_all.csv. Below 1% (-40 dB) from 10 kH
 
 ### Frame of the sequencer
 
-`make frame` (`python3 -m bedeit.records frame --corners tt`) runs the sequencer's RTL in Icarus inside ngspice (d_cosim, harness model/records/sequencer_cosim.sv with one input and one output vector) against the model fitted at tt, from power-up with the blocking capacitor empty, through the 0.5 s first reset and the nine slots of one frame (0.6205 s in all). The input sine follows the frequency index, with its phase integrated from the frequency so that it never jumps. In-circuit integrators accumulate the in-phase and quadrature parts of the load current and the output level against vref, and each window's current and level come from their change over the window. A window fails when its current is under half the nominal one, differs by more than 1% from the last window of its slot, or its level is more than 50 mV from vref.
+`make frame` (`python3 -m bedeit.records frame --corners tt`) runs the sequencer's RTL in Icarus inside ngspice (d_cosim, harness model/records/sequencer_cosim.sv with one input and one output vector) against the model fitted at tt, from power-up with the blocking capacitor empty, through the 0.5 s first reset and the nine slots of one frame (0.6205 s in all). The sequencer drives rst, slow and hold through 50 ohm. The input sine follows the frequency index, with its phase integrated from the frequency so that it never jumps. In-circuit integrators accumulate the in-phase and quadrature parts of the load current and the output level against vref, and each window's amplitude, phase and level come from their change over the window. A window fails when its current is under half the nominal one, differs by more than 1% from the last window of its slot, or its level is more than 50 mV from vref. Each slot then compares the two loads (frame_tt/loads.csv), as currents relative to each load's nominal current, because the two runs use different inputs.
 
-| Load | Input | Out - vref at the end of the first reset | Windows | Failed |
-|---|---|---|---|---|
-| 600 ohm | nominal (0.5 Vpp) | 0.00 mV | 288 | 0 |
-| 7 kohm | for 1.2 Vpp (0.086 Vpp) | -0.35 mV | 288 | 0 |
+The run below used `python3 -m bedeit.records frame --corners tt --schematic --jobs 2`, with the model fitted from the schematics at tt (the leaves' layouts of that commit lagged the new servo and clamp), both loads side by side in about 12 minutes.
 
-| Slot | Frequency | 600 ohm, mApp | 7 kohm, mApp | Spread over 32 windows (largest of both) | Output level (both) |
+| Load | Input | Out - vref at the end of the first reset | Windows | Failed | Output level over the windows |
 |---|---|---|---|---|---|
-| 0 | 10 kHz | 1.005 | 0.1708 | 0.03% | -2.2 to -2.7 mV |
-| 1 | 20 kHz | 1.005 | 0.1713 | 0.04% | |
-| 2 | 50 kHz | 1.003 | 0.1710 | 0.07% | |
-| 3 | 100 kHz | 0.996 | 0.1700 | 0.26% | |
-| 4 | 200 kHz | 1.000 | 0.1703 | 0.05% | |
-| 5 | 500 kHz | 1.004 | 0.1705 | 0.05% | |
-| 6 | 1 MHz | 1.003 | 0.1703 | 0.09% | |
-| 7 | 2 MHz | 1.003 | 0.1692 | 0.12% | |
-| 8 | 10 MHz | 0.988 | 0.1520 | 0.10% | -2.3 to -2.4 mV |
+| 600 ohm | nominal (0.5 Vpp) | 0.00 mV | 288 | 0 | -2.6 to -0.6 mV |
+| 7 kohm | for 1.2 Vpp (0.086 Vpp) | -0.35 mV | 288 | 0 | -2.9 to +9.4 mV |
 
-After these runs the check also came to count every window of a missing slot and of a slot whose index is out of order; run again on the same two waveforms, it gives 0 failures of 288 in each. The output level stays between -2.2 and -2.8 mV in every window of both runs. The window readings are integrals over the simulator's own time steps (at most 1 us), so they carry about 0.5% of error at 100 kHz, where a period holds the fewest steps. At 10 MHz into 7 kohm the current is 11% under the rest, because |Zout| (22 kohm at 10 MHz) takes its share next to 7 kohm. The sequencer's outputs reach the analog side 2 us after their clock edge (d_cosim's output delay), so every interval keeps its length.
+At 7 kohm the level rises in the windows because hold freezes a trim error of about 1.2 uA (1.21 uA on the transistors in a short run of the same sequence at tt).
+
+| Frequency | 600 ohm, mApp | 600 ohm, deg | 7 kohm, mApp | 7 kohm, deg | Vector difference | Amplitude / phase difference | Spread over windows, % (600 / 7k) |
+|---|---|---|---|---|---|---|---|
+| 10 kHz | 1.0028 | -0.01 | 0.17024 | -0.02 | 0.97% | -0.97% / -0.02 deg | 0.017 / 0.018 |
+| 20 kHz | 1.0030 | -0.01 | 0.17028 | -0.05 | 0.97% | -0.97% / -0.03 deg | 0.027 / 0.028 |
+| 50 kHz | 1.0011 | 0.02 | 0.17001 | -0.05 | 0.94% | -0.94% / -0.07 deg | 0.043 / 0.039 |
+| 100 kHz | 0.9936 | 0.40 | 0.16879 | 0.50 | 0.92% | -0.91% / 0.10 deg | 0.083 / 0.110 |
+| 200 kHz | 0.9980 | 0.28 | 0.16944 | 0.11 | 1.01% | -0.97% / -0.17 deg | 0.032 / 0.048 |
+| 500 kHz | 1.0018 | -0.17 | 0.17015 | -0.99 | 1.69% | -0.92% / -0.82 deg | 0.047 / 0.051 |
+| 1 MHz | 1.0019 | -0.70 | 0.17009 | -2.24 | 2.85% | -0.97% / -1.54 deg | 0.094 / 0.090 |
+| 2 MHz | 1.0014 | -1.47 | 0.16931 | -4.65 | 5.67% | -1.38% / -3.17 deg | 0.120 / 0.117 |
+| 10 MHz | 0.9904 | -7.05 | 0.15551 | -20.10 | 23.3% | -8.41% / -13.05 deg | 0.154 / 0.143 |
+
+With hold the 10 kHz current into 7 kohm lies within 0.97% in vector of its value into 600 ohm. In short runs of the same sequence at tt (release at 1 ms, slow at 6 ms, hold at 11 ms) the model and the transistors gave 8.02% and 8.01% with the servo running, 1.25% and 1.28% in slow, and 0.97% and 1.06% in hold. Above 500 kHz the difference grows because the output capacitance shares the current with 7 kohm. The window readings are integrals over the simulator's own time steps (at most 1 us), so they carry about 0.5% of error at 100 kHz, where a period holds the fewest steps. The sequencer's outputs reach the analog side 2 us after their clock edge (d_cosim's output delay), so every interval keeps its length.
