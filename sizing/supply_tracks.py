@@ -506,7 +506,8 @@ def straps(top):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         for label in top.cell.labels:
             if label.text in SUPPLIES and x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1:
-                found[label.text] = (x0, y0, x1, y1, label.origin[1])
+                previous = found.get(label.text, (x0, y0, x1, y1, []))[4]
+                found[label.text] = (x0, y0, x1, y1, previous + [label.origin[1]])
     if set(found) != set(SUPPLIES):
         raise ValueError(f"top cell: straps found for {sorted(found)} only")
     return found
@@ -559,13 +560,16 @@ def analyse(corner_name, record, parameters, top, subcircuits, notes):
 
     options = []
     for net in SUPPLIES:
-        sx0, sy0, sx1, sy1, label_y = strap[net]
-        feed = sy0 if abs(label_y - sy0) < abs(label_y - sy1) else sy1
-        drop, largest, length, _ = wire([feed], strap_taps[net], SHEET[COLUMN_LAYER], sx1 - sx0)
-        rows.append({"cell": "bedeit", "net": net, "wire": "strap from its port", "layer": COLUMN_LAYER,
+        sx0, sy0, sx1, sy1, label_ys = strap[net]
+        # A strap is fed at every end that carries its port label.
+        feeds = sorted({sy0 if abs(y - sy0) < abs(y - sy1) else sy1 for y in label_ys})
+        drop, largest, length, _ = wire(feeds, strap_taps[net], SHEET[COLUMN_LAYER], sx1 - sx0)
+        wire_name = "strap from its ports at both ends" if len(feeds) == 2 else "strap from its port"
+        rows.append({"cell": "bedeit", "net": net, "wire": wire_name, "layer": COLUMN_LAYER,
                      "width": sx1 - sx0, "length": length, "current": largest, "drop": drop})
         both = wire([sy0, sy1], strap_taps[net], SHEET[COLUMN_LAYER], sx1 - sx0)[0]
-        options.append((net, sx1 - sx0, drop, both))
+        one_end = wire([sy0], strap_taps[net], SHEET[COLUMN_LAYER], sx1 - sx0)[0]
+        options.append((net, sx1 - sx0, one_end, both))
     return rows, tap_drops, options
 
 
@@ -633,8 +637,8 @@ def print_units(tap_drops, corner_name):
 
 def print_options(options, corner_name):
     print()
-    print(f"Straps at {corner_name}, fed from the port edge as drawn or from both ends (mV)")
-    print(f"| net | width um | port edge | both ends | width for {DROP_LIMIT:g} mV, port edge | "
+    print(f"Straps at {corner_name}, fed from the bottom edge alone or from both ends as drawn (mV)")
+    print(f"| net | width um | bottom edge | both ends | width for {DROP_LIMIT:g} mV, bottom edge | "
           f"width for {DROP_LIMIT:g} mV, both ends |")
     print("|---|---|---|---|---|---|")
     for net, width, drop, both in options:
