@@ -130,7 +130,7 @@ echo "cutb_rise_ns = $&cutb_rise_ns"
 echo "rsth_high_v = $&rsth_high_v"
 echo "rsthb_high_v = $&rsthb_high_v"
 
-* levels at the end of each state, as a fraction of the way to the rail they should reach
+* levels at the end of each state, and the least of them toward its rail in % of vdd
 meas tran run_high_a find v(run_toggle) at=5.3u > /dev/null
 meas tran run_high_b find v(run_toggle) at=14.3u > /dev/null
 meas tran run_low_a find v(run_toggle) at=6.3u > /dev/null
