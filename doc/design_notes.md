@@ -135,6 +135,17 @@ While hold is high the servo is frozen, so the admittance at out in the band is 
 - **Gate pads under the met1 area rule.** The generator's gate pads on the 0.15 um devices are 0.29 x 0.23 um (0.067 um2). Every small pad is grown outward to 0.32 um.
 - **Clamp on its extracted layout.** `signoff run signoff/clamp.toml` gives a worst on-resistance of 1.359 kohm (ss_cold) over the five corners, against 2 kohm.
 
+### Mode shifters and the state without vccd
+
+hold and slow have buffers and shifters like rst. cut = slow or hold is formed on vccd (a NOR and an inverter) before its shifter, so the trim gate stays off cd for as long as the servo is held. With vccd absent no shifter input is driven. lvoff, a weak pfet pull-up on vdd whose gate is vccd, held low by an nfet on vccd, then rises and turns on three 0.42/1 pull-downs, which put the latches in reset, hold low and cut low. The pull-downs are 5.0 to 6.3 times stronger than a latch pfet that is fully on (sizing/clamp.py), so they also flip a latch that was in the other state when vccd went away.
+
+- **The review's failure reproduced.** A copy of the schematic without the three pull-downs fails the vccd_off bench's guard at all five corners: rsth ends at 0.36 to 2.34 V, run latches low, cut latches high at fs_hot, and 0.52 to 0.60 mA flows out of the blocking capacitor at four of them. With the pull-downs vccd_off reads 0.97 to 2.12 mV (schematic, five corners).
+- **Pull-up drew 2.6 uA.** The first lvoff pull-up had its gate on vss and drew 1.0 to 2.6 uA with vccd up. With its gate on vccd and L = 10 it draws 0.9 uA at most (ff, -20 C, 3.6 V) and is fully on only once vccd is gone.
+- **Clamp drawn with one track per net: 8101 um2.** The first drawing had 28 tracks in a 31 um channel. Nets whose spans do not overlap now share a track height (the clamp routes its own channel), which gave 11 heights and 5867 um2, and tighter gaps between the 1.8 V devices and the mode drivers gave 5600 um2. Narrower gaps left no free column for rst and cshift.
+- **Figures read as one sum.** `compose ... values $&a $&b` with negative numbers is parsed as a subtraction, and the static current read 0.59 uA instead of 0.12 uA (tt). The bench takes min() and max() of scalars instead.
+- **A vector named like a node.** A glitch measure used a vector that was never defined and silently read the node of that name in another instance. The vectors are renamed and all defined.
+- **Crosstalk on the extracted clamp.** cut dips 11 to 13 mV when hold falls, through 0.45 fF from hshift (under 0.14 mV on the schematic), and the latch-driven edges are about twice as slow (rsth falls in 4.9 to 9.2 ns against 2.5 to 4.6 ns). Both are far below anything that the servo sees.
+
 ## Top cell
 
 The leaves are placed around one vertical met3 corridor. The input stage, the output stage and the bias stack on its right, with the input stage and the bias mirrored so that their corridor ports lie near it, and the servo and the clamp stack on its left. The servo's channel sits just over the output stage's (see Smaller floorplan below), so out and trim cross the corridor almost straight. Every corridor port leaves its leaf on met2 at its own track's height, and the out column is kept apart from the rsth and rsthb columns by the 4 um vss strap. The first drawing passed both DRC decks (KLayout and Magic's full rules) and LVS of the whole driver, so there is no failure of the top cell to note.
