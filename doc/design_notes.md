@@ -146,6 +146,30 @@ hold and slow have buffers and shifters like rst. cut = slow or hold is formed o
 - **A vector named like a node.** A glitch measure used a vector that was never defined and silently read the node of that name in another instance. The vectors are renamed and all defined.
 - **Crosstalk on the extracted clamp.** cut dips 11 to 13 mV when hold falls, through 0.45 fF from hshift (under 0.14 mV on the schematic), and the latch-driven edges are about twice as slow (rsth falls in 4.9 to 9.2 ns against 2.5 to 4.6 ns). Both are far below anything that the servo sees.
 
+## Supply tracks
+
+Each leaf brings vdd and vss into its channel on a met2 track, fed from the end nearest the corridor, where the top cell's met2 stub lands on its met3 strap. Every device reaches its track on a 0.4 um met3 column with one via2 at each end. The extraction is capacitance only, so the benches see no drop on these wires, and sizing/supply_tracks.py works it out. It takes each tap's current from a schematic operating point of the whole driver (rst low, quiet input) at tt and ff_cold, and sums segment current times segment resistance along each wire, with the nominal sheet resistances of the sky130A Magic technology file (met2 0.125, met3 0.047 ohm/sq, via2 3.41 ohm). The DC limits are those of the sky130_fd_sc_hd technology LEF at Tj = 90 C (met2 2.8 mA/um, met3 6.8 mA/um, via2 0.48 mA a cut). Figures at ff_cold from `python3 -m sizing.supply_tracks` on the final layout:
+
+| Cell | Track | Width (um) | Length (um) | Current (mA) | Drop (mV) | Density, % of limit |
+|---|---|---|---|---|---|---|
+| input_stage | vdd | 16 | 139.4 | 1.842 | 0.93 | 4.1 |
+| input_stage | vss | 17 | 94.2 | 0.794 | 0.42 | 1.7 |
+| output_stage | vdd | 3.2 | 139.8 | 0.223 | 0.24 | 2.5 |
+| output_stage | vss | 8 | 238.1 | 1.310 | 0.90 | 5.8 |
+| bias | vdd | 1.6 | 182.2 | 0.113 | 0.86 | 2.5 |
+| bias | vss | 1.2 | 175.9 | 0.052 | 0.56 | 1.5 |
+| servo | vdd / vss | 1.2 / 1.4 | 181.4 / 32.2 | 0.039 / 0.061 | 0.04 / 0.10 | 1.2 / 1.6 |
+| clamp | vdd / vss | 1.2 | 81.8 / 106.7 | 0.001 | 0.004 | 0 |
+| top: stubs to the leaves | | as their tracks | 15 to 172 | up to 1.84 | 0.96 at most (input stage vss) | 5.8 at most |
+| top: vdd strap, met3, fed at both ends | | 4 | 250 | 1.80 | 0.68 | 6.6 |
+| top: vss strap, met3, fed at both ends | | 6 | 250 | 1.23 | 0.96 | 3.0 |
+
+- **Input stage vdd track at 12.4 mV.** At 1.2 um the track carried 1.84 mA over 139 um, and the far mirror unit sat 12.4 mV below the feed. The common-centroid order still cancelled most of it: the mean drop at the taps was 8.25 mV for M2a against 8.22 mV for XMpo, and 8.79 mV against 8.99 mV for M2b and XMpb, about 0.02% and 0.12% of the mirror ratio at gm/ID 6 (estimated from the drops, not simulated). The track went to 16 um.
+- **Tracks and stubs over 1 mV.** The input stage's vss (5.9 mV), the output stage's vss (6.0 mV) and the bias's vdd (1.15 mV) went to 8, 8 and 1.6 um. The stubs that continue them in the top cell then still dropped 2.0 mV (input stage vss, 164 um long), 2.6 mV (output stage vdd) and 1.0 mV (servo vss), so the input stage's vss went on to 17 um, the output stage's vdd to 3.2 um and the servo's vss to 1.4 um. The straps dropped 6.0 mV (vdd) and 4.2 mV (vss) fed from the bottom edge alone. They are now labelled and meant to be fed at both edges, and the vss strap is 6 um. The via2 cut at the end of the busiest column (the input stage's sinks, 0.19 mA) drops 1.3 mV, which is the same for every unit of a group.
+- **Top cell via2 over via2.** With the 16 um input stage stub, the clamp's vdd stub landed inside it on the strap, and the two via arrays overlapped (60 via2.1a_b and 30 via2.2 errors in KLayout). Stubs of one net that overlap on their column now share one via array.
+
+The input stage grew from 19027 to 26785 um2, the output stage from 21565 to 23692 um2 and the bias from 15941 to 16016 um2 (CELL.area_um2).
+
 ## Top cell
 
 The leaves are placed around one vertical met3 corridor. The input stage, the output stage and the bias stack on its right, with the input stage and the bias mirrored so that their corridor ports lie near it, and the servo and the clamp stack on its left. The servo's channel sits just over the output stage's (see Smaller floorplan below), so out and trim cross the corridor almost straight. Every corridor port leaves its leaf on met2 at its own track's height, and the out column is kept apart from the rsth and rsthb columns by the 4 um vss strap. The first drawing passed both DRC decks (KLayout and Magic's full rules) and LVS of the whole driver, so there is no failure of the top cell to note.
