@@ -7,8 +7,8 @@ NARROW_RESISTOR = "sky130_fd_pr__res_high_po_1p41"
 WIDE_RESISTOR = "sky130_fd_pr__res_high_po_5p73"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 WELL_GAP = 2.5                    # HV n-wells on different nets keep 2 um
-NETS = ["vdd", "pbo", "gp1", "gp2", "pk", "rsthb", "vbp", "vbpo", "po", "out", "no", "trim", "nd",
-        "vbn", "vbno", "gn1", "gn2", "ib_out", "rsth", "vss"]
+NETS = ["vdd", "pbo", "gp1", "boost", "boost_diode", "pk", "rsthb", "vbp", "vbpo", "po", "out", "no", "trim",
+        "nd", "vbn", "vbno", "gn1", "gn2", "tail_po", "tail_pbo", "ib_out", "rsth", "vss"]
 
 # SUPPLY TRACKS
 # A supply track is fed from its end nearest the corridor. Its width keeps the drop to the farthest
@@ -25,7 +25,6 @@ def request(library):
         "cascode": library.request(PFET, w=20, l=1.5, nf=16, viagb=100),
         "copy_cascode": library.request(PFET, w=20, l=1, nf=8, viagb=100),
         "generator_p1": library.request(PFET, w=9, l=1, nf=1, viagb=100),
-        "generator_p2": library.request(PFET, w=18, l=1.5, nf=4, viagb=100),
         "source_p": library.request(PFET, w=8, l=2, nf=1, viagb=100),
         "source_p4": library.request(PFET, w=8, l=2, nf=4, viagb=100),
         "cut_p": library.request(PFET, w=2, l=0.5, nf=1, viagb=100),
@@ -33,12 +32,11 @@ def request(library):
         "diode_cascode": library.request(NFET, w=20, l=1, nf=4, viagt=100),
         "cascode_n": library.request(NFET, w=20, l=2, nf=16, viagt=100),
         "sink": library.request(NFET, w=4, l=2, nf=1, viagt=100),
-        "sink4": library.request(NFET, w=4, l=2, nf=4, viagt=100),
+        "pair": library.request(NFET, w=8, l=2, nf=1, viagt=100),
         "generator_n1": library.request(NFET, w=4.5, l=1, nf=1, viagt=100),
         "generator_n2": library.request(NFET, w=18, l=2, nf=2, viagt=100),
         "cut_n": library.request(NFET, w=2, l=0.5, nf=1, viagt=100),
         "rgp1": library.request(NARROW_RESISTOR, w=1.41, l=29.24, nx=4),
-        "rgp2": library.request(WIDE_RESISTOR, w=5.73, l=29.1, nx=4),
         "rgn1": library.request(NARROW_RESISTOR, w=1.41, l=22.6, nx=4),
         "rgn2": library.request(WIDE_RESISTOR, w=5.73, l=22.54, nx=4),
         "hold": library.request(MIM, w=20, l=20),
@@ -61,10 +59,11 @@ def build(library, names):
         [mos("cascode", "vbpo", "po", "out", bulk="po"), mos("cascode", "vbpo", "po", "out", gap=WELL_GAP)],
         [mos("copy_cascode", "vbp", "pbo", "trim", bulk="pbo", gap=WELL_GAP)],
         [mos("generator_p1", "vbp", "gp1", "vbp", bulk="gp1", gap=WELL_GAP)],
-        [mos("generator_p2", "vbpo", "gp2", "vbpo", bulk="gp2", gap=WELL_GAP)],
         [mos("source_p", "pk", "vdd", "pk", bulk="vdd"),
          mos("source_p", "pk", "vdd", "vbn"),
          mos("source_p4", "pk", "vdd", "vbno"),
+         mos("source_p4", "boost_diode", "vdd", "boost_diode"),
+         mos("source_p4", "boost_diode", "vdd", "boost"),
          mos("cut_p", "rsthb", "vdd", "vbpo", gap=3.0)],
     ]
     wells = []
@@ -72,7 +71,7 @@ def build(library, names):
     for group in groups:
         placed, x = place_row(block, group, x, channel, "down")
         wells.append(placed)
-    holds = [Part(device["hold"], "cap", top="vbpo", bottom="vdd", gap=2.0),
+    holds = [Part(device["hold"], "cap", top="boost", bottom="vdd", gap=2.0),
              Part(device["hold"], "cap", top="vbno", bottom="vss", gap=2.0),
              Part(device["vbp_hold"], "cap", top="vbp", bottom="vdd", gap=2.0),
              Part(device["vbp_hold"], "cap", top="vbp", bottom="vdd", gap=2.0)]
@@ -91,15 +90,23 @@ def build(library, names):
         mos("cascode_n", "vbno", "no", "out", gap=2.0),
         mos("sink", "ib_out", "vss", "ib_out", bulk="vss"),
         mos("sink", "ib_out", "vss", "vbp"),
-        mos("sink4", "ib_out", "vss", "vbpo"),
         mos("sink", "ib_out", "vss", "pk"),
+        mos("sink", "ib_out", "vss", "tail_po"),
+        mos("sink", "ib_out", "vss", "tail_pbo"),
+        mos("sink", "ib_out", "vss", "vbpo", gap=2.0),
+
+        # boost pairs, each input beside its own reference
+        mos("pair", "po", "tail_po", "boost"),
+        mos("pair", "gp1", "tail_po", "boost_diode"),
+        mos("pair", "gp1", "tail_pbo", "boost_diode"),
+        mos("pair", "pbo", "tail_pbo", "boost", gap=2.0),
+        mos("mirror", "boost", "vbpo", "vdd", gap=2.0),
         mos("generator_n1", "vbn", "gn1", "vbn"),
         mos("generator_n2", "vbno", "gn2", "vbno"),
         mos("cut_n", "rsth", "vss", "vbno", gap=3.0),
     ]
     nmos_placed, x = place_row(block, nmos, 0.0, 0.0, "up")
     resistors = [Part(device["rgp1"], "res", gap=2.0, chains=[("vdd", "gp1", 4)]),
-                 Part(device["rgp2"], "res", gap=2.0, chains=[("vdd", "gp2", 4)]),
                  Part(device["rgn1"], "res", gap=2.0, chains=[("gn1", "vss", 4)]),
                  Part(device["rgn2"], "res", gap=2.0, chains=[("gn2", "vss", 4)]),
                  Part(device["hold"], "cap", top="vbn", bottom="vss", gap=2.0)]
