@@ -40,7 +40,14 @@ M1, M2 and the copies keep at least 108 mV everywhere in this set. The PMOS outp
 - **Output resistance of 140 kohm at ss_cold.** The real part of the output admittance at ss_cold was seven times the tt value and flat from 10 kHz to 1 MHz, and it came from the PMOS output cascode's drain-to-well current with the well on vdd. Tying the well of the PMOS cascode to its source took the output resistance at ss_cold to 1.7 Mohm. The other PMOS cascodes and the generator diodes got their own wells too, so all of them keep the same Vgs at the same density.
 - **Output resistance under 500 kohm (review case V3).** The first cut reached 207 kohm at fs, 85 C. The output cascodes went longer (PMOS 640/1.5, NMOS 320/2), and the mirror devices got more Vds (0.65 V and 0.5 V of generator drop). The peak of |Zout| now lies between 634 kohm (ss_hot) and 1.15 Mohm over the locked corners. It is 435 kohm at ff, 85 C, 3.0 V, a crossing where the bias current is 38% above typical (see below).
 - **THD of -30.6 dB at 10 MHz (tt) with L = 2 cascodes everywhere.** It was -27.0 dB at ss_cold. The second harmonic dominated (HD2 -33 dBc and HD3 -52 dBc at tt once the M2 cascodes were shortened) and grew by 20 dB a decade, so the two halves were failing to cancel. Long cascodes on the trim branch (XMpbc, XMndc) and on M2 added capacitance to the NMOS half's extra mirror node, and they went back to L = 1 um, with the PMOS output cascode at 640/1.5. That gave -41.0 dB at tt and -38.3 dB at ss_cold. Extra capacitance at po, no, trim or pbo moved the result by only 0.3 to 0.8 dB, so delay between the halves was not the main cause. The cause was vbp, which the M2 cascodes and the trim branch cascode share and which sits behind about 35 kohm of generator. trim moved vbp through the Cgd of XMpbc, and the M2 cascodes passed that to the followers. 3.6 pF of MIM from vbp to vdd (and 0.8 pF on vbn) took THD at 10 MHz to -45.6 dB at ss_cold and -49.0 dB at best, which also meets the stretch row.
-- **Output resistance at ff, 85 C, 3.0 V.** The PMOS half sets it there (2.3 uS of the 2.1 uS total real admittance at 30 kHz; the NMOS half reads slightly negative through the servo). A 640/2 output cascode gave 487 kohm and an 800/2 one 552 kohm, but both cost 10 MHz THD at ss_cold (-40.2 and -39.7 dB against -45.6 dB), so the cascode stays at 640/1.5 with 435 kohm at this crossing. The case is listed as open.
+- **Output resistance at ff, 85 C, 3.0 V.** The PMOS half sets it there (2.3 uS of the 2.1 uS total real admittance at 30 kHz; the NMOS half reads slightly negative through the servo). A 640/2 output cascode gave 487 kohm and an 800/2 one 552 kohm (peak of |Zout|), but both cost 10 MHz THD at ss_cold (-40.2 and -39.7 dB against -45.6 dB), so the cascode stayed at 640/1.5. The boost amplifier below closed the case.
+- **Output resistance in hold at the hot, 3.0 V, resistors-low crossings.** With the servo held, rout_hold read 315 kohm at ss, 85 C, 3.0 V, resistors low (fs 320, sf 337, ff 339, and 433 and 445 kohm at 3.6 V), against 500 kohm, and hold_vector_10k reached 1.99% against 1.5% (schematic, `signoff sim crossings/crossings.toml hold --schematic`). Three attempts on the PMOS half, each run on the schematic:
+  1. A boost amplifier holding po at a fixed level (the old generator node). rout_hold went to 1259 to 1947 kohm at the six crossings, but THD at 10 kHz in hold fell to about -47 dB against -65 dB, because XMpo's Vsd stopped following M2a's drain, which moves with the signal. Rejected.
+  2. The boost amplifier with two NMOS pairs (8/2, 20 uA tails each) on a 32/2 pfet load, holding po + pbo at 2 gp1, so that po follows M2a's drain as pbo moves against it, and a 40/1 nfet follower on 20 uA driving vbpo. It replaces the vbpo generator (XMgp2, its four resistor stripes, the 80 uA sink XMk2) and its hold plate XCbp. Every row held, with 1209 to 1868 kohm at the six crossings and thd_10mhz at -46.05 dB at ss_cold, but the cell came out 29147 um2 with a 30 x 30 um plate on the amplifier's output.
+  3. Kept: attempt 2 with a 20 x 20 um plate (XCb). The boost loop has 29 to 35 dB of gain at 10 kHz and crosses over at 11 to 17 MHz with about 82 deg of margin (a deck of our own with the loop broken at the follower gate, not committed). rout_hold is now 1209 kohm at the worst crossing and 2157 to 3031 kohm at the locked corners, and hold_vector_10k 0.21 to 0.53%. thd_10mhz at ss_cold moved from -45.84 to -45.55 dB (schematic) and from -44.3 to -43.9 dB with the extracted stage spliced into the schematic driver by hand, and the swing at fs_hot rose from 1.51 to 1.60 Vpp. Power at tt fell from 7.315 to 7.263 mW. The cell is 25725 um2.
+- **Boost load near its limit.** With 16/2 loads the amplifier's load device kept 125 mV of margin at fs, 85 C, 3.6 V, resistors low. 32/2 loads give 226 mV.
+- **Output conductance below zero with the servo running.** From 10 to 100 kHz the real part of the output admittance is now about -0.3 uS at tt and -0.5 uS at ff_cold with the servo running, against +0.84 and +0.68 uS before, because the PMOS half no longer hides the servo's own negative loss. The loop rows do not move (servo_pm within 0.1 deg).
+- **output_ratio down to 1.93.** The block bench moves only pbo, so the amplifier moves po against an M2a copy that stays still, and the ratio reads 1.927 to 1.949 on the extracted stage against about 1.99 before (limit 1.9 to 2.1). In the driver, drive moved by +0.4%.
 - **Three MIM plates missing in LVS.** The first drawing of the output stage had only XCbp and XCbn, while the schematic had gained the hold capacitors on vbp and vbn (XCvbp_1, XCvbp_2, XCvbn). netgen found 2 MIM plates against 5. Two 30 x 30 um plates on vbp and one 20 x 20 um plate on vbn were added, and `signoff run signoff/output_stage.toml` then matched.
 - **Swing 27 mV lower at fs_hot on the extracted stages.** The swing at fs_hot was 1.482 Vpp against 1.508 Vpp on the schematic (limit 1.2 Vpp, stretch 1.6 Vpp missed in both). The resistors are drawn as stripes in series (three for each level-shift resistor, four for each generator resistor), and every joint adds contact heads, so at the cells' single-device lengths the level-shift resistors came out 2.8% high and the generator resistors 3.0 to 4.0% high, and the mirrors took that much more of the headroom. With the extracted stripes shortened by hand to the cells' resistances the swing came back to 1.515 Vpp. The cells now describe each resistor as the stripes that are drawn, with the stripe lengths cut so that the series value equals the old single-device value within 0.5% (stand-alone ngspice check at tt), and the layout draws the same lengths.
 - **THD at 10 MHz 1.0 dB worse on the extracted stage.** With both stages extracted (capacitance only) the 10 MHz THD at ss_cold was -44.6 dB against -45.6 dB on the schematic. Groups of wiring capacitors were deleted from the extracted netlist of that run (thd_10mhz at ss_cold in build/sim), and the deck was run again by hand with ngspice and the THD post hook. Without the output stage's capacitors the run gave -45.6 dB, without those on out -45.4 dB, and without only the two from out to the output cascode gates -45.4 dB, while the input stage's capacitors and those on vbp, trim, nd and no moved it by 0.2 dB at most. The extraction puts 49 fF from out to vbpo and 26 fF from out to vbno. Moving the out track away from vbpo (it now runs between po and no in the channel) took off only 3 fF, which points to the couplings between drain stripes and gate fingers inside XMpc and XMnc, so they come with the 32 and 16 fingers and were kept. The row keeps 10.6 dB of margin (stretch 4.6 dB).
@@ -154,8 +161,8 @@ Each leaf brings vdd and vss into its channel on a met2 track, fed from the end 
 |---|---|---|---|---|---|---|
 | input_stage | vdd | 16 | 139.4 | 1.842 | 0.93 | 4.1 |
 | input_stage | vss | 17 | 94.2 | 0.794 | 0.42 | 1.7 |
-| output_stage | vdd | 3.2 | 139.8 | 0.223 | 0.24 | 2.5 |
-| output_stage | vss | 8 | 238.1 | 1.310 | 0.90 | 5.8 |
+| output_stage | vdd | 3.2 | 164.7 | 0.205 | 0.21 | 2.3 |
+| output_stage | vss | 8 | 243.6 | 1.299 | 0.89 | 5.8 |
 | bias | vdd | 1.6 | 182.2 | 0.113 | 0.86 | 2.5 |
 | bias | vss | 1.2 | 175.9 | 0.052 | 0.56 | 1.5 |
 | servo | vdd / vss | 1.2 / 1.4 | 181.4 / 32.2 | 0.039 / 0.061 | 0.04 / 0.10 | 1.2 / 1.6 |
@@ -168,7 +175,7 @@ Each leaf brings vdd and vss into its channel on a met2 track, fed from the end 
 - **Tracks and stubs over 1 mV.** The input stage's vss (5.9 mV), the output stage's vss (6.0 mV) and the bias's vdd (1.15 mV) went to 8, 8 and 1.6 um. The stubs that continue them in the top cell then still dropped 2.0 mV (input stage vss, 164 um long), 2.6 mV (output stage vdd) and 1.0 mV (servo vss), so the input stage's vss went on to 17 um, the output stage's vdd to 3.2 um and the servo's vss to 1.4 um. The straps dropped 6.0 mV (vdd) and 4.2 mV (vss) fed from the bottom edge alone. They are now labelled and meant to be fed at both edges, and the vss strap is 6 um. The via2 cut at the end of the busiest column (the input stage's sinks, 0.19 mA) drops 1.3 mV, which is the same for every unit of a group.
 - **Top cell via2 over via2.** With the 16 um input stage stub, the clamp's vdd stub landed inside it on the strap, and the two via arrays overlapped (60 via2.1a_b and 30 via2.2 errors in KLayout). Stubs of one net that overlap on their column now share one via array.
 
-The input stage grew from 19027 to 26785 um2, the output stage from 21565 to 23692 um2 and the bias from 15941 to 16016 um2 (CELL.area_um2).
+The input stage grew from 19027 to 26785 um2 and the bias from 15941 to 16016 um2 (CELL.area_um2) with these tracks, and the output stage from 21565 to 23692 um2 before its cascode got the boost amplifier (25725 um2 with it).
 
 ## Top cell
 
