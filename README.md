@@ -122,22 +122,22 @@ Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell
 
 | Cell | Area (um2) | Row on the block alone | Worst over the five corners (extracted) |
 |---|---|---|---|
-| bias | 15941 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
-| clamp | 2180 | largest on-resistance (clamp_op), at most 2 kohm | 1.359 kohm (ss_cold) |
-| servo | 36359 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
-| input_stage | 19027 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.851 mS (fs_hot), 1.194 mS (ff_cold) |
-| output_stage | 21565 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.990 (ff_cold), 1.995 (ss_cold) |
-| bedeit | 120194 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 167.5 kohm (fs_hot), 19.99 kohm (ff_cold) |
+| bias | 16016 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
+| clamp | 5600 | largest on-resistance (clamp_op), at most 2 kohm; shifter levels, clean edges, state without vccd, static current | 1.359 kohm (ss_cold); 100%, 0 extra edges, 99.99%, 0.96 uA (ff_cold) |
+| servo | 38943 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
+| input_stage | 26785 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.851 mS (fs_hot), 1.194 mS (ff_cold) |
+| output_stage | 25725 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.927 (ff_cold), 1.949 |
+| bedeit | 144800 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 232.2 kohm and 26.14 kohm (fs_hot) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The drawn driver is 0.120 mm2, over the plan's 0.08 mm2; the five leaves alone take 0.095 mm2, and the item stands in signoff/pending.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The drawn driver with hold is 0.145 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.113 mm2, and the item stands in signoff/pending.
 
-The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as 4 um straps. The servo's channel sits just over the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
+The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as straps of 4 and 6 um, labelled at both ends so that they are fed from both (0.68 and 0.96 mV of drop at ff_cold, see the design notes). The servo's channel sits just over the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
 
 | Port | Layer | Edge of the cell |
 |---|---|---|
-| vdd, vss | met3, 4 um straps | bottom (straps run the full height) |
+| vdd, vss | met3, 4 and 6 um straps | bottom and top, to be fed at both |
 | out, vref, vinp, vinn | met3 | top |
-| vccd, rst | met2 | left |
+| vccd, rst, hold, slow | met2 | left |
 
 Matching and wells:
 - The servo's input pair is four units of 20/4 in common centroid (ABBA) with a dummy at each end, in an isolated p-well on a deep n-well. The units' rings share that p-well, which is tied to the tail. The n-well ring of the deep n-well is tied to vdd.
