@@ -250,7 +250,7 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
      - Entering hold at 10 kHz into 7 kohm freezes a trim ripple of 7.5 to 11.6 uA, which steps out by 52 to 85 mV.
      - high
      - slow cuts the loop gain by ten (the trim gate leaves cd and follows it through a 0.47 pF plate) for the second 5 ms of the settle interval before hold, so the slower loop removes the ripple that the cut froze.
-     - hold_shift and hold_shift_600 at five corners and the crossings, eight phases; the planted fault cut_switch_on_run
+     - hold_shift and hold_shift_600 at five corners and the crossings, eight phases; the planted fault run_and_cut_swapped
      - SHIFT_STATUS
    * - M4
      - A hold row on \|Zout\| at 100 kHz would fail inside both budgets, and the plan ran the hold rows only at the locked corners.

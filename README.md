@@ -84,7 +84,7 @@ Every row is met. The swing stretch is missed at ss_hot (1.50 Vpp) and fs_hot (1
 - a bias without its start-up device, which must fail the startup row (signoff/bedeit.toml);
 - a servo whose Cd has eight plates in the schematic and the layout, which must move the model's crossover at 7 kohm out of its window (model_crossover, signoff/bedeit.toml);
 - a sequencer whose servo wait is one tick short, which its testbench must catch (sequencer_bench, signoff/bedeit.toml);
-- a servo whose gain-cut switch takes its NMOS gate from run instead of cutb, in the schematic and the layout, so the integrator is frozen at full gain with the 10 kHz ripple in it, which must fail hold_shift (signoff/bedeit.toml);
+- a servo whose tail switch and gain-cut NMOS have their gates (run and cutb) swapped, in the schematic and the layout, so the integrator stops at full gain when slow rises, with the 10 kHz ripple in it, which must fail hold_shift (signoff/bedeit.toml);
 - a clamp layout whose NMOS switch gate sits on rsthb, which must fail LVS (signoff/clamp.toml).
 
 ## Tools

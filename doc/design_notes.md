@@ -117,7 +117,8 @@ Open: the negative end of the trim range is 1.5 ib_sv at trim, so it reaches -22
 While hold is high the servo is frozen, so the admittance at out in the band is the output stage's own and the current into 7 kohm matches that into 600 ohm. hold, like rst, is 1.8 V logic with its own buffer and level shifter in the clamp block, and it drives run, which is low in hold.
 
 - **Freeze.** run gates an NMOS switch (xrun, 1/0.5) in series with the OTA's tail. With the tail open neither branch of the pair carries current, and cd keeps its charge. The trim current then stays where the loop left it until the next reset, where cd is preset as before.
-- **Ripple frozen with the integrator.** A freeze at full gain keeps the 10 kHz ripple of the trim current as a DC error, and that error flows in the whole load. With cut wired to hold alone (the planted fault cut_switch_on_run on a copy, schematic, 7 kohm, 1.2 Vpp, eight phases) out stepped by 55 mV at tt and 86 mV at ff_cold, against 30 mV.
+- **Ripple frozen with the integrator.** A freeze at full gain keeps the 10 kHz ripple of the trim current as a DC error, and that error flows in the whole load. On a copy whose cut switch took its NMOS gate from run, so that the gain cut came only with hold (schematic, 7 kohm, 1.2 Vpp, eight phases), out stepped by 55 mV at tt and 86 mV at ff_cold, against 30 mV. That copy could not be drawn, because cutb then reaches no device, so the planted fault run_and_cut_swapped swaps the gates of the tail switch and of the cut switch's NMOS instead.
+- **Fault that did not build.** The first planted fault (the cut switch's NMOS on run) left cutb without a terminal in the servo layout, and the build stopped at the port label; signoff counts a failed build as no catch. The fault now swaps run and cutb between the two switches, so both nets keep their devices.
 - **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut = slow or hold is formed on vccd and shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 15 um plate (xcouple, 0.47 pF) joins it to cd, so the gate follows only 0.07 of cd's moves (0.09 in the model fit, which reads it at 1 kHz through the trim current). The integrator then sees twelve plates plus the coupling, and the loop gain falls by 10.7 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is ten times smaller. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
 - **Large swing of cd in slow.** To undo a frozen gate error the slow loop has to move cd by the error over 0.07. At tt, 7 kohm, the cut froze about 6.7 uA and cd moved by 0.39 V over the 5 ms (schematic), which the pair and the load keep in saturation. A first look at the DC levels with meas avg showed shifts of up to 32 mV that were an artifact: meas avg starts and ends a window on the nearest time step, which at 5 us steps moves the mean of a 1.2 Vpp sine by tens of mV. The bench now integrates out - vref in a capacitor and reads each window from two exact samples.
 - **Charge injection and leakage.** From runs of the hold_shift deck at 7 kohm with the sine at phase 0 (schematic): when run falls, cd jumps by +6.4 mV (tt) to +7.1 mV (ss_hot) as the mirror of the OTA's load turns off, and the trim gate follows by +0.43 to +0.48 mV, about 0.1 uA of trim current or 0.7 mV at 7 kohm. Over the 32 windows the gate drifts by -0.27 mV (tt), -0.50 mV (fs_hot) and +2.5 mV (ss_hot). At ss_hot cd itself rises by 39 mV in 3.1 ms, about 0.2 nA of leakage into 17.7 pF from the OTA's load branch, and the gate sees 7% of it, which moves out by 2.8 mV over the windows at 7 kohm. The gate's own leak, through the junctions of the four switches on it, has a time constant of about 1 s at every corner (model fit); it falls tenfold with ngspice's gmin, so it is the simulator's conductance rather than device leakage.
