@@ -80,11 +80,10 @@ Every row is met. The swing stretch is missed at ss_hot (1.50 Vpp) and fs_hot (1
 
 `make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim, headroom, noise) run the same way. The hold rows come from two benches: hold (the output admittance with the servo held, read from a transient with three test tones because no operating point exists with the integrator stopped, and THD at 10 kHz in hold) and hold_shift (the DC level of out over the 32 windows after hold rises, eight phases of the sine against the slow and hold edges). vccd_off ramps vdd with vccd at 0 V. servo_ota and headroom need `--schematic`, because they read devices by instance name, which the extracted leaves do not keep.
 
-`signoff run` also plants five faults, each a patch applied to a copy:
+`signoff run` also plants four faults, each a patch applied to a copy:
 - a bias without its start-up device, which must fail the startup row (signoff/bedeit.toml);
 - a servo whose Cd has eight plates in the schematic and the layout, which must move the model's crossover at 7 kohm out of its window (model_crossover, signoff/bedeit.toml);
 - a sequencer whose servo wait is one tick short, which its testbench must catch (sequencer_bench, signoff/bedeit.toml);
-- a servo whose tail switch and gain-cut NMOS have their gates (run and cutb) swapped, in the schematic and the layout, so the integrator stops at full gain when slow rises, with the 10 kHz ripple in it, which must fail hold_shift (signoff/bedeit.toml);
 - a clamp layout whose NMOS switch gate sits on rsthb, which must fail LVS (signoff/clamp.toml).
 
 ## Tools
