@@ -64,6 +64,17 @@ xdiv_out_d div_c sense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xdiv_ref_a sense div_d vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xdiv_ref_b div_d vref vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 
+* output damper
+* The closed servo is an inductance at out, which resonates with the output capacitance at 80 to
+* 170 kHz over the corners. The OTA's mirror pole lies near 120 kHz, and the loop's excess phase
+* there makes the servo's loss negative, so with out open nothing damps the tank. The damper adds
+* about 0.6 uS at 100 kHz, 0.11 uS at 30 kHz and 0.015 uS at 10 kHz. run opens it in hold, where
+* there is no tank, so the held output resistance keeps its value.
+xdamp_c1 out damp sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ two plates, 1.9 pF, corner near 85 kHz with 1 Mohm
+xdamp_c2 out damp sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ drawn as two to fit beside xcouple
+xdamp_r damp damp_switch vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit, 1 uS above the corner
+xdamp_s damp_switch run vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on vref, so the floating plate swings around vref in hold and never forward-biases the drain
+
 * reference input
 * The reference input is fed through the Thevenin resistance of the divider, so both inputs
 * see the same RC and an AC test at vref reads the true loop gain.

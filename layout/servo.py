@@ -7,6 +7,7 @@ UNIT = "sky130_fd_pr__res_high_po_0p35"
 TRIM = "sky130_fd_pr__res_high_po_1p41"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 COUPLE = 15.0                     # xcouple, trim gate to cd while the gain is cut
+DAMP = 21.2                       # xdamp_c, the output damper's two plates
 
 # A 1 Mohm unit is eight stripes of 125 um, so every chain ends on the channel side.
 STRIPE_L = 125
@@ -16,7 +17,8 @@ CHAINS = [("source_ref", "tail", 16), ("source_sense", "tail", 16),
           ("out", "sense", 32), ("sense", "vref", 16)]
 NETS = ["vdd", "load_diode", "load_out", "mirror", "cd", "gate", "reference", "sense", "source_ref",
         "source_sense", "tail", "tail_feed", "ib_sv", "trim", "preset", "rsth", "rsthb", "run", "cut",
-        "cutb", "trim_source_a", "trim_source_b", "trim_source_c", "replica_source", "out", "vref", "vss"]
+        "cutb", "trim_source_a", "trim_source_b", "trim_source_c", "replica_source", "out", "vref", "vss",
+        "damp", "damp_switch"]
 WELL_MARGIN = 2.8                 # pair rings to the deep n-well box
 WELL_GAP = 6.0                    # deep n-well to any other n-well, rule 4.5 um
 
@@ -32,8 +34,10 @@ def request(library):
         "preset_n": library.request(NFET, w=1, l=0.5, nf=1, viagt=100),
         "switch_n": library.request(NFET, w=1, l=0.5, nf=1, viagb=100),
         "couple": library.request(MIM, w=COUPLE, l=COUPLE),
+        "damp": library.request(MIM, w=DAMP, l=DAMP),
         "bank": library.request(UNIT, w=0.35, l=STRIPE_L, nx=sum(c[2] for c in CHAINS)),
         "balance": library.request(UNIT, w=0.35, l=BALANCE_L, nx=BALANCE_STRIPES),
+        "damp_resistor": library.request(UNIT, w=0.35, l=STRIPE_L, nx=8),
         "trim_resistor": library.request(TRIM, w=1.41, l=117),
         "plate": library.request(MIM, w=26.64, l=26.64),
     }
@@ -77,7 +81,8 @@ def build(library, names):
     _, x = place_row(block, parts, x, channel, "down")
 
     # HOLD AND CUT SWITCHES
-    switches = [("run", "tail_feed", "tail"), ("cutb", "cd", "gate"), ("rsth", "preset", "gate")]
+    switches = [("run", "tail_feed", "tail"), ("cutb", "cd", "gate"), ("rsth", "preset", "gate"),
+                ("run", "vref", "damp_switch")]
     parts = [Part(device["switch_n"], "mos", gate=g, source=s, drain=d, gap=2.0) for g, s, d in switches]
     switch_placed, _ = place_row(block, parts, x, channel, "down")
     block.fill(HVI, *extent(switch_placed))
@@ -100,6 +105,7 @@ def build(library, names):
                 Part(device["balance"], "res", chains=[("vref", "reference", BALANCE_STRIPES)], gap=3.0)]
     passives += [Part(device["trim_resistor"], "res", chains=[("vdd", s, 1)], gap=2.0)
                  for s in ("trim_source_a", "trim_source_b", "trim_source_c", "replica_source")]
+    passives.append(Part(device["damp_resistor"], "res", chains=[("damp", "damp_switch", 8)], gap=3.0))
     place_row(block, passives, x, 0.0, "up")
 
     # Cd lies over the resistor bodies, clear of the stripe ends on the channel side. Its last
@@ -113,6 +119,11 @@ def build(library, names):
     couple = device["couple"]
     block.mim(couple, 1.0, -nmos_placed[0][0].device.height - 6.0 - couple.height, top="gate", bottom="cd",
               toward="up")
+
+    # The damper's two plates sit beside it, on one bottom plate.
+    damp = device["damp"]
+    block.mim_array(damp, 1.0 + couple.width + 3.0, -nmos_placed[0][0].device.height - 6.0 - 2 * damp.height - 1.5,
+                    1, 2, top="out", bottom="damp", toward="up")
 
     return block
 
