@@ -10,6 +10,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out);
     electrical gate;    // trim gate, counted from its preset
     electrical zb;      // inner end of the output's series R-C branch
     electrical xs;      // out - vref as the integrator sees it
+    electrical latch;   // gain cut, 1 while set by slow or hold, cleared only by rst
 
     // HALVES
     // Each half is a transconductance with static and charge-like (ddt) distortion, followed
@@ -60,6 +61,7 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out);
     parameter real ccut_b = 4.7e-12 from (0:inf);  // gate to ground
     parameter real gleak = 1e-12 from [0:inf);     // open gate to its preset, in the fit ngspice's gmin
     parameter real gcut = 1e-3 from (0:inf);       // closed switch, its pole far above the servo's
+    parameter real tlatch = 10e-9 from (0:inf);    // settling of the cut latch
 
     // RESET
     parameter real ron = 1e3 from (0:inf);       // clamp from out to vref
@@ -71,12 +73,18 @@ module bedeit_model(vdd, vccd, vss, vinp, vinn, vref, rst, hold, slow, out);
     parameter real idd_reset = 1e-3;
     parameter real iccd = 0.0;
 
-    real on, run, closed, x, up, un, ip, in, vcd, error, beyond, trim, v;
+    real on, run, set, closed, x, up, un, ip, in, vcd, error, beyond, trim, v;
 
     analog begin
         on = 0.5*(1 - tanh((V(rst, vss) - 0.5*V(vccd, vss))/vrst));
         run = 0.5*(1 - tanh((V(hold, vss) - 0.5*V(vccd, vss))/vrst));
-        closed = run*0.5*(1 - tanh((V(slow, vss) - 0.5*V(vccd, vss))/vrst));
+
+        // cut latch, reset first
+        // The small leak only gives the latch a DC solution; it would take hours to clear it.
+        set = 1 - 0.25*(1 - tanh((V(slow, vss) - 0.5*V(vccd, vss))/vrst))
+                      *(1 - tanh((V(hold, vss) - 0.5*V(vccd, vss))/vrst));
+        I(latch) <+ tlatch*ddt(V(latch)) - on*set*(1 - V(latch)) + (1 - on)*V(latch) + 1e-12*V(latch);
+        closed = run*(1 - V(latch));
 
         // halves
         x = V(vinp, vinn);

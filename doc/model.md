@@ -28,7 +28,7 @@ The servo integrates out - vref through one excess pole fx (the divider, the int
 
 where vcd is the Cd voltage counted from its preset, gs the integrator's current per volt at out (the divider's k included), rint the leak and vos the output level at which the integrator gives no current. Beyond its swing (vcd_low, vcd_high) Cd is held by rswing. The trim current at the output is gtrim vcd, limited to itrim. The loop gain above the tissue zero is then K Rtissue/s with K = gs gtrim/cint, which the model bench prints as fc = K Rtissue/(2 pi).
 
-hold and slow are smooth switches at vccd/2 like rst. While hold is high the integrator gives no current and vcd keeps its value. The trim current follows a gate node, which is tied to cd through a switch while hold and slow are both low (closed = 1) and otherwise sees ccut_a to cd, ccut_b to ground and a leak gleak to its preset:
+hold and slow are smooth switches at vccd/2 like rst. While hold is high the integrator gives no current and vcd keeps its value. As in the clamp, the gain cut is a latch (node latch, settling in tlatch) that slow or hold sets and only rst clears, reset first. The trim current follows a gate node, which is tied to cd through a switch while the latch is clear and hold is low (closed = 1) and otherwise sees ccut_a to cd, ccut_b to ground and a leak gleak to its preset:
 
     ccut_a d(vcd - vgate)/dt + closed gcut (vcd - vgate) = ccut_b dvgate/dt + (1 - closed) gleak vgate
 
