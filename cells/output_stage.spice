@@ -34,7 +34,7 @@ XRgn2_4 rn2_3 vss vss sky130_fd_pr__res_high_po w=5.73 l=22.54
 * The PMOS cascodes and their generator diodes sit in their own n-wells tied to their sources.
 * With the well on vdd, drain-to-well current of the output cascode at ss_cold cut the output
 * resistance to 140 kohm.
-XMpc out vbpo po po sky130_fd_pr__pfet_g5v0d10v5 W=640 L=1.5 nf=32 ad=185.6 as=185.6 pd=1298.6 ps=1298.6 $ cascode, no longer than 1.5 to keep the half as fast as the NMOS one
+XMpc out vbpo po po sky130_fd_pr__pfet_g5v0d10v5 W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.6 ps=1298.6 $ L 1 for a low Vdsat and Cgd at the positive peak
 
 * PMOS CASCODE BOOST
 * An amplifier drives vbpo to keep po + pbo at 2 gp1, which multiplies the output resistance of the

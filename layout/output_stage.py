@@ -22,7 +22,7 @@ MIRROR_HALF = ["no", "nd", "no"]
 
 def request(library):
     return {
-        "cascode": library.request(PFET, w=20, l=1.5, nf=16, viagb=100),
+        "cascode": library.request(PFET, w=20, l=1, nf=16, viagb=100),
         "copy_cascode": library.request(PFET, w=20, l=1, nf=8, viagb=100),
         "generator_p1": library.request(PFET, w=9, l=1, nf=1, viagb=100),
         "source_p": library.request(PFET, w=8, l=2, nf=1, viagb=100),

@@ -15,13 +15,13 @@ Igp1 vbp 0 20u
 XGP1 vbp vbp gp1 gp1 sky130_fd_pr__pfet_g5v0d10v5 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as XMgp1
 XRGP1 vdd gp1 0 sky130_fd_pr__res_high_po w=1.41 l=120 $ as XRgp1
 Igp2 vbpo 0 80u
-XGP2 vbpo vbpo gp2 gp2 sky130_fd_pr__pfet_g5v0d10v5 W=72 L=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as XMgp2
+XGP2 vbpo vbpo gp2 gp2 sky130_fd_pr__pfet_g5v0d10v5 W=72 L=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as XMgp2
 XRGP2 vdd gp2 0 sky130_fd_pr__res_high_po w=5.73 l=120 $ as XRgp2
 
 * OUTPUT STAGE LOADS
 * po drives the PMOS output cascode into out at vref, pbo the diode branch.
 Vmpo po po_load 0
-XPC out vbpo po_load po_load sky130_fd_pr__pfet_g5v0d10v5 W=640 L=1.5 nf=32 ad=185.6 as=185.6 pd=1298.6 ps=1298.6 $ as XMpc
+XPC out vbpo po_load po_load sky130_fd_pr__pfet_g5v0d10v5 W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.6 ps=1298.6 $ as XMpc
 Vout out 0 {vdd/2}
 Vmpbo pbo pbo_load 0
 XPBC trim vbp pbo_load pbo_load sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ as XMpbc
