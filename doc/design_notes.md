@@ -81,6 +81,39 @@ The block rows on the extracted stages (`signoff run signoff/input_stage.toml` a
 
 The output bench also prints the output resistance at out with both halves on, 881, 587, 802, 962 and 574 kohm extracted at the five corners in the same order (839, 581, 787, 889 and 568 kohm on the schematic).
 
+### Swing at the hot corners
+
+With the boosted PMOS cascode the swing read 1.602 Vpp at ss_hot and 1.592 Vpp at fs_hot on the extracted leaves, against 1.6 Vpp for the stretch row. To see which device gives out first, we ran a copy of the swing deck that saves Vds less Vdsat and the drain current of every device in the signal path (schematic, ss_hot and fs_hot, not committed).
+
+- **Positive peak.** XMpc leaves saturation first at both corners and is already 150 to 170 mV into triode at 1.3 Vpp. The boost amplifier keeps its current flowing by pulling vbpo down (from 1.06 V to 0.45 V at 1.60 Vpp, ss_hot), which leaves 66 mV across XMpc. Two effects then distort the PMOS half. po rises by 53 mV at the peak and changes the current of XMpo through its Vsd (THD of the XMpo current 1.9%, of M2a 0.01%). The fast gate swing also reaches out through the large Cgd of the device in triode.
+- **Negative peak.** XMnc leaves saturation first, near 1.45 Vpp at both corners, while XMno keeps 190 mV. no then falls by 50 mV, which distorts the XMno current in the same way (2.2% at 1.60 Vpp, ss_hot).
+- **Both halves.** They carried about the same distortion, so the load current reached 2% where each half did. With the same deck a wider XMpc (960/1.5) gave nothing (1.611 and 1.607 Vpp against 1.614 and 1.604 Vpp on the schematic), because its larger Cgd undid what the smaller rise of po gained.
+
+The mirror drops were left alone, so the 0.1 V margins at the 1 mApp peaks stay as they were. We made three attempts, each screened on the schematic at the five corners with `signoff sim signoff/bedeit.toml swing thd_10mhz hold zout headroom drive thd_1mhz --schematic --corner tt,ss_hot,ss_cold,ff_cold,fs_hot`. Swing figures are given in the order tt, ss_hot, ss_cold, ff_cold, fs_hot. The landed commit reads 2.148, 1.614, 2.073, 2.628 and 1.604 Vpp there.
+
+1. XMnc 480/2 (XMgn2 54/2 at its density) and XMpc 640/1. The swing went to 2.212, 1.684, 2.123, 2.681 and 1.670 Vpp. hold_thd_10k fell from -64.8, -68.2, -62.7, -62.5 and -64.6 dB to -58.3, -59.5, -56.5, -57.2 and -60.4 dB, with the second harmonic at ss_cold up from -65.5 to -56.4 dBc. By the square law XMnc at 320/2 has twice the gm of XMndc, which keeps no moving with nd under signal, and at 480/2 it has 2.45 times. Not kept.
+2. Attempt 1 with XMndc 120/1 (XMgn1 6.75/1), which restores the gm ratio of two. The swing read 2.211, 1.683, 2.122, 2.681 and 1.670 Vpp, and hold_thd_10k came back to -64.2, -67.0, -61.8, -62.5 and -64.7 dB. The drain of the wider XMnc still cost 19% of zout_1mhz (214 kohm at fs_hot against 267 kohm) and 18% of zout_10mhz, and thd_1mhz lost up to 1.1 dB (tt). Not kept, because attempt 3 meets the row without these costs.
+3. Kept: XMpc 640/1 alone. The length of 1.5 um dated from before the boost amplifier, when XMpc set the output resistance of the PMOS half. At L = 1 its Vdsat and its Cgd are lower, so po rises less at the peak and less of the gate swing reaches out. The schematic reads 2.182, 1.654, 2.101, 2.652 and 1.644 Vpp. The mirror margins at the 1 mApp peaks did not move (headroom, smallest of M1, M2, the copies and the NMOS mirror 140.5, 154.7, 111.8, 123.6 and 157.4 mV), and XMpc itself now keeps 112 mV at ss_hot and 115 mV at fs_hot against 48 and 53 mV.
+
+The kept change on the extracted leaves, from `signoff sim signoff/bedeit.toml swing drive thd_1mhz thd_10mhz zout hold --corner tt,ss_hot,ss_cold,ff_cold,fs_hot`, with the landed commit's figures from the same command in parentheses:
+
+| Row | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| swing (Vpp) | 2.174 (2.140) | 1.646 (1.602) | 2.096 (2.064) | 2.644 (2.621) | 1.636 (1.592) |
+| drive (mApp) | 1.006 (1.006) | 0.860 (0.859) | 0.912 (0.912) | 1.191 (1.190) | 0.848 (0.848) |
+| power (mW) | 7.266 (7.265) | | | | |
+| thd_1mhz (dB) | -65.2 (-64.8) | -63.2 (-63.2) | -61.5 (-61.3) | -64.4 (-63.4) | -60.4 (-60.4) |
+| thd_10mhz (dB) | -48.4 (-47.4) | -48.2 (-47.1) | -45.3 (-43.7) | -48.6 (-47.7) | -47.9 (-46.8) |
+| zout_1mhz (kohm) | 262.0 (258.8) | 253.7 (251.8) | 261.7 (258.0) | 265.1 (261.2) | 249.2 (247.7) |
+| zout_10mhz (kohm) | 29.90 (29.34) | 29.24 (28.72) | 30.45 (29.82) | 29.88 (29.29) | 28.60 (28.13) |
+| rout_hold (kohm) | 2636 (2697) | 2256 (2308) | 3204 (3244) | 2665 (2760) | 2252 (2350) |
+| hold_vector_10k (%) | 0.244 (0.238) | 0.284 (0.278) | 0.200 (0.197) | 0.241 (0.232) | 0.284 (0.273) |
+| hold_thd_10k (dB) | -70.8 (-69.4) | -72.9 (-72.8) | -66.8 (-66.3) | -68.2 (-66.3) | -65.4 (-65.4) |
+
+The swing now meets 1.6 Vpp at the five corners with 35 mV to spare at fs_hot. rout_hold lost 1 to 4%, and every other row held or improved. `signoff run signoff/output_stage.toml` passes, with output_ratio at 1.9340, 1.9371, 1.9487, 1.9283 and 1.9367 (1.9337, 1.9368, 1.9486, 1.9273 and 1.9361 before). The cell shrinks from 25725 to 24819 um2. The copy of XMpc and of its old generator in the input_gm block bench went to L = 1 as well, which raises input_transconductance by 0.6 to 0.9% (1.0168 mS at tt against 1.0086 mS), because the bench sets po from that generator, not from the boost amplifier.
+
+At the 3.0 V, 85 C crossings with the resistors low the row is still missed. There the swing reads 1.535 Vpp at ff and 1.503 Vpp at ss (1.495 and 1.463 Vpp before), from `signoff sim crossings/crossings.toml swing --corner ff_hot_3v0_rc_low,ss_hot_3v0_rc_low` on the extracted leaves. At ss, 85 C, 3.0 V, resistors low, rout_hold reads 1258 kohm against 1289 kohm before. XMnc is now the first limit at the hot corners (XMno current THD 2.2% against 2.0% for XMpc at 1.61 Vpp, ss_hot), and attempt 2 shows that a wider XMnc with a matching XMndc gives about 30 mV more at the cost of a fifth of |Zout| at 1 and 10 MHz.
+
 ## Benches and simulator
 
 - **Trailing comments broke the netlist.** A `*` after a device line is not a comment in ngspice, and signoff could not find the subcircuit. Trailing comments use `$`.
