@@ -11,9 +11,13 @@ Rvref vref_src vref 50
 Vrst rst_src 0 pwl(0 {rst_start} {release} {rst_start} {release+2n} 0)
 Rrst rst_src rst 50
 
-* MODE PINS LOW THROUGH 50 OHM
+* MODE PINS THROUGH 50 OHM
+* slow rises at slow_rise, which by default lies beyond every run, so a deck that sets neither
+* parameter keeps it low. A deck sets slow_start={vccd} to hold it high from the operating point.
+.param slow_start=0 slow_rise=10
 Rhold 0 hold 50
-Rslow 0 slow 50
+Vslow slow_src 0 pwl(0 {slow_start} {slow_rise} {slow_start} {slow_rise+2n} {vccd})
+Rslow slow_src slow 50
 
 * DRIVER
 Xdut vdd vccd 0 vinp vinn vref rst hold slow out bedeit
