@@ -1,7 +1,7 @@
 bedeit settling after reset, 10 kHz into 600 ohm
 .include ../cells/bedeit.spice
 .include fixture.spice
-.param rst_start={vccd} release=1m amp=0.125 freq=10e3
+.param rst_start={vccd} release=1m amp=0.125 freq=10e3 slow_rise=6m
 
 * DIFFERENTIAL INPUT
 Vcm cm 0 {input_cm}
@@ -33,9 +33,13 @@ set amp_value = "$&amp_set"
 alterparam amp = $amp_value
 reset
 
-* release at 1 ms; the final value is read 45 ms later, over five slow loop time constants
+* release at 1 ms, slow from 6 ms to the end
+* With slow high the loop settles with a time constant of up to 27 ms (fs_hot), so the final
+* value is read at 141 ms, five of them after slow rises. The trim gate, cut off from cd, leaks
+* through ngspice's gmin and the loop holds it by ramping cd, so out keeps drifting (up to
+* 37 uV/ms at the corners, more in some mismatch samples). The drift stays in the figures.
 * Steps of 4 us moved the DC levels by under 1 uV against 1 us and take a third of the time.
-tran 4u 46m 0 4u
+tran 4u 141m 0 4u
 wrdata settle.dat v(out) v(vref) v(rst) i(vsense)
 .endc
 .end
