@@ -96,6 +96,8 @@ The output bench also prints the output resistance at out with both halves on, 8
 - **Release into 7 kohm drove 0.34 mApp instead of 0.15 mApp at tt.** The short run that sets the input started at the nominal input, which asks for 7 Vpp at out into 7 kohm, so the measured current was clipped and the scaled input came out 2.3 times too large. The settle check refused the run because the current was not within 10% of its target. The short run now starts at the input for the target current.
 - **Three decks kept the old input common mode.** The first-reset, DC-shift and imbalance decks were written while the common mode moved from vdd - 1.8 V to vdd - 2.4 V, and they still set vdd - 1.8 V, so their first runs drove the followers 0.6 V off their window. The common mode is now the parameter input_cm of benches/fixture.spice, which every deck that drives the inputs uses (startup.sp, which ramps the supply, repeats the 2.4 V in its behavioural source).
 - **DC-shift run killed by the kernel.** With the extracted leaves, 200 ms of 1.2 Vpp at 100 kHz ended with ngspice exit code -9 at four of five corners, and the kernel log showed each run out of memory at 6 to 11 GB. The deck's save list does not survive `reset`, so every node of the extracted leaves was kept at every 0.1 us step. The deck now gives the save list again after `reset`, takes the level without signal from an operating point, and keeps only the second half of the run (48 MB per run). The bench also allows 90 minutes.
+- **A failed let did not stop the deck.** The first crossing count in servo_pm_slow used sum(), which the control language lacks. The let failed, the `if` that tested the vector only warned, and the deck went on to print a margin. signoff voided the run on the error message. The count now uses mean() times the length.
+- **Hand reruns drew other mismatch.** A run deck from signoff's output folder, rerun by hand with ngspice, gave -5.6 mV at 6 ms for tt sample 17 of settle, against -13.7 mV in signoff's own run, while the nominal run matched. signoff's runs read the .spiceinit in the spice folder of the output (ngbehavior=hsa among others), so hand reruns copy that file next to the deck.
 
 ## Servo
 
@@ -122,6 +124,33 @@ While hold is high the servo is frozen, so the admittance at out in the band is 
 - **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut = slow or hold is formed on vccd and shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 15 um plate (xcouple, 0.47 pF) joins it to cd, so the gate follows only 0.07 of cd's moves (0.09 in the model fit, which reads it at 1 kHz through the trim current). The integrator then sees twelve plates plus the coupling, and the loop gain falls by 10.7 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is ten times smaller. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
 - **Large swing of cd in slow.** To undo a frozen gate error the slow loop has to move cd by the error over 0.07. At tt, 7 kohm, the cut froze about 6.7 uA and cd moved by 0.39 V over the 5 ms (schematic), which the pair and the load keep in saturation. A first look at the DC levels with meas avg showed shifts of up to 32 mV that were an artifact: meas avg starts and ends a window on the nearest time step, which at 5 us steps moves the mean of a 1.2 Vpp sine by tens of mV. The bench now integrates out - vref in a capacitor and reads each window from two exact samples.
 - **Charge injection and leakage.** From runs of the hold_shift deck at 7 kohm with the sine at phase 0 (schematic): when run falls, cd jumps by +6.4 mV (tt) to +7.1 mV (ss_hot) as the mirror of the OTA's load turns off, and the trim gate follows by +0.43 to +0.48 mV, about 0.1 uA of trim current or 0.7 mV at 7 kohm. Over the 32 windows the gate drifts by -0.27 mV (tt), -0.50 mV (fs_hot) and +2.5 mV (ss_hot). At ss_hot cd itself rises by 39 mV in 3.1 ms, about 0.2 nA of leakage into 17.7 pF from the OTA's load branch, and the gate sees 7% of it, which moves out by 2.8 mV over the windows at 7 kohm. The gate's own leak, through the junctions of the four switches on it, has a time constant of about 1 s at every corner (model fit); it falls tenfold with ngspice's gmin, so it is the simulator's conductance rather than device leakage.
+- **Margin with slow high (review case H2).** servo_pm_slow is the servo_pm bench with slow held high from the operating point. With cut high the trim gate has no DC path and the operating point is undefined, so the deck puts a 1e12 H inductor from gate to cd on the flattened nets, which works on the schematic and on the extracted servo. A 1e11 ohm resistor in its place forms a lag network with xcouple and read 48.8 deg at tt, 600 ohm, against 61.5 deg with the inductor (extracted leaves, a copy of the run's deck rerun by hand). The inductor resonates with xcouple near 0.23 Hz, where a sweep of 2001 points from 0.15 to 0.35 Hz showed the loop gain falling to 0.02 and crossing 1 twice within 3 mHz. The bench therefore sweeps from 1 Hz and stops unless the loop gain crosses 1 exactly once.
+- **Margin below the tissue zero.** At 600 ohm the slow loop crosses over at 10 to 17 Hz, below the tissue zero of 26.5 Hz, and still keeps 57 deg. At tt the loop lags by 118.5 deg at 13.2 Hz, of which the load takes 63.6 deg, because the integrator is past its leak corner there. The figures below come from `signoff sim signoff/bedeit.toml servo_pm_slow --corner tt,ss_hot,ss_cold,ff_cold,fs_hot -j 2` on the extracted leaves, with the same run on the schematic (`--schematic`) in parentheses.
+
+| Corner | fc at 600 ohm (Hz) | pm at 600 ohm (deg) | pm at 1 kohm (deg) | pm at 7 kohm (deg) |
+|---|---|---|---|---|
+| tt | 13.2 (13.3) | 61.5 (62.9) | 74.9 (76.3) | 95.0 (95.1) |
+| ss_hot | 10.5 (10.5) | 58.9 (60.2) | 70.7 (71.9) | 96.0 (96.2) |
+| ss_cold | 11.0 (11.0) | 58.5 (59.7) | 70.6 (71.9) | 95.6 (95.7) |
+| ff_cold | 17.0 (17.2) | 66.6 (68.2) | 81.3 (82.8) | 94.3 (94.3) |
+| fs_hot | 10.4 (10.5) | 57.2 (58.4) | 68.9 (70.2) | 95.7 (95.8) |
+
+- **Settling with slow high (review case H4).** The settle deck now raises slow at 6 ms, 5 ms after release as the sequencer does, and keeps it high. The fixture drives slow through 50 ohm from a PWL source whose edge sits at 10 s unless a deck sets slow_rise, so the other benches still run with slow low. In the slow state the loop settles with a time constant of 13.8 ms (ff_cold) to 26.9 ms (fs_hot) and rings at 9 to 13 Hz. We took these from a least-squares fit of the one-period DC levels from 8 ms on to a line plus a damped cosine (a script of our own, not committed), on runs to 160 ms at tt, ss_hot, ss_cold and fs_hot and to 141 ms at ff_cold. Five time constants at fs_hot after slow rises put the final value at 141 ms, where it was 46 ms before. The loop's own residual there is about 20 uV at fs_hot.
+- **out drifts while slow is held high.** After the transient the DC level of out does not settle. It keeps moving by 3.6 uV/ms (ss_cold) to 37 uV/ms (ff_cold), because with cut open the trim gate's only DC path is the gmin leak above, and the loop holds the gate by ramping cd (2.2 mV/ms at tt, from 1.86 V at 11 ms to 2.18 V at 160 ms). The OTA needs an input error that grows with cd's distance from its rest point, so out ramps with it. The tt run rerun by hand with gmin = 1e-15 showed no ramp (0.01 uV/ms) and the same time constant (19.5 ms), and out settled at -1.73 mV, against -5.31 mV at 160 ms with the default gmin. The ramp is left in the figures. Between the check at 11 ms and the final value at 141 ms it adds 0.5 mV (ss_cold) to 4.8 mV (ff_cold) to settle_error. The final value is good to about 20 uV as far as the loop is concerned, but it is not within well under a millivolt of a settled level, and a later final value would only move it further.
+- **Trim correction left to the slow loop.** In tt mismatch sample 17 the output's DC level at full gain lands at -13.6 mV. The blocking capacitor must be charged to that level after release, so at 6 ms the trim current still overshoots and the gate has 85 mV to come back (at full gain it gets there by 25 ms). With slow high the gate follows only 0.07 of cd, so cd rose by 0.87 V to 2.65 V, and the OTA's finite gain (49.5 dB in servo_ota, with k = 1/3) turned that into 8 mV more error. With gmin = 1e-15 out settled at -21.7 mV. With the default gmin the ramp comes on top and steepens from 72 to 103 uV/ms over the last 35 ms while cd sits at 2.78 to 2.79 V, so drive_offset reads -28.47 mV at 141 ms against its limit of 30 mV. These come from hand reruns of sample 17 at full gain and with slow at both values of gmin, saving cd, the gate and the trim sources.
+
+The settle figures below come from `signoff sim signoff/bedeit.toml settle` on the extracted leaves, before the change with `--corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 20 -j 2` on commit ee6145b (final value at 46 ms, slow low), and after it with `--corner tt --samples 0`, `--corner ss_hot,ss_cold,ff_cold,fs_hot --samples 0 -j 2` and `--corner tt --samples 20 -j 2`. Only the tt samples are rows.
+
+| Corner | settle_error before (mV) | settle_error after (mV) | final offset before (mV) | final offset after (mV) | time constant with slow (ms) | drift with slow (uV/ms) |
+|---|---|---|---|---|---|---|
+| tt | 0.29 | 4.10 | -2.27 | -4.91 | 19.0 | -21.6 |
+| ss_hot | 0.47 | 3.72 | -2.50 | -5.25 | 25.1 | -14.1 |
+| ss_cold | 0.22 | 1.40 | -0.73 | -0.32 | 24.1 | -3.6 |
+| ff_cold | 0.11 | 6.27 | -2.24 | -5.63 | 13.8 | -37.0 |
+| fs_hot | 0.51 | 5.28 | -2.63 | -7.03 | 26.9 | -24.5 |
+| tt, 20 samples | 0.23 to 1.48 | 0.28 to 11.22 | -13.63 to 9.03 | -28.47 to 15.51 | | |
+
+One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 142.2 s after, so the 25 runs of the settle rows grow from about 20 to about 59 minutes. One servo_pm_slow run at tt, 600 ohm took 14.5 s, and its 15 runs 41.3 s. The machine was shared with other runs, so these times are rough.
 
 ## Bias
 
