@@ -7,10 +7,13 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_LV = "sky130_fd_pr__pfet_01v8"
 NFET_LV = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po_5p73"
-NETS = ["vdd", "vccd", "rst", "hold", "slow", "rstb_lv", "rst_lv", "holdb_lv", "hold_lv", "cut_or",
+NETS = ["vdd", "vccd", "rst", "hold", "slow", "rstb_lv", "rst_lv", "holdb_lv", "hold_lv", "cut_foot",
         "cutb_lv", "cut_lv", "lvoff", "shift", "shift_b", "hshift", "hshift_b", "cshift", "cshift_b",
         "rsth", "rsthb", "run", "cut", "cutb", "out", "tie", "vref", "vss"]
 WIDTHS = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH, "out": 1.0, "tie": 1.0}
+
+# The keeper chain's inner nodes join neighbouring devices on met2 across their gap and take no track.
+LOCAL_NETS = ["cut_stack1", "cut_stack2"]
 
 # Ports leave the cell on their own track, the logic inputs to the left and the rest to the right,
 # so nothing may share a port's track on that side.
@@ -21,7 +24,8 @@ RIGHT_PORTS = ["vdd", "vss", "out", "vref", "rsth", "rsthb", "run", "cut", "cutb
 def request(library):
     return {
         "buffer_p": library.request(PFET_LV, w=1, l=0.15, nf=1, viagb=100),
-        "nor_p": library.request(PFET_LV, w=2, l=0.15, nf=1, viagb=100),
+        "keeper": library.request(PFET_LV, w=1.3, l=0.15, nf=1, viagb=100),
+        "weak_p": library.request(PFET_LV, w=0.42, l=3, nf=1, viagb=100),
         "buffer_n": library.request(NFET_LV, w=0.5, l=0.15, nf=1, viagt=100),
         "latch": library.request(PFET, w=0.42, l=2, nf=1, viagb=100),
         "shifter": library.request(NFET, w=4, l=0.5, nf=1, viagt=100),
@@ -43,13 +47,15 @@ def rows(block, device, channel):
         return Part(device[key], "mos", gap=gap, gate=gate, source=source, drain=drain, bulk=bulk)
 
     # PMOS ROW
-    buffer_p = [mos("buffer_p", "rst", "vccd", "rstb_lv", bulk="vccd", gap=3.0),
-                mos("buffer_p", "rstb_lv", "vccd", "rst_lv", gap=3.0),
-                mos("buffer_p", "hold", "vccd", "holdb_lv", gap=3.0),
+    buffer_p = [mos("buffer_p", "rst", "vccd", "rstb_lv", bulk="vccd", gap=2.5),
+                mos("buffer_p", "rstb_lv", "vccd", "rst_lv", gap=2.5),
+                mos("buffer_p", "hold", "vccd", "holdb_lv", gap=2.5),
                 mos("buffer_p", "holdb_lv", "vccd", "hold_lv", gap=3.0),
-                mos("nor_p", "slow", "vccd", "cut_or", gap=3.0),
-                mos("nor_p", "hold", "cut_or", "cutb_lv", gap=3.0),
-                mos("buffer_p", "cutb_lv", "vccd", "cut_lv", gap=5.0)]
+                mos("buffer_p", "rstb_lv", "vccd", "cutb_lv", gap=2.5),
+                mos("keeper", "slow", "vccd", "cut_stack1", gap=2.0),
+                mos("keeper", "hold", "cut_stack1", "cut_stack2", gap=1.0),
+                mos("keeper", "cut_lv", "cut_stack2", "cutb_lv", gap=1.5),
+                mos("weak_p", "cutb_lv", "vccd", "cut_lv", gap=5.0)]
     high_p = [mos("latch", "shift", "vdd", "shift_b", bulk="vdd"),
               mos("latch", "shift_b", "vdd", "shift"),
               mos("latch", "hshift", "vdd", "hshift_b"),
@@ -66,11 +72,13 @@ def rows(block, device, channel):
 
     # NMOS ROW
     buffer_n = [mos("buffer_n", "rst", "vss", "rstb_lv", bulk="vss", gap=3.0),
-                mos("buffer_n", "rstb_lv", "vss", "rst_lv", gap=3.0),
-                mos("buffer_n", "hold", "vss", "holdb_lv", gap=3.0),
-                mos("buffer_n", "holdb_lv", "vss", "hold_lv", gap=3.0),
-                mos("buffer_n", "slow", "vss", "cutb_lv", gap=3.0),
-                mos("buffer_n", "hold", "vss", "cutb_lv", gap=3.0),
+                mos("buffer_n", "rstb_lv", "vss", "rst_lv", gap=2.5),
+                mos("buffer_n", "hold", "vss", "holdb_lv", gap=2.5),
+                mos("buffer_n", "holdb_lv", "vss", "hold_lv", gap=2.5),
+                mos("buffer_n", "rstb_lv", "vss", "cut_foot", gap=2.0),
+                mos("buffer_n", "slow", "cut_foot", "cutb_lv", gap=2.5),
+                mos("buffer_n", "hold", "cutb_lv", "cut_foot", gap=2.0),
+                mos("buffer_n", "cut_lv", "cut_foot", "cutb_lv", gap=2.0),
                 mos("buffer_n", "cutb_lv", "vss", "cut_lv", gap=5.0)]
     high_n = [mos("shifter", "rst_lv", "vss", "shift_b", bulk="vss"),
               mos("shifter", "rstb_lv", "vss", "shift"),
@@ -108,10 +116,10 @@ def build(library, names):
 
     # The devices' places along the rows do not depend on the channel's height, so a first
     # placement gives the spans that set the tracks.
-    slots = share_tracks(rows(Block(NAME), device, 0.0))
+    slots = share_tracks(join_local(Block(NAME), rows(Block(NAME), device, 0.0)))
     channel = sum(max(WIDTHS.get(net, TRACK_WIDTH) for net in slot) + TRACK_SPACE for slot in slots) + 2.0
     block = Block(NAME)
-    terminals = rows(block, device, channel)
+    terminals = join_local(block, rows(block, device, channel))
 
     # ROUTING
     tracks = route(block, channel - 1.0, terminals, slots)
@@ -119,6 +127,16 @@ def build(library, names):
         y, width, left, right = tracks[port]
         block.label(port, left + 0.3, y)
     return block
+
+
+def join_local(block, terminals):
+    """Strap each local net between its two terminals and return the terminals left for the channel."""
+    for net in LOCAL_NETS:
+        pair = [t for t in terminals if t.net == net]
+        if len(pair) != 2 or abs(pair[0].y - pair[1].y) > 0.001:
+            raise RuntimeError(f"{NAME}: {net} must join two terminals at one height")
+        block.strap(min(t.x for t in pair), max(t.x for t in pair), pair[0].y)
+    return [t for t in terminals if t.net not in LOCAL_NETS]
 
 
 # SHARED TRACKS
