@@ -2,24 +2,28 @@ clamp level shifters, switch, static currents and the state without vccd
 .include ../../cells/clamp.spice
 
 * MODE PIN TIMES
-* rst is high from 0.2 to 2.2 us. hold and slow then step through every pair of states, with hold
-* and slow moving against each other at 11.4 and 12.4 us, where cut must stay high.
+* rst is high up to 2.2 us, from 8.4 to 9.4 us and from 13.4 to 14.9 us. It starts high because
+* the gain cut latch has two stable states with rst, slow and hold low. cut must rise with slow or
+* hold and fall only with rst, so slow and hold fall one at a time at 6.4 and 7.4 us and together
+* at 12.4 us with rst low, and hold rises at 13.9 us while rst is high.
 .param edge=2n
-.param slow_up=4.4u hold_up=5.4u hold_down=6.4u slow_down=7.4u hold_up2=8.4u slow_up2=9.4u
-.param slow_down2=10.4u swap=11.4u swap2=12.4u hold_down2=13.4u
+.param slow_up=4.4u hold_up=5.4u hold_down=6.4u slow_down=7.4u rst_up2=8.4u rst_down2=9.4u
+.param hold_up2=10.4u slow_up2=11.4u drop=12.4u rst_up3=13.4u hold_up3=13.9u rst_down3=14.9u
+.param hold_down3=15.9u
 
 * RESET AND MODE PINS TOGGLED
 Vddtoggle vdd_toggle 0 {vdd}
 Vccdtoggle vccd_toggle 0 {vccd}
-Vrst rst_source 0 PWL(0 0 200n 0 202n {vccd} 2200n {vccd} 2202n 0 4200n 0)
+Vrst rst_source 0 PWL(0 {vccd} 2200n {vccd} 2202n 0 {rst_up2} 0 {rst_up2+edge} {vccd}
++ {rst_down2} {vccd} {rst_down2+edge} 0 {rst_up3} 0 {rst_up3+edge} {vccd} {rst_down3} {vccd}
++ {rst_down3+edge} 0)
 Rrst rst_source rst_toggle 50
 Vhold hold_source 0 PWL(0 0 {hold_up} 0 {hold_up+edge} {vccd} {hold_down} {vccd} {hold_down+edge} 0
-+ {hold_up2} 0 {hold_up2+edge} {vccd} {swap} {vccd} {swap+edge} 0 {swap2} 0 {swap2+edge} {vccd}
-+ {hold_down2} {vccd} {hold_down2+edge} 0)
++ {hold_up2} 0 {hold_up2+edge} {vccd} {drop} {vccd} {drop+edge} 0
++ {hold_up3} 0 {hold_up3+edge} {vccd} {hold_down3} {vccd} {hold_down3+edge} 0)
 Rhold hold_source hold_toggle 50
 Vslow slow_source 0 PWL(0 0 {slow_up} 0 {slow_up+edge} {vccd} {slow_down} {vccd} {slow_down+edge} 0
-+ {slow_up2} 0 {slow_up2+edge} {vccd} {slow_down2} {vccd} {slow_down2+edge} 0
-+ {swap} 0 {swap+edge} {vccd} {swap2} {vccd} {swap2+edge} 0)
++ {slow_up2} 0 {slow_up2+edge} {vccd} {drop} {vccd} {drop+edge} 0)
 Rslow slow_source slow_toggle 50
 Vreftoggle vref_source_toggle 0 {vdd/2}
 Rreftoggle vref_source_toggle vref_toggle 50
@@ -90,13 +94,40 @@ Cdrop3 run_drop 0 50f
 Cdrop4 cut_drop 0 50f
 Cdrop5 cutb_drop 0 50f
 
+* VCCD RETURNING WITH VDD UP
+* rst and slow rise with vccd, as a driver on vccd would, so the latch sees its set input from
+* the start and only reset may win. The second instance keeps every logic input low.
+Vccdreturn vccd_return 0 PWL(0 0 20u 0 30u {vccd})
+Rrstreturn vccd_return rst_return 50
+Rholdreturn 0 hold_return 50
+Rslowreturn vccd_return slow_return 50
+Vrefreturn vref_source_return 0 {vdd/2}
+Rrefreturn vref_source_return vref_return 50
+Rbleedreturn out_return vref_return 1meg
+XRETURN vdd_on vccd_return 0 rst_return hold_return slow_return out_return vref_return rsth_return rsthb_return run_return cut_return cutb_return clamp
+Creturn1 rsth_return 0 140f
+Creturn2 rsthb_return 0 140f
+Creturn3 run_return 0 50f
+Creturn4 cut_return 0 50f
+Creturn5 cutb_return 0 50f
+Rrstfree 0 rst_free 50
+Rholdfree 0 hold_free 50
+Rslowfree 0 slow_free 50
+Rbleedfree out_free vref_return 1meg
+XFREE vdd_on vccd_return 0 rst_free hold_free slow_free out_free vref_return rsth_free rsthb_free run_free cut_free cutb_free clamp
+Cfree1 rsth_free 0 140f
+Cfree2 rsthb_free 0 140f
+Cfree3 run_free 0 50f
+Cfree4 cut_free 0 50f
+Cfree5 cutb_free 0 50f
+
 .csparam supply={vdd}
 .csparam logic_supply={vccd}
 
 .control
 * SHIFTERS WITH VCCD UP
 * Steps of at most 0.5 ns keep the delays within about 5% of a 0.1 ns run.
-tran 0.1n 14.4u 0 0.5n
+tran 0.1n 16.9u 0 0.5n
 let half_vccd = logic_supply/2
 let half_vdd = supply/2
 meas tran delay_rise trig v(rst_toggle) val=half_vccd rise=1 targ v(rsth_toggle) val=half_vdd rise=1 > /dev/null
@@ -104,9 +135,9 @@ meas tran delay_fall trig v(rst_toggle) val=half_vccd fall=1 targ v(rsth_toggle)
 meas tran run_fall trig v(hold_toggle) val=half_vccd rise=1 targ v(run_toggle) val=half_vdd fall=1 > /dev/null
 meas tran run_rise trig v(hold_toggle) val=half_vccd fall=1 targ v(run_toggle) val=half_vdd rise=1 > /dev/null
 meas tran cut_rise trig v(slow_toggle) val=half_vccd rise=1 targ v(cut_toggle) val=half_vdd rise=1 > /dev/null
-meas tran cut_fall trig v(slow_toggle) val=half_vccd fall=1 targ v(cut_toggle) val=half_vdd fall=1 > /dev/null
+meas tran cut_fall trig v(rst_toggle) val=half_vccd rise=1 targ v(cut_toggle) val=half_vdd fall=1 > /dev/null
 meas tran cutb_fall trig v(slow_toggle) val=half_vccd rise=1 targ v(cutb_toggle) val=half_vdd fall=1 > /dev/null
-meas tran cutb_rise trig v(slow_toggle) val=half_vccd fall=1 targ v(cutb_toggle) val=half_vdd rise=1 > /dev/null
+meas tran cutb_rise trig v(rst_toggle) val=half_vccd rise=1 targ v(cutb_toggle) val=half_vdd rise=1 > /dev/null
 meas tran rsth_high find v(rsth_toggle) at=2100n > /dev/null
 meas tran rsthb_high find v(rsthb_toggle) at=4100n > /dev/null
 let delay_rise_ns = delay_rise*1e9
@@ -132,25 +163,29 @@ echo "rsthb_high_v = $&rsthb_high_v"
 
 * levels at the end of each state, and the least of them toward its rail in % of vdd
 meas tran run_high_a find v(run_toggle) at=5.3u > /dev/null
-meas tran run_high_b find v(run_toggle) at=14.3u > /dev/null
+meas tran run_high_b find v(run_toggle) at=16.8u > /dev/null
 meas tran run_low_a find v(run_toggle) at=6.3u > /dev/null
-meas tran run_low_b find v(run_toggle) at=11.3u > /dev/null
-meas tran cut_high_a find v(cut_toggle) at=7.3u > /dev/null
+meas tran run_low_b find v(run_toggle) at=12.3u > /dev/null
+meas tran cut_high_a find v(cut_toggle) at=8.3u > /dev/null
 meas tran cut_high_b find v(cut_toggle) at=13.3u > /dev/null
+meas tran cut_high_c find v(cut_toggle) at=16.8u > /dev/null
 meas tran cut_low_a find v(cut_toggle) at=4.3u > /dev/null
-meas tran cut_low_b find v(cut_toggle) at=14.3u > /dev/null
+meas tran cut_low_b find v(cut_toggle) at=10.3u > /dev/null
+meas tran cut_low_c find v(cut_toggle) at=14.8u > /dev/null
 meas tran cutb_high_a find v(cutb_toggle) at=4.3u > /dev/null
-meas tran cutb_high_b find v(cutb_toggle) at=14.3u > /dev/null
-meas tran cutb_low_a find v(cutb_toggle) at=7.3u > /dev/null
+meas tran cutb_high_b find v(cutb_toggle) at=10.3u > /dev/null
+meas tran cutb_high_c find v(cutb_toggle) at=14.8u > /dev/null
+meas tran cutb_low_a find v(cutb_toggle) at=8.3u > /dev/null
 meas tran cutb_low_b find v(cutb_toggle) at=13.3u > /dev/null
+meas tran cutb_low_c find v(cutb_toggle) at=16.8u > /dev/null
 meas tran rsth_low find v(rsth_toggle) at=4.1u > /dev/null
 meas tran rsthb_low find v(rsthb_toggle) at=2.1u > /dev/null
 let run_high_v = min(run_high_a, run_high_b)
 let run_low_v = max(run_low_a, run_low_b)
-let cut_high_v = min(cut_high_a, cut_high_b)
-let cut_low_v = max(cut_low_a, cut_low_b)
-let cutb_high_v = min(cutb_high_a, cutb_high_b)
-let cutb_low_v = max(cutb_low_a, cutb_low_b)
+let cut_high_v = min(cut_high_a, min(cut_high_b, cut_high_c))
+let cut_low_v = max(cut_low_a, max(cut_low_b, cut_low_c))
+let cutb_high_v = min(cutb_high_a, min(cutb_high_b, cutb_high_c))
+let cutb_low_v = max(cutb_low_a, max(cutb_low_b, cutb_low_c))
 echo "run_high_v = $&run_high_v"
 echo "run_low_v = $&run_low_v"
 echo "cut_high_v = $&cut_high_v"
@@ -162,7 +197,7 @@ let low_most = max(max(rsth_low, rsthb_low), max(run_low_v, max(cut_low_v, cutb_
 let level_pct = 100*min(high_least/supply, 1 - low_most/supply)
 echo "level_pct = $&level_pct"
 
-* crossings of vdd/2 beyond the 18 edges that the inputs call for
+* crossings of vdd/2 beyond the 26 edges that the inputs call for
 let edges = 0
 foreach node rsth_toggle rsthb_toggle run_toggle cut_toggle cutb_toggle
   let above = v($node) gt half_vdd
@@ -170,31 +205,50 @@ foreach node rsth_toggle rsthb_toggle run_toggle cut_toggle cutb_toggle
   let steps = abs(above[1,points-1] - above[0,points-2])
   let edges = edges + mean(steps)*length(steps)
 end
-let extra_edges = floor(edges + 0.5) - 18
+let extra_edges = floor(edges + 0.5) - 26
 echo "extra_edges = $&extra_edges"
 
 * largest move of an output while only other inputs change
 let cut_sag = supply - v(cut_toggle)
 let run_sag = supply - v(run_toggle)
+let rsth_sag = supply - v(rsth_toggle)
 let rsthb_sag = supply - v(rsthb_toggle)
 let cutb_sag = supply - v(cutb_toggle)
-meas tran glitch_cut_a max cut_sag from=4.6u to=7.35u > /dev/null
-meas tran glitch_cut_b max cut_sag from=8.6u to=13.35u > /dev/null
-meas tran glitch_cutb_a max v(cutb_toggle) from=4.6u to=7.35u > /dev/null
-meas tran glitch_cutb_b max v(cutb_toggle) from=8.6u to=13.35u > /dev/null
-meas tran glitch_cut_c max v(cut_toggle) from=0.1u to=4.35u > /dev/null
-meas tran glitch_cutb_c max cutb_sag from=0.1u to=4.35u > /dev/null
+meas tran glitch_cut_a max cut_sag from=4.6u to=8.35u > /dev/null
+meas tran glitch_cut_b max cut_sag from=10.6u to=13.35u > /dev/null
+meas tran glitch_cut_c max cut_sag from=15.1u to=16.9u > /dev/null
+meas tran glitch_cut_d max v(cut_toggle) from=0.1u to=4.35u > /dev/null
+meas tran glitch_cut_e max v(cut_toggle) from=8.6u to=10.35u > /dev/null
+meas tran glitch_cut_f max v(cut_toggle) from=13.6u to=14.85u > /dev/null
+meas tran glitch_cutb_a max v(cutb_toggle) from=4.6u to=8.35u > /dev/null
+meas tran glitch_cutb_b max v(cutb_toggle) from=10.6u to=13.35u > /dev/null
+meas tran glitch_cutb_c max v(cutb_toggle) from=15.1u to=16.9u > /dev/null
+meas tran glitch_cutb_d max cutb_sag from=0.1u to=4.35u > /dev/null
+meas tran glitch_cutb_e max cutb_sag from=8.6u to=10.35u > /dev/null
+meas tran glitch_cutb_f max cutb_sag from=13.6u to=14.85u > /dev/null
 meas tran glitch_run_a max run_sag from=0.1u to=5.35u > /dev/null
-meas tran glitch_run_b max run_sag from=6.6u to=8.35u > /dev/null
-meas tran glitch_run_c max v(run_toggle) from=8.6u to=11.35u > /dev/null
-meas tran glitch_rsth max v(rsth_toggle) from=2.4u to=14.4u > /dev/null
-meas tran glitch_rsthb max rsthb_sag from=2.4u to=14.4u > /dev/null
-let glitch_cut = max(max(glitch_cut_a, glitch_cut_b), max(glitch_cut_c, max(glitch_cutb_a, max(glitch_cutb_b, glitch_cutb_c))))
-let glitch_other = max(max(glitch_run_a, glitch_run_b), max(glitch_run_c, max(glitch_rsth, glitch_rsthb)))
-let glitch_mv = max(glitch_cut, glitch_other)*1000
+meas tran glitch_run_b max run_sag from=6.6u to=10.35u > /dev/null
+meas tran glitch_run_c max run_sag from=12.6u to=13.85u > /dev/null
+meas tran glitch_run_d max run_sag from=16.1u to=16.9u > /dev/null
+meas tran glitch_run_e max v(run_toggle) from=10.6u to=12.35u > /dev/null
+meas tran glitch_run_f max v(run_toggle) from=14.1u to=15.85u > /dev/null
+meas tran glitch_rsth_a max v(rsth_toggle) from=2.4u to=8.35u > /dev/null
+meas tran glitch_rsth_b max v(rsth_toggle) from=9.6u to=13.35u > /dev/null
+meas tran glitch_rsth_c max v(rsth_toggle) from=15.1u to=16.9u > /dev/null
+meas tran glitch_rsth_d max rsth_sag from=13.6u to=14.85u > /dev/null
+meas tran glitch_rsthb_a max rsthb_sag from=2.4u to=8.35u > /dev/null
+meas tran glitch_rsthb_b max rsthb_sag from=9.6u to=13.35u > /dev/null
+meas tran glitch_rsthb_c max rsthb_sag from=15.1u to=16.9u > /dev/null
+meas tran glitch_rsthb_d max v(rsthb_toggle) from=13.6u to=14.85u > /dev/null
+let glitch_cut = max(max(glitch_cut_a, max(glitch_cut_b, glitch_cut_c)), max(glitch_cut_d, max(glitch_cut_e, glitch_cut_f)))
+let glitch_cutb = max(max(glitch_cutb_a, max(glitch_cutb_b, glitch_cutb_c)), max(glitch_cutb_d, max(glitch_cutb_e, glitch_cutb_f)))
+let glitch_run = max(max(glitch_run_a, max(glitch_run_b, glitch_run_c)), max(glitch_run_d, max(glitch_run_e, glitch_run_f)))
+let glitch_rsth = max(max(glitch_rsth_a, glitch_rsth_b), max(glitch_rsth_c, glitch_rsth_d))
+let glitch_rsthb = max(max(glitch_rsthb_a, glitch_rsthb_b), max(glitch_rsthb_c, glitch_rsthb_d))
+let glitch_mv = max(max(glitch_cut, glitch_cutb), max(glitch_run, max(glitch_rsth, glitch_rsthb)))*1000
 echo "glitch_mv = $&glitch_mv"
 
-meas tran lvoff_on max v(xtoggle.lvoff) from=0 to=14.4u > /dev/null
+meas tran lvoff_on max v(xtoggle.lvoff) from=0 to=16.9u > /dev/null
 let lvoff_on_mv = lvoff_on*1000
 echo "lvoff_on_mv = $&lvoff_on_mv"
 
@@ -207,8 +261,12 @@ meas tran idd_slow avg i(vddtoggle) from=4.9u to=5.3u > /dev/null
 meas tran iccd_slow avg i(vccdtoggle) from=4.9u to=5.3u > /dev/null
 meas tran idd_both avg i(vddtoggle) from=5.9u to=6.3u > /dev/null
 meas tran iccd_both avg i(vccdtoggle) from=5.9u to=6.3u > /dev/null
-meas tran idd_hold avg i(vddtoggle) from=8.9u to=9.3u > /dev/null
-meas tran iccd_hold avg i(vccdtoggle) from=8.9u to=9.3u > /dev/null
+meas tran idd_latched avg i(vddtoggle) from=7.9u to=8.3u > /dev/null
+meas tran iccd_latched avg i(vccdtoggle) from=7.9u to=8.3u > /dev/null
+meas tran idd_hold avg i(vddtoggle) from=10.9u to=11.3u > /dev/null
+meas tran iccd_hold avg i(vccdtoggle) from=10.9u to=11.3u > /dev/null
+meas tran idd_reset_hold avg i(vddtoggle) from=14.4u to=14.8u > /dev/null
+meas tran iccd_reset_hold avg i(vccdtoggle) from=14.4u to=14.8u > /dev/null
 let idd_high_na = -idd_high*1e9
 let iccd_high_na = -iccd_high*1e9
 let idd_low_na = -idd_low*1e9
@@ -219,10 +277,11 @@ echo "idd_low_na = $&idd_low_na"
 echo "iccd_low_na = $&iccd_low_na"
 let static_on = -min(min(idd_high + iccd_high, idd_low + iccd_low), idd_slow + iccd_slow)
 let static_on = max(static_on, -min(idd_both + iccd_both, idd_hold + iccd_hold))
+let static_on = max(static_on, -min(idd_latched + iccd_latched, idd_reset_hold + iccd_reset_hold))
 set static_on = "$&static_on"
 
 * STATE WITHOUT VCCD
-* Both instances are judged over the last 100 us.
+* The ramp and drop instances are judged over the last 100 us, the returning ones over the whole run.
 tran 10n 300u 0 0.2u
 meas tran off_rsth min v(rsth_ramp) from=200u to=300u > /dev/null
 meas tran off_rsthb max v(rsthb_ramp) from=200u to=300u > /dev/null
@@ -250,8 +309,24 @@ echo "lost_cutb_v = $&lost_cutb"
 echo "held_rsth_v = $&held_rsth"
 echo "held_run_v = $&held_run"
 echo "held_cut_v = $&held_cut"
+meas tran return_rsth min v(rsth_return) from=0 to=300u > /dev/null
+meas tran return_rsthb max v(rsthb_return) from=0 to=300u > /dev/null
+meas tran return_run min v(run_return) from=0 to=300u > /dev/null
+meas tran return_cut max v(cut_return) from=0 to=300u > /dev/null
+meas tran return_cutb min v(cutb_return) from=0 to=300u > /dev/null
+meas tran free_cut max v(cut_free) from=0 to=300u > /dev/null
+meas tran free_cutb min v(cutb_free) from=0 to=300u > /dev/null
+echo "return_rsth_v = $&return_rsth"
+echo "return_rsthb_v = $&return_rsthb"
+echo "return_run_v = $&return_run"
+echo "return_cut_v = $&return_cut"
+echo "return_cutb_v = $&return_cutb"
+echo "free_cut_v = $&free_cut"
+echo "free_cutb_v = $&free_cutb"
 let off_high_least = min(min(off_rsth, min(off_run, off_cutb)), min(lost_rsth, min(lost_run, lost_cutb)))
+let off_high_least = min(off_high_least, min(return_rsth, min(return_run, return_cutb)))
 let off_low_most = max(max(off_rsthb, off_cut), max(lost_rsthb, lost_cut))
+let off_low_most = max(off_low_most, max(return_rsthb, return_cut))
 let off_state_pct = 100*min(off_high_least/supply, 1 - off_low_most/supply)
 echo "off_state_pct = $&off_state_pct"
 
