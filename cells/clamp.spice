@@ -25,7 +25,7 @@ XMCN1 cutb_lv slow cut_foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.1
 XMCN2 cutb_lv hold cut_foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCN3 cutb_lv cut_lv cut_foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCN4 cut_foot rstb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCP5 cut_lv cutb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, still a few ns into about 25 fF
+XMCP5 cut_lv cutb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, cut still follows slow within 20 ns
 XMCN5 cut_lv cutb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LEVEL SHIFTERS

@@ -12,7 +12,7 @@ NETS = ["vdd", "vccd", "rst", "hold", "slow", "rstb_lv", "rst_lv", "holdb_lv", "
         "rsth", "rsthb", "run", "cut", "cutb", "out", "tie", "vref", "vss"]
 WIDTHS = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH, "out": 1.0, "tie": 1.0}
 
-# The keeper chain's inner nodes join neighbouring devices on met2 across their gap and take no track.
+# Inner nodes of a series chain join the neighbouring devices on met2 across their gap and take no track.
 LOCAL_NETS = ["cut_stack1", "cut_stack2"]
 
 # Ports leave the cell on their own track, the logic inputs to the left and the rest to the right,
