@@ -2,7 +2,7 @@ bedeit output DC shift when the servo is held, 10 kHz
 .include ../cells/bedeit.spice
 .param input_cm={vdd-2.4}
 .param rtissue=7k freq=10e3 amp=0.02 delay=0
-.param slow_at=1m hold_at=6m stop_at=9.25m
+.param slow_at=1m hold_at=6m drop_at=9.2m
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -12,13 +12,14 @@ Vccd vccd 0 {vccd}
 * Both mode edges sit on the sequencer's 100 us grid, so they meet the sine at one phase, and
 * the sweep delays the sine instead. A sine that started at its peak would put a DC input into
 * the initial transient solution, so each one starts at zero. The run starts from the settled loop, so 1 ms at full gain
-* stands in for the first half of the settle interval.
+* stands in for the first half of the settle interval. slow and hold fall together after the
+* 32 windows with rst still low, which only a pin sequence other than the sequencer's does.
 Vvref vref_src 0 {vdd/2}
 Rvref vref_src vref 50
 Rrst 0 rst 50
-Vslow slow_src 0 pwl(0 0 {slow_at} 0 {slow_at+2n} {vccd})
+Vslow slow_src 0 pwl(0 0 {slow_at} 0 {slow_at+2n} {vccd} {drop_at} {vccd} {drop_at+2n} 0)
 Rslow slow_src slow 50
-Vhold hold_src 0 pwl(0 0 {hold_at} 0 {hold_at+2n} {vccd})
+Vhold hold_src 0 pwl(0 0 {hold_at} 0 {hold_at+2n} {vccd} {drop_at} {vccd} {drop_at+2n} 0)
 Rhold hold_src hold 50
 
 * DIFFERENTIAL INPUT
@@ -69,13 +70,15 @@ alterparam amp = $amp_value
 
 * PHASES OF THE MODE EDGES AGAINST THE SINE
 set worst_value = 0
+set exit_value = 0
 foreach phase 0 45 90 135 180 225 270 315
   let delay = $phase/360/10e3
   set delay_value = "$&delay"
   alterparam delay = $delay_value
   reset
-  tran 5u 9.25m 0 5u
+  tran 5u 12.45m 0 5u
   let worst = $worst_value
+  let exit_worst = $exit_value
   if abs(i(vsense)[0]) > 1e-6
     echo "operating point failed: the blocking capacitor carries DC"
     quit 1
@@ -114,7 +117,37 @@ foreach phase 0 45 90 135 180 225 270 315
   end
   set worst_value = "$&worst"
 
+  * MODE EXIT
+  meas tran drop_start find v(level) at=9.1m
+  meas tran drop_end find v(level) at=9.2m
+  let before_drop = (drop_end - drop_start)/100u
+  let exit_move = 0
+  let exit_signed = 0
+  let k = 0
+  while k < 32
+    let from_t = 9.2m + k*100u
+    let to_t = from_t + 100u
+    set from_value = "$&from_t"
+    set to_value = "$&to_t"
+    meas tran window_start find v(level) at=$from_value
+    meas tran window_end find v(level) at=$to_value
+    let window = (window_end - window_start)/100u
+    let moved = abs(window - before_drop)
+    if moved > exit_move
+      let exit_move = moved
+      let exit_signed = window - before_drop
+    end
+    let k = k + 1
+  end
+  let exit_mv = 1e3*exit_signed
+  echo "exit_{$phase}_mv = $&exit_mv"
+  if 1e3*exit_move > exit_worst
+    let exit_worst = 1e3*exit_move
+  end
+  set exit_value = "$&exit_worst"
+
 end
 echo "hold_shift_mv = $worst_value"
+echo "mode_exit_mv = $exit_value"
 .endc
 .end
