@@ -9,24 +9,25 @@ XMHP1 holdb_lv hold vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as
 XMHN1 holdb_lv hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMHP2 hold_lv holdb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHN2 hold_lv holdb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSP slowb_lv slow vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the rst buffer
+XMSN slowb_lv slow vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * GAIN CUT LATCH
 * slow or hold sets the latch and only rst clears it. While the loop runs slow, cd moves up to 14
 * times as far as the trim gate, so rejoining the two outside reset would step out by up to 0.4 V.
-* rst opens the foot as it pulls cutb_lv up, so reset wins with no ratio fight.
-* The benches that start with rst low find their operating point by gmin stepping, which raises
-* the node with the stronger pull-up first. The keeper chain is therefore about 20 times stronger
-* than the pull-up of cut_lv, so that the latch comes up clear there and not set or in between.
-XMCP1 cutb_lv rstb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the buffers
-XMCP2 cut_stack1 slow vccd vccd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ wide keeper chain, see above
-XMCP3 cut_stack2 hold cut_stack1 vccd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMCP4 cutb_lv cut_lv cut_stack2 vccd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMCN1 cutb_lv slow cut_foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the buffers, no ratio to meet
-XMCN2 cutb_lv hold cut_foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCN3 cutb_lv cut_lv cut_foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCN4 cut_foot rstb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCP5 cut_lv cutb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, cut still follows slow within 20 ns
-XMCN5 cut_lv cutb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* rst_lv cuts the pull-up of cut_lv as it pulls cut_lv down, so reset wins with no ratio fight.
+* Benches that start with rst low leave the latch's state to the operating point. cut_lv has weak
+* pull-ups and a wide pull-down chain, so that both Newton and gmin stepping settle clear there.
+XMCP1 cut_head rst_lv vccd vccd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, for the operating point; cut still follows slow within 20 ns
+XMCP2 cut_lv slowb_lv cut_head vccd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, behind XMCP1
+XMCP3 cut_lv holdb_lv cut_head vccd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCP4 cut_lv cutb_lv cut_head vccd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the set state
+XMCN1 cut_lv rst_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the buffers, no ratio to meet
+XMCN2 cut_lv cutb_lv cut_stack2 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ wide, for the operating point; the chain opens before cut_lv rises
+XMCN3 cut_stack2 holdb_lv cut_stack1 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMCN4 cut_stack1 slowb_lv vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMCP5 cutb_lv cut_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the buffers, many times XMCP1
+XMCN5 cutb_lv cut_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LEVEL SHIFTERS
 XMLN1 shift_b rst_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the latch by 18x at vccd 1.62 V

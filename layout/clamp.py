@@ -7,9 +7,9 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_LV = "sky130_fd_pr__pfet_01v8"
 NFET_LV = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po_5p73"
-NETS = ["vdd", "vccd", "rst", "hold", "slow", "rstb_lv", "rst_lv", "holdb_lv", "hold_lv", "cut_foot",
-        "cutb_lv", "cut_lv", "lvoff", "shift", "shift_b", "hshift", "hshift_b", "cshift", "cshift_b",
-        "rsth", "rsthb", "run", "cut", "cutb", "out", "tie", "vref", "vss"]
+NETS = ["vdd", "vccd", "rst", "hold", "slow", "rstb_lv", "rst_lv", "holdb_lv", "hold_lv", "slowb_lv",
+        "cut_head", "cutb_lv", "cut_lv", "lvoff", "shift", "shift_b", "hshift", "hshift_b", "cshift",
+        "cshift_b", "rsth", "rsthb", "run", "cut", "cutb", "out", "tie", "vref", "vss"]
 WIDTHS = {"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH, "out": 1.0, "tie": 1.0}
 
 # Inner nodes of a series chain join the neighbouring devices on met2 across their gap and take no track.
@@ -24,9 +24,10 @@ RIGHT_PORTS = ["vdd", "vss", "out", "vref", "rsth", "rsthb", "run", "cut", "cutb
 def request(library):
     return {
         "buffer_p": library.request(PFET_LV, w=1, l=0.15, nf=1, viagb=100),
-        "keeper": library.request(PFET_LV, w=1.3, l=0.15, nf=1, viagb=100),
-        "weak_p": library.request(PFET_LV, w=0.42, l=3, nf=1, viagb=100),
+        "narrow_p": library.request(PFET_LV, w=0.42, l=0.15, nf=1, viagb=100),
+        "weak_p": library.request(PFET_LV, w=0.42, l=1, nf=1, viagb=100),
         "buffer_n": library.request(NFET_LV, w=0.5, l=0.15, nf=1, viagt=100),
+        "chain_n": library.request(NFET_LV, w=1.3, l=0.15, nf=1, viagt=100),
         "latch": library.request(PFET, w=0.42, l=2, nf=1, viagb=100),
         "shifter": library.request(NFET, w=4, l=0.5, nf=1, viagt=100),
         "pull_up": library.request(PFET, w=0.42, l=10, nf=1, viagb=100),
@@ -48,14 +49,15 @@ def rows(block, device, channel):
 
     # PMOS ROW
     buffer_p = [mos("buffer_p", "rst", "vccd", "rstb_lv", bulk="vccd", gap=2.5),
-                mos("buffer_p", "rstb_lv", "vccd", "rst_lv", gap=2.5),
-                mos("buffer_p", "hold", "vccd", "holdb_lv", gap=2.5),
-                mos("buffer_p", "holdb_lv", "vccd", "hold_lv", gap=3.0),
-                mos("buffer_p", "rstb_lv", "vccd", "cutb_lv", gap=2.5),
-                mos("keeper", "slow", "vccd", "cut_stack1", gap=2.0),
-                mos("keeper", "hold", "cut_stack1", "cut_stack2", gap=1.0),
-                mos("keeper", "cut_lv", "cut_stack2", "cutb_lv", gap=1.5),
-                mos("weak_p", "cutb_lv", "vccd", "cut_lv", gap=5.0)]
+                mos("buffer_p", "rstb_lv", "vccd", "rst_lv", gap=2.0),
+                mos("buffer_p", "hold", "vccd", "holdb_lv", gap=2.0),
+                mos("buffer_p", "holdb_lv", "vccd", "hold_lv", gap=2.5),
+                mos("buffer_p", "slow", "vccd", "slowb_lv", gap=2.0),
+                mos("weak_p", "rst_lv", "vccd", "cut_head", gap=1.0),
+                mos("narrow_p", "slowb_lv", "cut_head", "cut_lv", gap=2.0),
+                mos("narrow_p", "holdb_lv", "cut_lv", "cut_head", gap=2.0),
+                mos("narrow_p", "cutb_lv", "cut_head", "cut_lv", gap=2.0),
+                mos("buffer_p", "cut_lv", "vccd", "cutb_lv", gap=5.0)]
     high_p = [mos("latch", "shift", "vdd", "shift_b", bulk="vdd"),
               mos("latch", "shift_b", "vdd", "shift"),
               mos("latch", "hshift", "vdd", "hshift_b"),
@@ -72,14 +74,15 @@ def rows(block, device, channel):
 
     # NMOS ROW
     buffer_n = [mos("buffer_n", "rst", "vss", "rstb_lv", bulk="vss", gap=3.0),
-                mos("buffer_n", "rstb_lv", "vss", "rst_lv", gap=2.5),
+                mos("buffer_n", "rstb_lv", "vss", "rst_lv", gap=3.0),
                 mos("buffer_n", "hold", "vss", "holdb_lv", gap=2.5),
-                mos("buffer_n", "holdb_lv", "vss", "hold_lv", gap=2.5),
-                mos("buffer_n", "rstb_lv", "vss", "cut_foot", gap=2.0),
-                mos("buffer_n", "slow", "cut_foot", "cutb_lv", gap=2.5),
-                mos("buffer_n", "hold", "cutb_lv", "cut_foot", gap=2.0),
-                mos("buffer_n", "cut_lv", "cut_foot", "cutb_lv", gap=2.0),
-                mos("buffer_n", "cutb_lv", "vss", "cut_lv", gap=5.0)]
+                mos("buffer_n", "holdb_lv", "vss", "hold_lv", gap=2.0),
+                mos("buffer_n", "slow", "slowb_lv", "vss", gap=2.0),
+                mos("buffer_n", "rst_lv", "vss", "cut_lv", gap=2.0),
+                mos("chain_n", "cutb_lv", "cut_lv", "cut_stack2", gap=1.0),
+                mos("chain_n", "holdb_lv", "cut_stack2", "cut_stack1", gap=1.0),
+                mos("chain_n", "slowb_lv", "cut_stack1", "vss", gap=1.0),
+                mos("buffer_n", "cut_lv", "vss", "cutb_lv", gap=5.0)]
     high_n = [mos("shifter", "rst_lv", "vss", "shift_b", bulk="vss"),
               mos("shifter", "rstb_lv", "vss", "shift"),
               mos("shifter", "hold_lv", "vss", "hshift_b"),
