@@ -9,14 +9,25 @@ XMHP1 holdb_lv hold vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as
 XMHN1 holdb_lv hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMHP2 hold_lv holdb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHN2 hold_lv holdb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSP slowb_lv slow vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the rst buffer
+XMSN slowb_lv slow vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* The gain cut follows slow or hold, so the trim gate stays off cd for as long as the servo is held.
-XMCP1 cut_or slow vccd vccd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, twice the width
-XMCP2 cutb_lv hold cut_or vccd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN1 cutb_lv slow vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCN2 cutb_lv hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCP3 cut_lv cutb_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCN3 cut_lv cutb_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* GAIN CUT LATCH
+* slow or hold sets the latch and only rst clears it. While the loop runs slow, cd moves up to 14
+* times as far as the trim gate, so rejoining the two outside reset would step out by up to 0.4 V.
+* rst_lv cuts the pull-up of cut_lv as it pulls cut_lv down, so reset wins with no ratio fight.
+* Benches that start with rst low leave the latch's state to the operating point. cut_lv has weak
+* pull-ups and a wide pull-down chain, so that both Newton and gmin stepping settle clear there.
+XMCP1 cut_head rst_lv vccd vccd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, for the operating point; cut still follows slow within 20 ns
+XMCP2 cut_lv slowb_lv cut_head vccd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, behind XMCP1
+XMCP3 cut_lv holdb_lv cut_head vccd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCP4 cut_lv cutb_lv cut_head vccd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the set state
+XMCN1 cut_lv rst_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the buffers, no ratio to meet
+XMCN2 cut_lv cutb_lv cut_stack2 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ wide, for the operating point; the chain opens before cut_lv rises
+XMCN3 cut_stack2 holdb_lv cut_stack1 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMCN4 cut_stack1 slowb_lv vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMCP5 cutb_lv cut_lv vccd vccd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the buffers, many times XMCP1
+XMCN5 cutb_lv cut_lv vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LEVEL SHIFTERS
 XMLN1 shift_b rst_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the latch by 18x at vccd 1.62 V
