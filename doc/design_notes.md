@@ -119,7 +119,7 @@ While hold is high the servo is frozen, so the admittance at out in the band is 
 - **Freeze.** run gates an NMOS switch (xrun, 1/0.5) in series with the OTA's tail. With the tail open neither branch of the pair carries current, and cd keeps its charge. The trim current then stays where the loop left it until the next reset, where cd is preset as before.
 - **Ripple frozen with the integrator.** A freeze at full gain keeps the 10 kHz ripple of the trim current as a DC error, and that error flows in the whole load. On a copy whose cut switch took its NMOS gate from run, so that the gain cut came only with hold (schematic, 7 kohm, 1.2 Vpp, eight phases), out stepped by 55 mV at tt and 86 mV at ff_cold, against 30 mV. That copy could not be drawn, because cutb then reaches no device, so the planted fault run_and_cut_swapped swaps the gates of the tail switch and of the cut switch's NMOS instead.
 - **Fault that did not build.** The first planted fault (the cut switch's NMOS on run) left cutb without a terminal in the servo layout, and the build stopped at the port label; signoff counts a failed build as no catch. The fault now swaps run and cutb between the two switches, so both nets keep their devices.
-- **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut = slow or hold is formed on vccd and shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 15 um plate (xcouple, 0.47 pF) joins it to cd, so the gate follows only 0.07 of cd's moves (0.09 in the model fit, which reads it at 1 kHz through the trim current). The integrator then sees twelve plates plus the coupling, and the loop gain falls by 10.7 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is ten times smaller. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
+- **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut rises with slow or hold and falls only in reset (a latch on vccd, see Mode shifters under Clamp), and it is shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 15 um plate (xcouple, 0.47 pF) joins it to cd, so the gate follows only 0.07 of cd's moves (0.09 in the model fit, which reads it at 1 kHz through the trim current). The integrator then sees twelve plates plus the coupling, and the loop gain falls by 10.7 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is ten times smaller. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
 - **Large swing of cd in slow.** To undo a frozen gate error the slow loop has to move cd by the error over 0.07. At tt, 7 kohm, the cut froze about 6.7 uA and cd moved by 0.39 V over the 5 ms (schematic), which the pair and the load keep in saturation. A first look at the DC levels with meas avg showed shifts of up to 32 mV that were an artifact: meas avg starts and ends a window on the nearest time step, which at 5 us steps moves the mean of a 1.2 Vpp sine by tens of mV. The bench now integrates out - vref in a capacitor and reads each window from two exact samples.
 - **Charge injection and leakage.** From runs of the hold_shift deck at 7 kohm with the sine at phase 0 (schematic): when run falls, cd jumps by +6.4 mV (tt) to +7.1 mV (ss_hot) as the mirror of the OTA's load turns off, and the trim gate follows by +0.43 to +0.48 mV, about 0.1 uA of trim current or 0.7 mV at 7 kohm. Over the 32 windows the gate drifts by -0.27 mV (tt), -0.50 mV (fs_hot) and +2.5 mV (ss_hot). At ss_hot cd itself rises by 39 mV in 3.1 ms, about 0.2 nA of leakage into 17.7 pF from the OTA's load branch, and the gate sees 7% of it, which moves out by 2.8 mV over the windows at 7 kohm. The gate's own leak, through the junctions of the four switches on it, has a time constant of about 1 s at every corner (model fit); it falls tenfold with ngspice's gmin, so it is the simulator's conductance rather than device leakage.
 
@@ -145,14 +145,42 @@ While hold is high the servo is frozen, so the admittance at out in the band is 
 
 ### Mode shifters and the state without vccd
 
-hold and slow have buffers and shifters like rst. cut = slow or hold is formed on vccd (a NOR and an inverter) before its shifter, so the trim gate stays off cd for as long as the servo is held. With vccd absent no shifter input is driven. lvoff, a weak pfet pull-up on vdd whose gate is vccd, held low by an nfet on vccd, then rises and turns on three 0.42/1 pull-downs, which put the latches in reset, hold low and cut low. The pull-downs are 5.0 to 6.3 times stronger than a latch pfet that is fully on (sizing/clamp.py), so they also flip a latch that was in the other state when vccd went away.
+hold and slow have buffers on vccd, and hold and the gain cut have shifters, all like those of rst. The gain cut is a set-reset latch on vccd in front of its shifter. slow or hold sets it and only rst clears it, so cut rises with either pin and stays high until the next reset, whatever the pins do in between. While the loop runs slow, cd moves 14 times as far as the trim gate, so a gate that rejoined cd outside reset would step out by hundreds of mV (review case H1). hold keeps its own path to run, so hold falling with rst low restarts the integrator while the gate stays off cd.
+
+The latch is a complex gate that drives cut_lv and an inverter (XMCP5, XMCN5) that returns cutb_lv to it:
+
+- cut_lv is pulled up through XMCP1 (gate rst_lv, 0.42/1) and one of three parallel pfets gated by slowb_lv, holdb_lv and cutb_lv.
+- cut_lv is pulled down by XMCN1 (gate rst_lv) or by a chain of three 1.3 um nfets gated by cutb_lv, holdb_lv and slowb_lv.
+
+A set turns the chain off in the same edge that turns a pull-up on, and rst turns XMCN1 on as it turns XMCP1 off, so neither edge is a ratio fight and reset wins while slow or hold is high. The latch draws only leakage. cut follows slow within 6.3 to 11.5 ns and falls 5.1 to 9.4 ns after rst rises (`signoff run signoff/clamp.toml`, extracted, five corners).
+
+At power-up, with vccd absent, the latch is unpowered and the cut shifter is held low by lvoff, as below. When vccd returns with rst high, reset dominance holds cut_lv low. When it returns with rst and the mode pins low, cutb_lv rises with vccd through its single pfet while cut_lv's pull-up is weak, so the latch comes up clear. In clamp_op, vccd ramps from 0 to its corner value in 10 us with vdd up, and cut stays under 0.4 uV with rst and slow rising with vccd and under 0.27 mV with every pin low (extracted, five corners, same run). The first reset clears the latch in any case.
+
+With vccd absent no shifter input is driven. lvoff, a weak pfet pull-up on vdd whose gate is vccd, held low by an nfet on vccd, then rises and turns on three 0.42/1 pull-downs, which put the latches in reset, hold low and cut low. The pull-downs are 5.0 to 6.3 times stronger than a latch pfet that is fully on (sizing/clamp.py), so they also flip a latch that was in the other state when vccd went away.
 
 - **The review's failure reproduced.** A copy of the schematic without the three pull-downs fails the vccd_off bench's guard at all five corners: rsth ends at 0.36 to 2.34 V, run latches low, cut latches high at fs_hot, and 0.52 to 0.60 mA flows out of the blocking capacitor at four of them. With the pull-downs vccd_off reads 0.97 to 2.12 mV (schematic, five corners).
 - **Pull-up drew 2.6 uA.** The first lvoff pull-up had its gate on vss and drew 1.0 to 2.6 uA with vccd up. With its gate on vccd and L = 10 it draws 0.9 uA at most (ff, -20 C, 3.6 V) and is fully on only once vccd is gone.
 - **Clamp drawn with one track per net: 8101 um2.** The first drawing had 28 tracks in a 31 um channel. Nets whose spans do not overlap now share a track height (the clamp routes its own channel), which gave 11 heights and 5867 um2, and tighter gaps between the 1.8 V devices and the mode drivers gave 5600 um2. Narrower gaps left no free column for rst and cshift.
 - **Figures read as one sum.** `compose ... values $&a $&b` with negative numbers is parsed as a subtraction, and the static current read 0.59 uA instead of 0.12 uA (tt). The bench takes min() and max() of scalars instead.
 - **A vector named like a node.** A glitch measure used a vector that was never defined and silently read the node of that name in another instance. The vectors are renamed and all defined.
+- **mode_exit failed without the latch.** With cut = slow OR hold, slow and hold falling together with rst low after the 32 hold windows moved the DC level of out by 349 mV at tt into 7 kohm (`signoff sim signoff/bedeit.toml hold_shift --corner tt --schematic --at rtissue=7000`), against the review's -266 mV from a single phase. On the extracted leaves it moved by 204 mV (fs_hot) to 493 mV (ff_cold) into 7 kohm and by 4.6 to 17.9 mV into 600 ohm (`signoff sim signoff/bedeit.toml hold_shift --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --at rtissue=7000,600` on a copy of the commit before the latch with the new deck). The sign follows the phase of the slow edge against the sine. With the latch the same run reads the figures in the table below.
+- **The latch came up set in the operating point.** The benches that start with rst low (dc_error, servo_pm, zout, hold_shift and others) leave the latch's state to ngspice's operating point, because both states are solutions there. The first latch drove cutb_lv from a complex gate with a chain of three pfets. In a bench with the whole driver and rst low it came up set at all five corners on the schematic, with out 1.0 to 1.5 V from vref, and on the clamp alone ngspice also found the point between the two states. These operating points nearly always come from gmin stepping, which raises first the node with the stronger pull-up, and now and then from plain Newton. The latch now drives cut_lv from the complex gate, with weak pull-ups and a wide pull-down chain, and cutb_lv from an inverter with a single pfet. From a deck that prints cut at the operating point of the whole driver with rst low, it came up clear in every run on the schematic (five corners with 20 mismatch samples each, and the 21 crossings with 20 each) and on the extracted leaves at the five corners with 20 samples each. At the crossings on the extracted leaves with 5 samples each, 104 of 105 runs came up clear. The other (sf_cold_3v0_rc_low, sample 2) was the only one that converged by plain Newton, and it came up set. Any small change of the latch's sizes turned that run clear, so it is a chance outcome of the Newton path and not a margin that sizing can set. On the extracted leaves dc_error came up clear in all 100 samples of the five corners, 14.1 mV at worst (`signoff sim signoff/bedeit.toml dc_error --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 20`), and servo_pm, zout and input_step agree with the commit before the latch within 0.03% (the same command for those benches with `--samples 0`, on both commits).
+- **Clamp bench started with the latch set.** The first toggle sequence held rst low at the start, and its operating point came up set, so cut fell at the first reset and the bench counted two extra edges. rst is now high from the start.
+- **No free column for the latch.** The inner nodes of the series chain took tracks low in the channel, and their columns crossed every other net's (no free column for cut_stack2). The inner nodes of a series chain are now strapped on met2 across the gap between neighbouring devices and take no track. The cell grew from 125.4 x 44.7 um (5600 um2) to 131.1 x 44.7 um (5852 um2), and the top cell's outline and ports did not change.
+- **hold_shift moved by up to 1.6 mV.** Into 7 kohm hold_shift went from 7.27 to 6.11 mV at tt, 6.66 to 7.35 mV at ss_hot, 5.95 to 4.32 mV at ss_cold, 9.41 to 9.64 mV at ff_cold and 6.06 to 5.29 mV at fs_hot, and into 600 ohm by 0.5 mV at most (same runs as above, extracted). The weak pull-up of cut_lv slows the edge of cut at the slow edge. On the schematic at tt, 60 fF on cut_lv of the clamp without the latch moved hold_shift from 6.89 to 6.15 mV, while 1 fF moved it by 0.02 mV, so the figure depends on the shape of that edge at the 1 mV level.
 - **Crosstalk on the extracted clamp.** cut dips 11 to 13 mV when hold falls, through 0.45 fF from hshift (under 0.14 mV on the schematic), and the latch-driven edges are about twice as slow (rsth falls in 4.9 to 9.2 ns against 2.5 to 4.6 ns). Both are far below anything that the servo sees.
+
+The mode rows with the latch, in mV, from `signoff sim signoff/bedeit.toml hold_shift vccd_off --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --at rtissue=7000,600` on the extracted leaves (vccd_off without `--at`). The limit is 30 mV for the hold and mode exit rows and 50 mV for vccd_off.
+
+| Row | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| mode_exit, 7 kohm | 7.62 | 8.36 | 6.67 | 9.07 | 6.02 |
+| mode_exit_600 | 0.74 | 0.86 | 0.79 | 0.61 | 1.05 |
+| hold_shift, 7 kohm | 6.11 | 7.35 | 4.32 | 9.64 | 5.29 |
+| hold_shift_600 | 1.84 | 1.69 | 1.57 | 2.69 | 1.62 |
+| vccd_off | 1.80 | 1.54 | 0.94 | 2.13 | 1.96 |
+
+The planted fault cut_without_latch forms cut_lv as a NAND of slowb_lv and holdb_lv in the schematic and the layout. Applied to a copy of the project and built with `make layout`, it moves mode_exit into 7 kohm by 337 mV (tt), 208 mV (ss_hot), 240 mV (ss_cold), 491 mV (ff_cold) and 204 mV (fs_hot), and every operating point passed the deck's guards.
 
 ## Supply tracks
 
