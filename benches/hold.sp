@@ -50,10 +50,15 @@ I50k 0 port dc 0 sin(0 {itest} 50e3 10u)
 .control
 * SERVO CLOSED
 * The operating point with the loop closed is valid here, so the 10 kHz admittance comes from AC.
-save out vref vport#branch vsense#branch
+save out vref vport#branch vsense#branch vdd xdut.cut
 op
 if abs(i(vport)) > 1e-6
   echo "operating point failed: the blocking capacitor carries DC"
+  quit 1
+end
+* The cut latch has two states with rst low, and gmin stepping can settle it set.
+if v(xdut.cut) > v(vdd)/2
+  echo "operating point failed: the cut latch came up set"
   quit 1
 end
 alter @iac[acmag] = 0

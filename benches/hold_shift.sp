@@ -49,13 +49,18 @@ Clevel level 0 1
 Rlevel level 0 1e12
 
 .control
-save out vref level vsense#branch
+save out vref level vsense#branch vdd xdut.cut
 
 * AMPLITUDE
 * 1.2 Vpp into 7 kohm, 1 mApp into 600 ohm, set from the closed loop's gain at 10 kHz.
 op
 if abs(i(vsense)) > 1e-6
   echo "operating point failed: the blocking capacitor carries DC"
+  quit 1
+end
+* The cut latch has two states with rst low, and gmin stepping can settle it set.
+if v(xdut.cut) > v(vdd)/2
+  echo "operating point failed: the cut latch came up set"
   quit 1
 end
 ac lin 1 10e3 10e3

@@ -20,6 +20,11 @@ Cblock block 0 10u
 set wr_singlescale
 set wr_vecnames
 tran 0.05n 1.5u 0 0.05n
+* The cut latch has two states with rst low, and gmin stepping can settle it set.
+if v(xdut.cut)[0] > v(vdd)[0]/2
+  echo "operating point failed: the cut latch came up set"
+  quit 1
+end
 * A failed operating point falls back to a transient one, which leaves the blocking capacitor uncharged.
 if abs(i(vsense)[0]) > 1e-6
   echo "operating point failed: the blocking capacitor carries DC"

@@ -32,6 +32,11 @@ if abs(i(vsense)) > 1e-6
   echo "operating point failed: the blocking capacitor carries DC"
   quit 1
 end
+* The cut latch has two states with rst low, and gmin stepping can settle it set.
+if v(xdut.cut) > v(vdd)/2
+  echo "operating point failed: the cut latch came up set"
+  quit 1
+end
 
 * transconductance for the input-referred figure
 ac dec 10 100e3 10e6

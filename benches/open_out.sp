@@ -35,10 +35,15 @@ Rkick kick_src kick 50
 Ckick kick out 1f
 
 .control
-save out vref
+save out vref vdd xdut.cut
 tran 0.2u 2m 0 0.2u
 if abs(v(out)[0] - v(vref)[0]) > 0.1
   echo "operating point failed: out does not start at vref"
+  quit 1
+end
+* The cut latch has two states with rst low, and gmin stepping can settle it set.
+if v(xdut.cut)[0] > v(vdd)[0]/2
+  echo "operating point failed: the cut latch came up set"
   quit 1
 end
 meas tran out_max max v(out) from=1.5m to=2m

@@ -47,6 +47,11 @@ if abs(i(vsense)) > 1e-6
   echo "operating point failed: the blocking capacitor carries DC"
   quit 1
 end
+* The cut latch has two states with rst low, and gmin stepping can settle it set.
+if v(xdut.cut) > v(vdd)/2
+  echo "operating point failed: the cut latch came up set"
+  quit 1
+end
 let injected_ua = ratio*1e6*i(vinject)
 let dc_error_mv = abs(v(out) - v(vref))*1e3
 echo "imbalance_out_ua = $&injected_ua"

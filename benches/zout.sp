@@ -13,6 +13,12 @@ Rinn cm vinn 50
 Itest 0 out dc 0 ac 1
 
 .control
+op
+* The cut latch has two states with rst low, and gmin stepping can settle it set.
+if v(xdut.cut) > v(vdd)/2
+  echo "operating point failed: the cut latch came up set"
+  quit 1
+end
 ac dec 20 1e3 100e6
 let zmag = mag(v(out))
 meas ac z1 find zmag at=1e6
