@@ -20,6 +20,10 @@ Vslow slow_src 0 pwl(0 {slow_start} {slow_rise} {slow_start} {slow_rise+2n} {vcc
 Rslow slow_src slow 50
 
 * DRIVER
+* The cut latch has two DC states with rst low. The reset at power-up leaves it clear, so the
+* nodeset picks that state. Both names are given, the drawn leaves' and the extracted top cell's,
+* and ngspice passes over the one that is absent.
+.nodeset v(xdut.xclamp.cut_lv)=0 v(xdut.xclamp_cut_lv)=0
 Xdut vdd vccd 0 vinp vinn vref rst hold slow out bedeit
 
 * SUPPLY VALUES FOR THE CONTROL SCRIPT

@@ -28,6 +28,10 @@ Rinn inn_src vinn 50
 * DRIVER
 * The nodeset steers the operating point away from the solution with Cd at a rail.
 .nodeset v(out)={vdd/2}
+* The cut latch has two DC states with rst low. The reset at power-up leaves it clear, so the
+* nodeset picks that state. Both names are given, the drawn leaves' and the extracted top cell's,
+* and ngspice passes over the one that is absent.
+.nodeset v(xdut.xclamp.cut_lv)=0 v(xdut.xclamp_cut_lv)=0
 Xdut vdd vccd 0 vinp vinn vref rst hold slow out bedeit
 
 * WINDOW EDGES
