@@ -185,6 +185,9 @@ The settle figures below come from `signoff sim signoff/bedeit.toml settle` on t
 
 One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 142.2 s after, so the 25 runs of the settle rows grow from about 20 to about 59 minutes. One servo_pm_slow run at tt, 600 ohm took 14.5 s, and its 15 runs 41.3 s. The machine was shared with other runs, so these times are rough.
 
+- **Slow loop out of range in one mismatch sample.** With slow raised 5 ms after release, as the sequencer does, drive_offset read -68.8 mV and settle_mismatch 47.1 mV in sample 8 at tt (`signoff run signoff/bedeit.toml`, extracted leaves, commit ab6e4bc). The OTA offset of that sample sets a target of about -17 mV at out, and recharging the blocking capacitor to it takes the full-gain loop about 30 ms at 600 ohm: without slow the trim gate first falls by 69 mV, then rises by 98 mV and settles near 30 ms. At 6 ms it still has 98 mV to go, and with slow high the gate follows cd only through xcouple, so cd must move about 1.5 V. It reaches the top of its range (2.8 V) near 30 ms, the loop loses its gain and out drifts at about 0.4 mV/ms to the end of the run (a hand rerun of that sample with gmin 1e-15 still drifts at 0.2 mV/ms). Under the sequencer hold rises at 10 ms, where the sample sits at -21.7 mV. Not mended; the row stands in signoff/pending.
+- **Cut latch settled set at an operating point.** The latch has two DC states with rst low, and in 1 of about 1030 whole-driver operating points (and in zout on the extracted top cell at ss_hot) gmin stepping left it set, with out about 1 V from vref. Every bench that starts with rst low now gives the latch's cleared state as a nodeset (the state that the power-up reset leaves) and stops if cut is high at its operating point.
+
 ### Output open
 
 With out open (an electrode off, or a multiplexer between electrodes) and the servo running, the closed loop is an inductance at out in parallel with about 1 pF of output capacitance. On the commit before the damper, a 1 fC kick at out grew into a sustained oscillation near 130 kHz: 1526 mV peak to peak at tt, 1607 mV at ss_cold and 2252 mV at ff_cold, while it died away at ss_hot and fs_hot (benches/open_out.sp, `signoff sim signoff/bedeit.toml open_out`, extracted leaves, the latter three from the planted fault's copy, which is the same circuit).
