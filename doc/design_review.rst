@@ -138,8 +138,8 @@ The first cut was read and simulated on the schematic at the four locked corners
    * - V3
      - Low-frequency output resistance of 207 to 511 kohm against 500 kohm, which takes 3.3% of the current into 7 kohm.
      - high
-     - Longer output cascodes, more Vds on the mirror devices, stiff cascode gates, and the PMOS cascodes in wells tied to their sources (the well on vdd leaked at ss_cold). Own row zout_peak, the peak of \|Zout\| near the servo's resonance, which bounds the output resistance from below.
-     - zout_peak at the five corners in CI (761 kohm worst, ss_hot) and at the crossings
+     - Longer output cascodes, more Vds on the mirror devices, stiff cascode gates, and the PMOS cascodes in wells tied to their sources (the well on vdd leaked at ss_cold). Own row zout_peak, later found to bound nothing (W2) and replaced by rout_hold.
+     - rout_hold at the five corners in CI and at the crossings (W2)
      - fixed at the locked corners; 435 kohm at ff, 85 C, 3.0 V, res low on the schematic, listed as open
    * - V4
      - settle started with the 10 uF at vref and Cd preset on nominal devices, so its figure could not fail, and nothing judged the offset while driving.
@@ -209,31 +209,31 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
      - high
      - Mode Hold: the servo is frozen during the measurement windows, so the admittance at out is the output stage's own. servo_pm also prints \|L/(1 + L)\| and its phase at 10 kHz.
      - hold_vector_10k (hold bench) at five corners and the crossings; servo_pm prints t10k_pct and t10k_phase_deg
-     - HOLD_VECTOR_STATUS
+     - met: 0.196 to 0.281% in hold at five corners (signoff run on commit ab6e4bc); 8.5% at tt with the servo running (t10k_pct)
    * - W2
      - zout_peak reads above the output stage's own resistance, because the servo's excess phase makes its loss negative near the resonance, so it bounds nothing.
      - high
      - zout_peak is gone. rout_hold reads 1/Re(1/Zout) at 10, 20 and 50 kHz with hold high and the divider in place.
      - rout_hold (hold bench) at five corners and the crossings
-     - ROUT_STATUS
+     - met: 2277 to 3256 kohm at five corners (signoff run on commit ab6e4bc)
    * - W3
      - The drawn driver is 0.120 mm2 against the plan's 0.08 mm2.
      - medium
      - Budget of 0.20 mm2 for the whole IP with the modes.
      - bedeit.area_um2 (signoff/bedeit_top.toml)
-     - AREA_STATUS
+     - 145910 um2 for the single-ended driver with hold, over the plan's 0.08 mm2; listed in signoff/pending
    * - W4
      - With vdd up and vccd at 0 V the rst shifter's node floats, so rsth and rsthb can both end low, which cuts the PMOS half and leaves the NMOS half pulling about 0.7 mA from the blocking capacitor.
      - medium
      - lvoff, a weak pull-up on vdd held low by an NMOS on vccd, pulls each shifter latch into its reset state (rsth high, hold low, cut low) while vccd is absent.
      - vccd_off at five corners and the crossings
-     - VCCD_STATUS
+     - met: 0.95 to 2.15 mV against 50 mV at five corners (signoff run on commit ab6e4bc)
    * - W5
      - input_step used a 5 ns edge, which hides the follower loop's ringing.
      - low
      - A 0.2 ns edge.
      - input_step
-     - INPUT_STEP_STATUS
+     - met: 0.67 to 0.83% with a 0.2 ns edge (signoff run on commit ab6e4bc)
    * - W6
      - README and datasheet gave 1 mApp into 600 ohm to 7 kohm and out at vref +/- 0.8 V.
      - low
@@ -245,16 +245,68 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
      - to check
      - Every vdd and vss track worked from the drawn widths (sizing/supply_tracks.py); tracks with 1 mV or more widened.
      - design notes (Supply tracks)
-     - TRACKS_STATUS
+     - done: every track under 1 mV (design notes, Supply tracks)
    * - M2
      - Entering hold at 10 kHz into 7 kohm freezes a trim ripple of 7.5 to 11.6 uA, which steps out by 52 to 85 mV.
      - high
      - slow cuts the loop gain by ten (the trim gate leaves cd and follows it through a 0.47 pF plate) for the second 5 ms of the settle interval before hold, so the slower loop removes the ripple that the cut froze.
      - hold_shift and hold_shift_600 at five corners and the crossings, eight phases; the planted fault run_and_cut_swapped
-     - SHIFT_STATUS
+     - met: 5.1 to 9.3 mV into 7 kohm and 1.6 to 2.7 mV into 600 ohm (signoff run on commit ab6e4bc); the fault latch_set_by_hold_only reads 52.8 mV (tt) and 81.2 mV (ff_cold) on a copy
    * - M4
      - A hold row on \|Zout\| at 100 kHz would fail inside both budgets, and the plan ran the hold rows only at the locked corners.
      - medium
      - The row is 1/Re(1/Zout) between 10 and 50 kHz, and the hold rows run at the crossings, where a miss is listed.
      - rout_hold at the crossings
      - see W2
+
+Review of the mode Hold as landed
+---------------------------------
+
+The landed Hold was read as a whole, and the suspected cases were simulated on the schematic at the five corners. Cases marked refuted keep the figure that refuted them. Status figures come from ``signoff run on commit ab6e4bc`` on the extracted leaves unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - slow and hold fall together with rst low: the trim gate rejoins cd after the slow loop has moved cd by 0.24 to 0.62 V, and out steps by -135 to -398 mV into 7 kohm.
+     - high
+     - cut is a set-reset latch on vccd in the clamp, set by slow or hold and cleared only by rst, reset first.
+     - mode_exit and mode_exit_600 (hold_shift bench) at five corners and the crossings; clamp_op; the fault cut_without_latch (204 to 491 mV on a copy)
+     - met: 5.5 to 8.8 mV into 7 kohm, 0.7 to 1.3 mV into 600 ohm
+   * - H2
+     - The slow loop's margin had no row, and a 1e11 ohm resistor across the open cut switch reads about 15 deg low.
+     - medium
+     - Row servo_pm_slow, with a 1e12 H inductor across the switch for the DC path.
+     - servo_pm_slow at 600 ohm, 1 kohm and 7 kohm, five corners and the crossings
+     - met: 57.2 deg worst (fs_hot, 600 ohm)
+   * - H3
+     - Magic segfaults in the top cell's DRC in about one run of four.
+     - high
+     - Pending row bedeit_top:drc with a reason that starts with 'tool:'; the leaves' Magic DRC and the KLayout deck on the top stand in.
+     - signoff/pending
+     - listed
+   * - H4
+     - The settle rows ran with slow and hold low, while the sequencer raises slow 5 ms after release.
+     - low
+     - settle raises slow at 6 ms (release at 1 ms) and reads the final level at 141 ms, five slow-loop time constants at fs_hot.
+     - settle, settle_mismatch, drive_offset
+     - settle met (6.3 mV worst); drive_offset missed in sample 8 (-68.8 mV), where the slow loop runs out of range; listed in signoff/pending
+   * - H5
+     - Refuted: the boost loop of the PMOS output cascode has 79 to 87 deg of margin, and the hold bench agrees with a direct transient.
+     - none
+     - none
+     - none
+     - refuted
+   * - H6
+     - With out open and the servo running, a small kick grows into an oscillation near 130 kHz (1.5 to 2.3 Vpp at tt, ss_cold and ff_cold), because the servo's loss at the tank's resonance is negative.
+     - high
+     - The excess phase comes from the OTA's mirror pole near 120 kHz. A series R-C damper from out (1.9 pF, 1 Mohm) returned to vref through a switch on run adds about 0.6 uS near the resonance and opens in hold.
+     - open_out and open_out_slow at five corners and the crossings; the fault no_output_damper (1526 to 2252 mV on a copy)
+     - met: 0 mV with slow low and at most 0.018 mV with slow high
