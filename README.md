@@ -21,7 +21,7 @@ The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by R
 
 A sequencer (rtl/sequencer.sv, sky130_fd_sc_hd on vccd) drives rst, slow, hold and the frequency index for a frame of nine frequencies from 10 kHz to 10 MHz: a 0.5 s first reset, then for each frequency 100 us of reset, 10 ms for the servo (slow high for the second 5 ms) and 32 measurement windows of 100 us with hold high. A Verilog-A model of the driver (model/bedeit.va), fitted at each corner from the extracted blocks, runs the records too long for the transistors: THD from 10 kHz to 10 MHz and the sequencer's whole frame, with the RTL in Icarus inside ngspice.
 
-While hold is high the OTA's tail is open, so the integrator stops and the trim current stays as the loop left it. The output admittance in the band is then the output stage's own, and the 10 kHz current into 7 kohm differs from that into 600 ohm by about 1% in vector, against about 8% with the servo running, where the closed loop is a shunt inductance at out. A freeze at full gain would keep the 10 kHz ripple of the trim current as a DC error in the load (55 mV at out into 7 kohm at tt), so slow comes first. With cut (slow or hold) high, the trim gate leaves the integrator node and follows it through a small capacitor, the loop runs ten times slower, and the ripple at the gate is ten times smaller when hold rises. With vccd absent the clamp's level shifters take the reset state, hold low and cut low.
+While hold is high the OTA's tail is open, so the integrator stops and the trim current stays as the loop left it. The output admittance in the band is then the output stage's own, and the 10 kHz current into 7 kohm differs from that into 600 ohm by about 0.3% in vector, against about 8% with the servo running, where the closed loop is a shunt inductance at out. A freeze at full gain would keep the 10 kHz ripple of the trim current as a DC error in the load, so slow comes first. slow or hold sets cut, a latch in the clamp that only rst clears: the trim gate then leaves the integrator node and follows it through a small capacitor, the loop runs ten times slower, and the gate rejoins the integrator only in the next reset, so slow and hold may fall at any time. With out open the closed servo and the output capacitance form a tank, and a series R-C damper from out, switched off in hold, keeps it quiet. With vccd absent the clamp's level shifters take the reset state, hold low and cut low.
 
 ## Ports
 
@@ -34,39 +34,53 @@ While hold is high the OTA's tail is open, so the integrator stops and the trim 
 | vref | input | vdd/2 | output DC level |
 | rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
 | hold | input | 1.8 V logic | high freezes the servo, so the trim current stays as the loop left it |
-| slow | input | 1.8 V logic | high cuts the servo's loop gain by ten; raised for the second half of the settle interval, before hold |
+| slow | input | 1.8 V logic | high cuts the servo's loop gain by ten until the next reset; raised for the second half of the settle interval, before hold |
 | out | output | vref +/- 0.6 V at every corner (1.2 Vpp row), +/- 0.75 V at ss_hot and +/- 1.03 V at tt at 2% THD | current into the blocking capacitor |
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` on commit b77601c, which ended SIGNOFF PASS, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic, which carries no wiring capacitance between them. The extracted top cell is judged on its own (see Layout below). The worst column names the corner where it was found.
+The figures below come from `signoff run signoff/bedeit.toml` on commit ab6e4bc, which ended SIGNOFF FAIL only on drive_offset (now listed in `signoff/pending`), over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/bedeit/spec/values.csv` from that run. The later commits add the latch's nodeset and operating-point check to the benches that start with rst low and the planted fault latch_set_by_hold_only; zout, servo_pm, servo_pm_slow, dc_error, input_step, open_out and hold gave the same figures with them at tt (zout and servo_pm_slow also at ss_hot).
 
-| Row | Limit | Typical (tt) | Worst over the corners | Bench |
-|---|---|---|---|---|
-| output current, 1 MHz into 1 kohm | 0.95 to 1.05 mApp at tt, 0.75 to 1.25 elsewhere | 1.001 mApp | 0.843 mApp (fs_hot), 1.186 mApp (ff_cold) | drive |
-| supply power | at most 15 mW at tt | 7.32 mW | | drive |
-| THD, 1 mApp at 1 MHz into 1 kohm | at most -40 dB | -61.9 dB | -58.8 dB (fs_hot) | thd_1mhz |
-| THD, 1 mApp at 10 MHz into 600 ohm | at most -34 dB (stretch -40 dB) | -47.3 dB | -44.4 dB (ss_cold), stretch met | thd_10mhz |
-| swing at 2% THD, 100 kHz into 7 kohm | at least 1.2 Vpp (stretch 1.6 Vpp) | 2.06 Vpp | 1.50 Vpp (ss_hot), stretch missed | swing |
-| output impedance at 1 MHz | at least 50 kohm | 180 kohm | 174 kohm (fs_hot) | zout |
-| output impedance at 10 MHz | at least 5 kohm | 22.0 kohm | 20.9 kohm (ff_cold) | zout |
-| peak of the output impedance below 1 MHz (own row) | at least 500 kohm | 986 kohm | 761 kohm (ss_hot) | zout |
-| settling error 10 ms after reset, 600 ohm | at most 50 mV | 0.27 mV | 0.59 mV (fs_hot) | settle |
-| settling error, 20 mismatch samples (own row) | at most 50 mV | | 1.54 mV (tt, sample 19) | settle |
-| DC level while driving 10 kHz into 600 ohm, 20 mismatch samples (own row) | -30 to 30 mV | | -14.9 mV (tt, sample 19) | settle |
-| DC error from vref, 20 mismatch samples | at most 30 mV | | 14.8 mV (tt, sample 19) | dc_error |
-| servo phase margin, 600 ohm and 7 kohm | at least 50 deg | 76.1 deg (600 ohm) | 69.3 deg (fs_hot, 600 ohm) | servo_pm |
-| 10 kHz error caused by the servo loop | at most 1% | 0.12% (7 kohm) | 0.51% (ff_cold, 7 kohm) | servo_pm |
-| the same with 25 uA of imbalance between the halves either way (own row) | at most 1% | 0.14% (7 kohm) | 0.56% (ff_cold, -25 uA, 7 kohm) | servo_imbalance |
-| overshoot of the Rx current for a small step | at most 20% | 0.006% | 0.07% (ss_cold) | input_step |
-| bias current after start-up from zero | 5 to 40 uA | 20.0 uA | 14.9 uA (ss_cold) | startup |
-| Verilog-A model against the transistors, 1 MHz current into 1 kohm | at most 3% | 0.26% | 0.26% (tt) | model |
-| servo crossover at 7 kohm from the fitted model (own row) | 400 to 1400 Hz | 850 Hz | 548 Hz (fs_hot), 1320 Hz (ff_cold) | model |
-| failed checks of the sequencer's testbench | 0 | 0 | | sequencer_bench |
-| setup and hold slack of the routed sequencer, slow and fast, 5% derate | at least 0 ns | 12.78 ns, 0.096 ns | | sequencer_flow |
-| routing DRC and antenna violations | 0 | 0 | | sequencer_flow |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| drive_tt | 0.95 to 1.05 | mApp | 1.005 |  |  |  |  |
+| drive | 0.75 to 1.25 | mApp | 1.005 | 0.8591 | 0.9111 | 1.19 | 0.8472 |
+| power | at most 15 | mW | 7.266 |  |  |  |  |
+| thd_1mhz | at most -40 | dB | -65.22 | -63.22 | -61.52 | -64.38 | -60.35 |
+| thd_10mhz | at most -34 | dB | -48.43 | -48.22 | -45.3 | -48.58 | -47.89 |
+| thd_10mhz_stretch (stretch) | at most -40 | dB | -48.43 | -48.22 | -45.3 | -48.58 | -47.89 |
+| swing | at least 1.2 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
+| swing_stretch (stretch) | at least 1.6 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
+| zout_1mhz | at least 50 | kohm | 223.2 | 218.3 | 223.7 | 222.9 | 215.7 |
+| zout_10mhz | at least 5 | kohm | 26.77 | 26.14 | 27.1 | 26.84 | 25.65 |
+| settle | at most 50 | mV | 4.102 | 3.734 | 1.407 | 6.257 | 5.294 |
+| dc_error | at most 30 | mV | 16.53 |  |  |  |  |
+| servo_pm | at least 50 | deg | 76.22 | 70.38 | 71.27 | 81.43 | 69.46 |
+| servo_error_10k | at most 1 | % | 0.153 | 0.02276 | 0.02584 | 0.5586 | 0.01195 |
+| input_step | at most 20 | % | 0.7877 | 0.7072 | 0.8329 | 0.8329 | 0.6707 |
+| startup | 5 to 40 | uA | 19.98 | 20.26 | 14.89 | 20.27 | 20.08 |
+| model | at most 3 | % | 0.1174 | 0.2437 | 0.09983 | 0.09162 | 0.2171 |
+| sequencer_bench | at most 0 |  | 0 |  |  |  |  |
+| sequencer_setup | at least 0 | ns | 12.82 |  |  |  |  |
+| sequencer_hold | at least 0 | ns | 0.0983 |  |  |  |  |
+| sequencer_violations | at most 0 |  | 0 |  |  |  |  |
+| rout_hold | at least 500 | kohm | 2679 | 2281 | 3256 | 2724 | 2277 |
+| hold_vector_10k | at most 1.5 | % | 0.2394 | 0.2809 | 0.1964 | 0.235 | 0.2811 |
+| hold_thd_10k | at most -40 | dB | -70.75 | -72.94 | -66.79 | -68.22 | -65.44 |
+| servo_pm_slow | at least 50 | deg | 61.48 | 58.95 | 58.49 | 66.61 | 57.21 |
+| hold_shift | at most 30 | mV | 6.991 | 7.321 | 5.092 | 9.284 | 5.631 |
+| hold_shift_600 | at most 30 | mV | 1.852 | 1.72 | 1.567 | 2.732 | 1.625 |
+| mode_exit | at most 30 | mV | 6.508 | 7.675 | 5.471 | 8.846 | 5.519 |
+| mode_exit_600 | at most 30 | mV | 1.091 | 1.167 | 1.147 | 0.6556 | 1.267 |
+| open_out | at most 1 | mV | 0 | 0 | 0 | 0 | 0 |
+| open_out_slow | at most 1 | mV | 0.011 | 0.007 | 0.002 | 0.018 | 0.013 |
+| model_crossover | 400 to 1400 | Hz | 848.2 | 569 | 607.9 | 1317 | 546.9 |
+| settle_mismatch | at most 50 | mV | 47.09 |  |  |  |  |
+| drive_offset | -30 to 30 | mV | -68.84 |  |  |  |  |
+| servo_error_imbalance | at most 1 | % | 0.1719 | 0.03045 | 0.03775 | 0.6119 | 0.01229 |
+| vccd_off | at most 50 | mV | 1.814 | 1.559 | 0.9455 | 2.154 | 2.002 |
 
-Every row is met. The swing stretch is missed at ss_hot (1.50 Vpp) and fs_hot (1.52 Vpp). The same rows at 21 crossings of process, supply, temperature and passives, with 50 mismatch samples, and the review's long runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. The datasheet has the table at every corner and the main curves. Everything that is not met stands in `signoff/pending`, which CI prints.
+Every row is met but drive_offset, which reads -68.8 mV in mismatch sample 8 because the slow loop runs out of range when slow rises before the full-gain loop has recharged the blocking capacitor (design notes, Hold). Both stretch rows are met. The crossings and mismatch runs of earlier commits are in Crossings, mismatch and recorded runs; on this circuit make crossings ran in part and make mismatch did not run. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -80,9 +94,12 @@ Every row is met. The swing stretch is missed at ss_hot (1.50 Vpp) and fs_hot (1
 
 `make test` is what CI runs (`.ci/run`). A single bench runs at one corner with `signoff sim signoff/bedeit.toml BENCH --corner tt`, and the block benches (bias_op, clamp_op, servo_ota, servo_loop, servo_trim, headroom, noise) run the same way. The hold rows come from two benches: hold (the output admittance with the servo held, read from a transient with three test tones because no operating point exists with the integrator stopped, and THD at 10 kHz in hold) and hold_shift (the DC level of out over the 32 windows after hold rises, eight phases of the sine against the slow and hold edges). vccd_off ramps vdd with vccd at 0 V. servo_ota and headroom need `--schematic`, because they read devices by instance name, which the extracted leaves do not keep.
 
-`signoff run` also plants four faults, each a patch applied to a copy:
+`signoff run` also plants seven faults, each a patch applied to a copy:
 - a bias without its start-up device, which must fail the startup row (signoff/bedeit.toml);
 - a servo whose Cd has eight plates in the schematic and the layout, which must move the model's crossover at 7 kohm out of its window (model_crossover, signoff/bedeit.toml);
+- a servo without its output damper, which must fail open_out (signoff/bedeit.toml);
+- a clamp whose cut is slow OR hold without the latch, which must fail mode_exit (signoff/bedeit.toml);
+- a clamp whose cut latch is set by hold alone, which must fail hold_shift (signoff/bedeit.toml);
 - a sequencer whose servo wait is one tick short, which its testbench must catch (sequencer_bench, signoff/bedeit.toml);
 - a clamp layout whose NMOS switch gate sits on rsthb, which must fail LVS (signoff/clamp.toml).
 
@@ -122,13 +139,13 @@ Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell
 | Cell | Area (um2) | Row on the block alone | Worst over the five corners (extracted) |
 |---|---|---|---|
 | bias | 16016 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
-| clamp | 5600 | largest on-resistance (clamp_op), at most 2 kohm; shifter levels, clean edges, state without vccd, static current | 1.359 kohm (ss_cold); 100%, 0 extra edges, 99.99%, 0.96 uA (ff_cold) |
-| servo | 38943 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
+| clamp | 5852 | largest on-resistance (clamp_op), at most 2 kohm; shifter levels, clean edges, state without vccd, static current | 1.359 kohm (ss_cold); 100%, 0 extra edges, 99.99%, 0.96 uA (ff_cold) |
+| servo | 40300 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
 | input_stage | 26785 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.851 mS (fs_hot), 1.194 mS (ff_cold) |
-| output_stage | 25725 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.927 (ff_cold), 1.949 |
-| bedeit | 144800 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 232.2 kohm and 26.14 kohm (fs_hot) |
+| output_stage | 24819 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.928 (ff_cold) |
+| bedeit | 145910 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 202.6 kohm and 23.74 kohm (fs_hot) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The drawn driver with hold is 0.145 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.113 mm2, and the item stands in signoff/pending.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Each of the six ends SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The drawn driver with hold is 0.146 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.113 mm2, and the item stands in signoff/pending.
 
 The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as straps of 4 and 6 um, labelled at both ends so that they are fed from both (0.68 and 0.96 mV of drop at ff_cold, see the design notes). The servo's channel sits just over the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
 

@@ -55,9 +55,9 @@ The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a fra
 
 ## Hold
 
-With the servo running, the closed loop is a shunt inductance at out above the tissue zero (|Zout| about 80 kohm at 10 kHz at tt), so the servo takes a share L/(1 + L) of the load current that grows with the load. servo_pm prints that share at 10 kHz: HOLD_T10K. Into 7 kohm the 10 kHz current is then off by about 8% in vector from its value into 600 ohm, which EIT would read as tissue. While hold is high the OTA's tail is open, the integrator stops, and the trim current stays as the loop left it, so the output admittance in the band is the output stage's own.
+With the servo running, the closed loop is a shunt inductance at out above the tissue zero (|Zout| about 80 kohm at 10 kHz at tt), so the servo takes a share L/(1 + L) of the load current that grows with the load. servo_pm prints that share at 10 kHz: 8.47% at tt into 7 kohm and 0.73% into 600 ohm, lagging by about 87 and 91 deg (servo_pm, tt, extracted leaves). Into 7 kohm the 10 kHz current is then off by about 8% in vector from its value into 600 ohm, which EIT would read as tissue. While hold is high the OTA's tail is open, the integrator stops, and the trim current stays as the loop left it, so the output admittance in the band is the output stage's own.
 
-Holding at full loop gain would keep the 10 kHz ripple of the trim current as a DC error in the load, up to 11.6 uA at ff_cold into 7 kohm at 1.2 Vpp, which steps out by over 80 mV. slow is therefore raised first, for the second 5 ms of the 10 ms settle interval. With slow or hold high the trim gate leaves the integrator node and follows it through a 0.47 pF plate, so the loop runs ten times slower and the ripple on the gate is ten times smaller. The cut freezes the ripple of its own instant, and the slower loop removes it before hold rises. The edges may meet the sine at any phase. The sequencer drives both pins, and a user who drives them directly must keep this order: slow at least 5 ms before hold, both low in reset. Leaving hold happens at the next reset, where the integrator is preset as before.
+Holding at full loop gain would keep the 10 kHz ripple of the trim current as a DC error in the load, up to 11.6 uA at ff_cold into 7 kohm at 1.2 Vpp, which steps out by over 80 mV. slow is therefore raised first, for the second 5 ms of the 10 ms settle interval. slow or hold sets the cut latch, and only rst clears it. With the cut set the trim gate leaves the integrator node and follows it through a 0.47 pF plate, so the loop runs ten times slower (phase margin at least 57 deg from 600 ohm to 7 kohm, servo_pm_slow) and the ripple on the gate is ten times smaller. The cut freezes the ripple of its own instant, and the slower loop removes it before hold rises. The edges may meet the sine at any phase. The sequencer drives both pins. A user who drives them directly must raise slow at least 5 ms before hold; hold and slow may fall at any time, in any order, and the servo rejoins its full gain only at the next reset (mode_exit: out moves by at most 8.8 mV). Leaving hold happens at the next reset, where the integrator is preset as before. Note that with a large offset in the servo the full-gain loop needs up to about 30 ms at 600 ohm to recharge the blocking capacitor, and if slow rises before then and stays high for tens of ms the slow loop can run out of range (drive_offset, signoff/pending). With out open (an electrode off) the closed servo and the output capacitance form a tank near 80 to 170 kHz. A series R-C damper from out, opened in hold, keeps it quiet in every state (open_out).
 
 | Figure (own rows) | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -117,38 +117,48 @@ Over the 21 crossings of process, supply, temperature and passives, fc at 7 kohm
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` on commit b77601c, which ended SIGNOFF PASS, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples. The rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/bedeit/spec/values.csv` from that run; row names are those of the limits.
+The figures below come from `signoff run signoff/bedeit.toml` on commit ab6e4bc, which ended SIGNOFF FAIL only on drive_offset (now listed in `signoff/pending`), over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/bedeit/spec/values.csv` from that run. The later commits add the latch's nodeset and operating-point check to the benches that start with rst low and the planted fault latch_set_by_hold_only; zout, servo_pm, servo_pm_slow, dc_error, input_step, open_out and hold gave the same figures with them at tt (zout and servo_pm_slow also at ss_hot).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| drive_tt | 0.95 to 1.05 | mApp | 1.001 |  |  |  |  |
-| drive | 0.75 to 1.25 | mApp | 1.001 | 0.8551 | 0.9066 | 1.186 | 0.843 |
-| power | at most 15 | mW | 7.319 |  |  |  |  |
-| thd_1mhz | at most -40 | dB | -61.95 | -60.15 | -59.85 | -61.57 | -58.83 |
-| thd_10mhz | at most -34 | dB | -47.34 | -47.57 | -44.35 | -47.15 | -47.46 |
-| thd_10mhz_stretch (stretch) | at most -40 | dB | -47.34 | -47.57 | -44.35 | -47.15 | -47.46 |
-| swing | at least 1.2 | Vpp | 2.063 | 1.504 | 2.041 | 2.544 | 1.518 |
-| swing_stretch (stretch) | at least 1.6 | Vpp | 2.063 | 1.504 | 2.041 | 2.544 | 1.518 |
-| zout_1mhz | at least 50 | kohm | 179.7 | 176.6 | 184.2 | 178 | 173.5 |
-| zout_10mhz | at least 5 | kohm | 21.96 | 22.74 | 23.03 | 20.91 | 22.25 |
-| settle | at most 50 | mV | 0.2686 | 0.5328 | 0.2502 | 0.1035 | 0.5864 |
-| dc_error | at most 30 | mV | 14.82 |  |  |  |  |
-| servo_pm | at least 50 | deg | 76.11 | 70.22 | 71.08 | 81.36 | 69.3 |
-| servo_error_10k | at most 1 | % | 0.1217 | 0.0133 | 0.01483 | 0.5063 | 0.01725 |
-| input_step | at most 20 | % | 0.005909 | 0.03186 | 0.06654 | 0.003636 | 0.01062 |
+| drive_tt | 0.95 to 1.05 | mApp | 1.005 |  |  |  |  |
+| drive | 0.75 to 1.25 | mApp | 1.005 | 0.8591 | 0.9111 | 1.19 | 0.8472 |
+| power | at most 15 | mW | 7.266 |  |  |  |  |
+| thd_1mhz | at most -40 | dB | -65.22 | -63.22 | -61.52 | -64.38 | -60.35 |
+| thd_10mhz | at most -34 | dB | -48.43 | -48.22 | -45.3 | -48.58 | -47.89 |
+| thd_10mhz_stretch (stretch) | at most -40 | dB | -48.43 | -48.22 | -45.3 | -48.58 | -47.89 |
+| swing | at least 1.2 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
+| swing_stretch (stretch) | at least 1.6 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
+| zout_1mhz | at least 50 | kohm | 223.2 | 218.3 | 223.7 | 222.9 | 215.7 |
+| zout_10mhz | at least 5 | kohm | 26.77 | 26.14 | 27.1 | 26.84 | 25.65 |
+| settle | at most 50 | mV | 4.102 | 3.734 | 1.407 | 6.257 | 5.294 |
+| dc_error | at most 30 | mV | 16.53 |  |  |  |  |
+| servo_pm | at least 50 | deg | 76.22 | 70.38 | 71.27 | 81.43 | 69.46 |
+| servo_error_10k | at most 1 | % | 0.153 | 0.02276 | 0.02584 | 0.5586 | 0.01195 |
+| input_step | at most 20 | % | 0.7877 | 0.7072 | 0.8329 | 0.8329 | 0.6707 |
 | startup | 5 to 40 | uA | 19.98 | 20.26 | 14.89 | 20.27 | 20.08 |
-| model | at most 3 | % | 0.2616 | 0.2113 | 0.2575 | 0.2201 | 0.1961 |
+| model | at most 3 | % | 0.1174 | 0.2437 | 0.09983 | 0.09162 | 0.2171 |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  |
-| sequencer_setup | at least 0 | ns | 12.78 |  |  |  |  |
-| sequencer_hold | at least 0 | ns | 0.0957 |  |  |  |  |
+| sequencer_setup | at least 0 | ns | 12.82 |  |  |  |  |
+| sequencer_hold | at least 0 | ns | 0.0983 |  |  |  |  |
 | sequencer_violations | at most 0 |  | 0 |  |  |  |  |
-| zout_peak | at least 500 | kohm | 986.3 | 761 | 1291 | 1105 | 772.3 |
-| model_crossover | 400 to 1400 | Hz | 850 | 570.1 | 609 | 1320 | 548 |
-| settle_mismatch | at most 50 | mV | 1.542 |  |  |  |  |
-| drive_offset | -30 to 30 | mV | -14.88 |  |  |  |  |
-| servo_error_imbalance | at most 1 | % | 0.1391 | 0.01384 | 0.0158 | 0.5609 | 0.02059 |
+| rout_hold | at least 500 | kohm | 2679 | 2281 | 3256 | 2724 | 2277 |
+| hold_vector_10k | at most 1.5 | % | 0.2394 | 0.2809 | 0.1964 | 0.235 | 0.2811 |
+| hold_thd_10k | at most -40 | dB | -70.75 | -72.94 | -66.79 | -68.22 | -65.44 |
+| servo_pm_slow | at least 50 | deg | 61.48 | 58.95 | 58.49 | 66.61 | 57.21 |
+| hold_shift | at most 30 | mV | 6.991 | 7.321 | 5.092 | 9.284 | 5.631 |
+| hold_shift_600 | at most 30 | mV | 1.852 | 1.72 | 1.567 | 2.732 | 1.625 |
+| mode_exit | at most 30 | mV | 6.508 | 7.675 | 5.471 | 8.846 | 5.519 |
+| mode_exit_600 | at most 30 | mV | 1.091 | 1.167 | 1.147 | 0.6556 | 1.267 |
+| open_out | at most 1 | mV | 0 | 0 | 0 | 0 | 0 |
+| open_out_slow | at most 1 | mV | 0.011 | 0.007 | 0.002 | 0.018 | 0.013 |
+| model_crossover | 400 to 1400 | Hz | 848.2 | 569 | 607.9 | 1317 | 546.9 |
+| settle_mismatch | at most 50 | mV | 47.09 |  |  |  |  |
+| drive_offset | -30 to 30 | mV | -68.84 |  |  |  |  |
+| servo_error_imbalance | at most 1 | % | 0.1719 | 0.03045 | 0.03775 | 0.6119 | 0.01229 |
+| vccd_off | at most 50 | mV | 1.814 | 1.559 | 0.9455 | 2.154 | 2.002 |
 
-Every row is met. The stretch row on swing (1.6 Vpp) is missed at ss_hot (1.50 Vpp) and fs_hot (1.52 Vpp), and the stretch row on THD at 10 MHz (-40 dB) is met. The model rows compare the Verilog-A model with the transistors (see Model). The circuits have not changed since commit 9b1b91d, on which the mismatch and crossings runs below were made.
+Every row is met but drive_offset, which reads -68.8 mV in mismatch sample 8 because the slow loop runs out of range when slow rises before the full-gain loop has recharged the blocking capacitor (design notes, Hold). Both stretch rows are met. The crossings and mismatch runs of earlier commits are in Crossings, mismatch and recorded runs; on this circuit make crossings ran in part and make mismatch did not run. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
 
 ### Mismatch
 
