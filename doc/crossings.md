@@ -12,7 +12,29 @@ Times are for `-j 4` on the 8-core machine, with two targets running at once.
 
 Every figure below comes from the drawn leaves, extracted with capacitance only and wired by the top schematic, at commit 9b1b91d, except the rows of crossings/crossings_schematic.toml, which come from the schematics. The circuits and benches of that commit are those of the sign-off run in the README.
 
-## Crossings
+## Crossings with hold, the cut latch and the damper
+
+`make crossings` ran once more on commit ab6e4bc plus the later bench commits (crossings/crossings.toml, extracted leaves, `-j 4`) and was stopped for want of time after about 45 minutes, with settle done at 12 of the 21 crossings and servo_pm, servo_pm_slow, servo_imbalance, dc_error, input_step, startup and the block benches not yet run; crossings/crossings_schematic.toml did not run. The figures below are read from the run logs of the finished runs in build/signoff/crossings/spec. No operating point came up with the cut latch set.
+
+| Row | Limit | Runs | Worst | Where |
+|---|---|---|---|---|
+| drive | 0.75 to 1.25 mApp | 21 | 1.211 mApp (least 0.847) | ss_cold_3v0_rc_low (fs_hot_3v0_rc_high) |
+| thd_10mhz | at most -34 dB | 21 | -45.0 dB | fs_cold_3v0_rc_high |
+| swing | at least 1.2 Vpp (stretch 1.6 Vpp) | 21 | 1.503 Vpp, stretch missed | fs_hot_3v0_rc_low |
+| zout_1mhz | at least 50 kohm | 21 | 198.7 kohm | fs_hot_3v0_rc_low |
+| rout_hold | at least 500 kohm | 21 | 1270 kohm | ss_hot_3v0_rc_low |
+| hold_vector_10k | at most 1.5% | 21 | 0.51% | ss_hot_3v0_rc_low |
+| hold_thd_10k | at most -40 dB | 21 | -59.1 dB | sf_cold_3v6_rc_high |
+| hold_shift | at most 30 mV | 42 | 42.1 mV, **missed at four crossings** | sf_hot_3v0_rc_low, 7 kohm |
+| mode_exit | at most 30 mV | 42 | 39.9 mV, **missed at two crossings** | sf_hot_3v0_rc_low, 7 kohm |
+| open_out | at most 1 mV | 42 | 0.025 mV | fs_hot_3v6_rc_low, slow high |
+| vccd_off | at most 50 mV | 21 | 2.84 mV | fs_hot_3v6_rc_high |
+| settle | at most 50 mV | 12 | 6.89 mV | sf_hot_3v6_rc_high |
+| drive_offset | -30 to 30 mV | 12 | -11.5 mV | sf_hot_3v6_rc_high |
+
+hold_shift into 7 kohm reads 42.1 mV at sf_hot_3v0_rc_low, 37.3 mV at ss_hot_3v0_rc_low, 31.0 mV at ff_hot_3v0_rc_low and 30.5 mV at sf_cold_3v0_rc_low, and mode_exit 39.9 and 34.8 mV at the first two; all are 3.0 V with resistors low, where the servo's gain is highest. They stand in signoff/pending. make mismatch did not run on this circuit.
+
+## Crossings on earlier commits
 
 The crossings are named process, temperature (cold is -20 C, hot is 85 C), supply, and the side of the resistors and capacitors. vccd is 1.62 V in all but the last one.
 
