@@ -16,7 +16,8 @@ Cblock block 0 10u
 * DC PATH ACROSS THE CUT SWITCH
 * With cut high the trim gate has no DC path, so the operating point is undefined. The inductor
 * gives it one and is invisible at the crossover. A 1e11 ohm resistor would form a lag network
-* with xcouple (zero near 3.4 Hz, pole near 0.24 Hz) and read the margin 13 to 15 degrees low.
+* with xcouple (zero near 1.7 Hz, pole near 0.23 Hz) and read the margin low (13 to 15 degrees
+* with the earlier plate of 0.47 pF).
 Ldc xdut.xservo.gate xdut.xservo.cd 1e12
 
 .control
@@ -32,7 +33,7 @@ if v(xdut.cut) < 0.9*v(vdd)
 end
 alter @vvref[acmag] = 1
 
-* The sweep starts at 1 Hz because the inductor resonates with xcouple near 0.23 Hz, where the
+* The sweep starts at 1 Hz because the inductor resonates with xcouple near 0.17 Hz, where the
 * loop gain has a notch only a few mHz wide that crosses 1 twice more.
 ac dec 50 1 100e6
 let t = v(out)/v(vref)

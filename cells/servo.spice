@@ -6,18 +6,22 @@ xbias_a ib_sv ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 
 xbias_b ib_sv ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second unit of the diode
 
 * tail
-xtail tail_feed ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/30 of a unit, 0.33 uA
+xtail tail ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/30 of a unit, 0.33 uA
 
 * hold
-* Cutting the tail stops the integrator with cd untouched. Both output branches then carry only
-* leakage, which stays balanced within a few pA at 85 C.
-xrun tail run tail_feed vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with 0.33 uA, small for its charge
+* hold opens a transmission gate between the OTA's output and cd, and the OTA keeps its bias. Cutting
+* the tail instead let the tail and the pair's p-well float up to about 0.15 V below the inputs, and
+* the sense device then pulled cd toward them at up to 30 mV/ms at 85 C.
+xhold_n ota run cd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for its charge on cd
+xhold_p ota runb cd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes cd near the top of its range
+xrunb_n runb run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter, drives two small gates
+xrunb_p runb run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * The pair sits in an isolated p-well tied to the tail. With its bulk on vss, the body effect
 * of the moving sources made gm sag by 4.8% at sense = vref - 0.27 V (ss_cold).
 xin_ref mirror inp source_ref tail sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ WL 160 for 1 mV Pelgrom
-xin_sense cd inn source_sense tail sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xin_ref
+xin_sense ota inn source_sense tail sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xin_ref
 
 * pair degeneration
 xdeg_ref_a source_ref deg_ref vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
@@ -27,7 +31,7 @@ xdeg_sense_b deg_sense tail vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 2 Mohm
 
 * degenerated load
 xload_diode mirror mirror load_diode vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ WL 96, L 8 for ro
-xload_out cd mirror load_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xload_diode
+xload_out ota mirror load_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xload_diode
 xload_diode_a vdd load_diode_b vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xload_diode_b load_diode_b load_diode_c vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm unit
 xload_diode_c load_diode_c load_diode vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 3 Mohm, 0.5 V drop for ro and offset
@@ -84,12 +88,14 @@ xbalance vref reference vss sky130_fd_pr__res_high_po w=0.35 l=1337 $ 4 Mohm in 
 xintegrator vdd vss reference sense cd run ib_sv servo_integrator
 
 * gain cut
-* With cut high the trim gate leaves cd and follows it only through xcouple, about 1/14 of its
-* moves, so the loop gain falls by ten. The trim current keeps its value at the cut, and the slower
-* loop then removes whatever ripple that value held.
+* With cut high the trim gate leaves cd and follows it only through xcouple, 0.13 of its moves,
+* so the loop gain falls by six. The trim current keeps its value at the cut, and the slower loop
+* then removes whatever ripple that value held. The share sets the slow loop's reach: at 0.07 cd
+* had to move 1.5 V to undo the cut's frozen ripple or a recharge of the blocking capacitor, and
+* ran into its rails in a mismatch sample and at 3.0 V, 85 C.
 xcut_n gate cutb cd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for charge injection
 xcut_p gate cut cd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels part of the n charge
-xcouple gate cd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF against 6.1 pF of gate plates and gates
+xcouple gate cd sky130_fd_pr__cap_mim_m3_1 w=15 l=29.4 $ 0.91 pF against 6.1 pF of gate plates and gates
 xgate_01 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ four of the sixteen Cd plates
 xgate_02 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xgate_03 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF

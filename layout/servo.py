@@ -6,7 +6,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 UNIT = "sky130_fd_pr__res_high_po_0p35"
 TRIM = "sky130_fd_pr__res_high_po_1p41"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-COUPLE = 15.0                     # xcouple, trim gate to cd while the gain is cut
+COUPLE_W, COUPLE_L = 15.0, 29.4     # xcouple, trim gate to cd while the gain is cut, long side down
 DAMP = 21.2                       # xdamp_c, the output damper's two plates
 
 # A 1 Mohm unit is eight stripes of 125 um, so every chain ends on the channel side.
@@ -16,7 +16,7 @@ CHAINS = [("source_ref", "tail", 16), ("source_sense", "tail", 16),
           ("vdd", "load_diode", 24), ("vdd", "load_out", 24),
           ("out", "sense", 32), ("sense", "vref", 16)]
 NETS = ["vdd", "load_diode", "load_out", "mirror", "cd", "gate", "reference", "sense", "source_ref",
-        "source_sense", "tail", "tail_feed", "ib_sv", "trim", "preset", "rsth", "rsthb", "run", "cut",
+        "source_sense", "tail", "ota", "runb", "ib_sv", "trim", "preset", "rsth", "rsthb", "run", "cut",
         "cutb", "trim_source_a", "trim_source_b", "trim_source_c", "replica_source", "out", "vref", "vss",
         "damp", "damp_switch"]
 WELL_MARGIN = 2.8                 # pair rings to the deep n-well box
@@ -33,7 +33,7 @@ def request(library):
         "preset_p": library.request(PFET, w=2, l=0.5, nf=1, viagb=100),
         "preset_n": library.request(NFET, w=1, l=0.5, nf=1, viagt=100),
         "switch_n": library.request(NFET, w=1, l=0.5, nf=1, viagb=100),
-        "couple": library.request(MIM, w=COUPLE, l=COUPLE),
+        "couple": library.request(MIM, w=COUPLE_W, l=COUPLE_L),
         "damp": library.request(MIM, w=DAMP, l=DAMP),
         "bank": library.request(UNIT, w=0.35, l=STRIPE_L, nx=sum(c[2] for c in CHAINS)),
         "balance": library.request(UNIT, w=0.35, l=BALANCE_L, nx=BALANCE_STRIPES),
@@ -52,7 +52,7 @@ def build(library, names):
     # PAIR, LOAD AND TRIM ROW
     # Common centroid with a dummy at each end, in an isolated p-well tied to the tail.
     pair = [("tail", "tail", "tail"), ("reference", "source_ref", "mirror"),
-            ("sense", "source_sense", "cd"), ("sense", "source_sense", "cd"),
+            ("sense", "source_sense", "ota"), ("sense", "source_sense", "ota"),
             ("reference", "source_ref", "mirror"), ("tail", "tail", "tail")]
     parts = [Part(device["pair"], "mos", gate=g, source=s, drain=d, gap=1.5) for g, s, d in pair]
     parts[1].nets["bulk"] = "tail"
@@ -63,13 +63,15 @@ def build(library, names):
     block.pending_rings.append((ring, px0 - WELL_MARGIN, py0 - WELL_MARGIN))
     x = px1 + WELL_MARGIN + WELL_GAP
 
-    load = [("vdd", "vdd", "vdd"), ("mirror", "load_diode", "mirror"), ("mirror", "load_out", "cd"),
-            ("mirror", "load_out", "cd"), ("mirror", "load_diode", "mirror"), ("vdd", "vdd", "vdd")]
+    load = [("vdd", "vdd", "vdd"), ("mirror", "load_diode", "mirror"), ("mirror", "load_out", "ota"),
+            ("mirror", "load_out", "ota"), ("mirror", "load_diode", "mirror"), ("vdd", "vdd", "vdd")]
     parts = [Part(device["load"], "mos", gate=g, source=s, drain=d, gap=1.5) for g, s, d in load]
     parts[0].nets["bulk"] = "vdd"
     parts.append(Part(device["preset_p"], "mos", gate="rsthb", source="preset", drain="cd", gap=2.0))
     parts.append(Part(device["preset_p"], "mos", gate="rsthb", source="preset", drain="gate", gap=2.0))
-    parts.append(Part(device["preset_p"], "mos", gate="cut", source="cd", drain="gate", gap=4.0))
+    parts.append(Part(device["preset_p"], "mos", gate="cut", source="cd", drain="gate", gap=2.0))
+    parts.append(Part(device["preset_p"], "mos", gate="runb", source="ota", drain="cd", gap=2.0))
+    parts.append(Part(device["preset_p"], "mos", gate="run", source="vdd", drain="runb", gap=4.0))
     load_placed, x = place_row(block, parts, x, channel, "down")
     block.fill(NWELL, *extent(load_placed))
     block.fill(HVI, *extent(load_placed))
@@ -81,7 +83,7 @@ def build(library, names):
     _, x = place_row(block, parts, x, channel, "down")
 
     # HOLD AND CUT SWITCHES
-    switches = [("run", "tail_feed", "tail"), ("cutb", "cd", "gate"), ("rsth", "preset", "gate"),
+    switches = [("run", "ota", "cd"), ("run", "vss", "runb"), ("cutb", "cd", "gate"), ("rsth", "preset", "gate"),
                 ("run", "vref", "damp_switch")]
     parts = [Part(device["switch_n"], "mos", gate=g, source=s, drain=d, gap=2.0) for g, s, d in switches]
     switch_placed, _ = place_row(block, parts, x, channel, "down")
@@ -95,7 +97,7 @@ def build(library, names):
             Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="preset"),
             Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="ib_sv"),
             Part(device["unit"], "mos", gate="ib_sv", source="vss", drain="trim"),
-            Part(device["tail"], "mos", gate="ib_sv", source="vss", drain="tail_feed", gap=2.0),
+            Part(device["tail"], "mos", gate="ib_sv", source="vss", drain="tail", gap=2.0),
             Part(device["preset_n"], "mos", gate="rsth", source="preset", drain="cd", gap=4.0)]
     nmos_placed, x = place_row(block, nmos, 0.0, 0.0, "up")
     block.fill(HVI, *extent(nmos_placed))

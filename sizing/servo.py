@@ -35,7 +35,7 @@ UNIT_L = 1000.0                 # 1 Mohm res_high_po unit, w = 0.35
 PAIR_UNITS, LOAD_UNITS = 2, 3
 CD_SIDE, CD_PLATES = 26.64, 16     # the generator draws plates of at most 30 um
 GATE_PLATES = 4                 # of the sixteen, behind the cut switch on the trim gate
-COUPLE_SIDE = 15.0              # xcouple, trim gate to cd while the gain is cut
+COUPLE_SIDE = 21.0              # xcouple, side of a square of its area (drawn 15 x 29.4)
 # Gates of the three trim units and the switches on the trim gate, from the operating point
 # of the servo at tt (Cgg of the 40/1 units is about 0.1 pF each).
 GATE_EXTRA = 0.35e-12
