@@ -33,7 +33,7 @@ Cgatetoggle rsth_toggle 0 100f $ gates in the output stage and servo
 Cgatebtoggle rsthb_toggle 0 100f $ gates in the output stage and servo
 Cwiretoggle rsth_toggle 0 40f $ wire estimate across the driver
 Cwirebtoggle rsthb_toggle 0 40f $ wire estimate across the driver
-Cruntoggle run_toggle 0 50f $ servo tail switch and wire
+Cruntoggle run_toggle 0 50f $ servo hold gate, its inverter, the damper switch and wire
 Ccuttoggle cut_toggle 0 50f $ servo cut switch and wire
 Ccutbtoggle cutb_toggle 0 50f $ servo cut switch and wire
 
