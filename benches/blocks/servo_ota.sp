@@ -10,8 +10,17 @@ iib_ota vdd ib_ota 20u
 iib_servo vdd ib_servo 20u
 
 * OTA UNDER TEST
-xota vdd 0 reference sense output ib_ota servo_integrator
+* run on vdd: the hold gate is closed, as while the servo runs.
+xota vdd 0 reference sense output vdd ib_ota servo_integrator
 vout output 0 {vdd/2} ac 0
+
+* GATE PLATES
+* While the servo runs, the closed cut switch joins the servo's four gate plates to cd, so the
+* integrator works into all sixteen plates. The integrator cell holds twelve.
+xgate_01 output vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64
+xgate_02 output vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64
+xgate_03 output vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64
+xgate_04 output vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64
 
 * TRIM REFERENCE
 * A whole servo gives the preset voltage and the Cd voltages at the ends of the trim range.
