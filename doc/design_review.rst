@@ -221,7 +221,7 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
      - medium
      - Budget of 0.20 mm2 for the whole IP with the modes.
      - bedeit.area_um2 (signoff/bedeit_top.toml)
-     - 145910 um2 for the single-ended driver with hold, over the plan's 0.08 mm2; listed in signoff/pending
+     - 150351 um2 for the single-ended driver with hold, over the plan's 0.08 mm2; listed in signoff/pending
    * - W4
      - With vdd up and vccd at 0 V the rst shifter's node floats, so rsth and rsthb can both end low, which cuts the PMOS half and leaves the NMOS half pulling about 0.7 mA from the blocking capacitor.
      - medium
@@ -249,9 +249,9 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
    * - M2
      - Entering hold at 10 kHz into 7 kohm freezes a trim ripple of 7.5 to 11.6 uA, which steps out by 52 to 85 mV.
      - high
-     - slow cuts the loop gain by ten (the trim gate leaves cd and follows it through a 0.47 pF plate) for the second 5 ms of the settle interval before hold, so the slower loop removes the ripple that the cut froze.
-     - hold_shift and hold_shift_600 at five corners and the crossings, eight phases; the planted fault run_and_cut_swapped
-     - met: 5.1 to 9.3 mV into 7 kohm and 1.6 to 2.7 mV into 600 ohm (signoff run on commit ab6e4bc); the fault latch_set_by_hold_only reads 52.8 mV (tt) and 81.2 mV (ff_cold) on a copy
+     - slow cuts the loop gain by six (the trim gate leaves cd and follows it through a 0.91 pF plate) for the second 5 ms of the settle interval before hold, so the slower loop removes the ripple that the cut froze.
+     - hold_shift and hold_shift_600 at five corners and the crossings, eight phases; the planted fault latch_set_by_hold_only
+     - met: 7.4 to 16.9 mV into 7 kohm and 1.7 to 2.8 mV into 600 ohm (signoff run on commit c2bdaf6), 16.9 mV at worst over the 21 crossings; the fault latch_set_by_hold_only reads 34.6 mV (fs_hot) to 82.7 mV (ff_cold) on a copy
    * - M4
      - A hold row on \|Zout\| at 100 kHz would fail inside both budgets, and the plan ran the hold rows only at the locked corners.
      - medium
@@ -262,7 +262,7 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
 Review of the mode Hold as landed
 ---------------------------------
 
-The landed Hold was read as a whole, and the suspected cases were simulated on the schematic at the five corners. Cases marked refuted keep the figure that refuted them. Status figures come from ``signoff run on commit ab6e4bc`` on the extracted leaves unless stated.
+The landed Hold was read as a whole, and the suspected cases were simulated on the schematic at the five corners. Cases marked refuted keep the figure that refuted them. Status figures come from ``signoff run signoff/bedeit.toml`` on commit c2bdaf6, on the extracted leaves, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -278,14 +278,14 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - slow and hold fall together with rst low: the trim gate rejoins cd after the slow loop has moved cd by 0.24 to 0.62 V, and out steps by -135 to -398 mV into 7 kohm.
      - high
      - cut is a set-reset latch on vccd in the clamp, set by slow or hold and cleared only by rst, reset first.
-     - mode_exit and mode_exit_600 (hold_shift bench) at five corners and the crossings; clamp_op; the fault cut_without_latch (204 to 491 mV on a copy)
-     - met: 5.5 to 8.8 mV into 7 kohm, 0.7 to 1.3 mV into 600 ohm
+     - mode_exit and mode_exit_600 (hold_shift bench) at five corners and the crossings; clamp_op; the fault cut_without_latch (123 to 260 mV on a copy)
+     - met: 6.2 to 15.2 mV into 7 kohm, 0.78 to 0.91 mV into 600 ohm; 15.6 mV at worst over the 21 crossings
    * - H2
      - The slow loop's margin had no row, and a 1e11 ohm resistor across the open cut switch reads about 15 deg low.
      - medium
      - Row servo_pm_slow, with a 1e12 H inductor across the switch for the DC path.
      - servo_pm_slow at 600 ohm, 1 kohm and 7 kohm, five corners and the crossings
-     - met: 57.2 deg worst (fs_hot, 600 ohm)
+     - met: 55.6 deg worst (fs_hot, 600 ohm); 54.3 deg over the 21 crossings
    * - H3
      - Magic segfaults in the top cell's DRC in about one run of four.
      - high
@@ -297,7 +297,7 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - low
      - settle raises slow at 6 ms (release at 1 ms) and reads the final level at 141 ms, five slow-loop time constants at fs_hot.
      - settle, settle_mismatch, drive_offset
-     - settle met (6.3 mV worst); drive_offset missed in sample 8 (-68.8 mV), where the slow loop runs out of range; listed in signoff/pending
+     - met: settle 3.8 mV worst, settle_mismatch 2.9 mV and drive_offset -12.2 to 15.0 mV over 20 samples at tt. On commit ab6e4bc drive_offset read -68.8 mV in sample 8, where the slow loop ran out of range; the coupling plate grew from 0.47 to 0.91 pF (design notes, The slow loop's reach). make mismatch misses drive_offset in fs_hot sample 50 (-30.55 mV of 100 samples), listed in signoff/pending
    * - H5
      - Refuted: the boost loop of the PMOS output cascode has 79 to 87 deg of margin, and the hold bench agrees with a direct transient.
      - none
@@ -308,5 +308,5 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - With out open and the servo running, a small kick grows into an oscillation near 130 kHz (1.5 to 2.3 Vpp at tt, ss_cold and ff_cold), because the servo's loss at the tank's resonance is negative.
      - high
      - The excess phase comes from the OTA's mirror pole near 120 kHz. A series R-C damper from out (1.9 pF, 1 Mohm) returned to vref through a switch on run adds about 0.6 uS near the resonance and opens in hold.
-     - open_out and open_out_slow at five corners and the crossings; the fault no_output_damper (1526 to 2252 mV on a copy)
-     - met: 0 mV with slow low and at most 0.018 mV with slow high
+     - open_out and open_out_slow at five corners and the crossings; the fault no_output_damper (1529 to 2270 mV on a copy)
+     - met: 0 mV with slow low and at most 0.01 mV with slow high; 0.014 mV over the 21 crossings

@@ -151,12 +151,12 @@ Open: the negative end of the trim range is 1.5 ib_sv at trim, so it reaches -22
 
 While hold is high the servo is frozen, so the admittance at out in the band is the output stage's own and the current into 7 kohm matches that into 600 ohm. hold, like rst, is 1.8 V logic with its own buffer and level shifter in the clamp block, and it drives run, which is low in hold.
 
-- **Freeze.** run gates an NMOS switch (xrun, 1/0.5) in series with the OTA's tail. With the tail open neither branch of the pair carries current, and cd keeps its charge. The trim current then stays where the loop left it until the next reset, where cd is preset as before.
+- **Freeze.** run opens a transmission gate (xhold_n 1/0.5, xhold_p 2/0.5, its runb from a local inverter) between the OTA's output and cd, and the OTA keeps its bias. cd then carries only the junction leakage of the switches on it, and the trim current stays where the loop left it until the next reset, where cd is preset as before. The first freeze opened a switch in the OTA's tail instead (xrun, 1/0.5); see cd pulled toward the pair in hold, below.
 - **Ripple frozen with the integrator.** A freeze at full gain keeps the 10 kHz ripple of the trim current as a DC error, and that error flows in the whole load. On a copy whose cut switch took its NMOS gate from run, so that the gain cut came only with hold (schematic, 7 kohm, 1.2 Vpp, eight phases), out stepped by 55 mV at tt and 86 mV at ff_cold, against 30 mV. That copy could not be drawn, because cutb then reaches no device, so the planted fault run_and_cut_swapped swaps the gates of the tail switch and of the cut switch's NMOS instead.
 - **Fault that did not build.** The first planted fault (the cut switch's NMOS on run) left cutb without a terminal in the servo layout, and the build stopped at the port label; signoff counts a failed build as no catch. The fault now swaps run and cutb between the two switches, so both nets keep their devices.
-- **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut rises with slow or hold and falls only in reset (a latch on vccd, see Mode shifters under Clamp), and it is shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 15 um plate (xcouple, 0.47 pF) joins it to cd, so the gate follows only 0.07 of cd's moves (0.09 in the model fit, which reads it at 1 kHz through the trim current). The integrator then sees twelve plates plus the coupling, and the loop gain falls by 10.7 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is ten times smaller. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
+- **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut rises with slow or hold and falls only in reset (a latch on vccd, see Mode shifters under Clamp), and it is shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 29.4 um plate (xcouple, 0.91 pF) joins it to cd, so the gate follows 0.13 of cd's moves. The integrator then sees twelve plates plus the coupling, and the loop gain falls by 6.0 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is six times smaller. The first plate was 15 x 15 um (0.47 pF, a share of 0.07 and a cut of 10.7); see The slow loop's reach, below. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
 - **Large swing of cd in slow.** To undo a frozen gate error the slow loop has to move cd by the error over 0.07. At tt, 7 kohm, the cut froze about 6.7 uA and cd moved by 0.39 V over the 5 ms (schematic), which the pair and the load keep in saturation. A first look at the DC levels with meas avg showed shifts of up to 32 mV that were an artifact: meas avg starts and ends a window on the nearest time step, which at 5 us steps moves the mean of a 1.2 Vpp sine by tens of mV. The bench now integrates out - vref in a capacitor and reads each window from two exact samples.
-- **Charge injection and leakage.** From runs of the hold_shift deck at 7 kohm with the sine at phase 0 (schematic): when run falls, cd jumps by +6.4 mV (tt) to +7.1 mV (ss_hot) as the mirror of the OTA's load turns off, and the trim gate follows by +0.43 to +0.48 mV, about 0.1 uA of trim current or 0.7 mV at 7 kohm. Over the 32 windows the gate drifts by -0.27 mV (tt), -0.50 mV (fs_hot) and +2.5 mV (ss_hot). At ss_hot cd itself rises by 39 mV in 3.1 ms, about 0.2 nA of leakage into 17.7 pF from the OTA's load branch, and the gate sees 7% of it, which moves out by 2.8 mV over the windows at 7 kohm. The gate's own leak, through the junctions of the four switches on it, has a time constant of about 1 s at every corner (model fit); it falls tenfold with ngspice's gmin, so it is the simulator's conductance rather than device leakage.
+- **Charge injection and leakage (tail switch and 0.47 pF plate).** From runs of the hold_shift deck at 7 kohm with the sine at phase 0 (schematic): when run falls, cd jumps by +6.4 mV (tt) to +7.1 mV (ss_hot) as the mirror of the OTA's load turns off, and the trim gate follows by +0.43 to +0.48 mV, about 0.1 uA of trim current or 0.7 mV at 7 kohm. Over the 32 windows the gate drifts by -0.27 mV (tt), -0.50 mV (fs_hot) and +2.5 mV (ss_hot). At ss_hot cd itself rises by 39 mV in 3.1 ms, about 0.2 nA of leakage into 17.7 pF from the OTA's load branch, and the gate sees 7% of it, which moves out by 2.8 mV over the windows at 7 kohm. The gate's own leak, through the junctions of the four switches on it, has a time constant of about 1 s at every corner (model fit); it falls tenfold with ngspice's gmin, so it is the simulator's conductance rather than device leakage.
 - **Margin with slow high (review case H2).** servo_pm_slow is the servo_pm bench with slow held high from the operating point. With cut high the trim gate has no DC path and the operating point is undefined, so the deck puts a 1e12 H inductor from gate to cd on the flattened nets, which works on the schematic and on the extracted servo. A 1e11 ohm resistor in its place forms a lag network with xcouple and read 48.8 deg at tt, 600 ohm, against 61.5 deg with the inductor (extracted leaves, a copy of the run's deck rerun by hand). The inductor resonates with xcouple near 0.23 Hz, where a sweep of 2001 points from 0.15 to 0.35 Hz showed the loop gain falling to 0.02 and crossing 1 twice within 3 mHz. The bench therefore sweeps from 1 Hz and stops unless the loop gain crosses 1 exactly once.
 - **Margin below the tissue zero.** At 600 ohm the slow loop crosses over at 10 to 17 Hz, below the tissue zero of 26.5 Hz, and still keeps 57 deg. At tt the loop lags by 118.5 deg at 13.2 Hz, of which the load takes 63.6 deg, because the integrator is past its leak corner there. The figures below come from `signoff sim signoff/bedeit.toml servo_pm_slow --corner tt,ss_hot,ss_cold,ff_cold,fs_hot -j 2` on the extracted leaves, with the same run on the schematic (`--schematic`) in parentheses.
 
@@ -185,8 +185,23 @@ The settle figures below come from `signoff sim signoff/bedeit.toml settle` on t
 
 One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 142.2 s after, so the 25 runs of the settle rows grow from about 20 to about 59 minutes. One servo_pm_slow run at tt, 600 ohm took 14.5 s, and its 15 runs 41.3 s. The machine was shared with other runs, so these times are rough.
 
-- **Slow loop out of range in one mismatch sample.** With slow raised 5 ms after release, as the sequencer does, drive_offset read -68.8 mV and settle_mismatch 47.1 mV in sample 8 at tt (`signoff run signoff/bedeit.toml`, extracted leaves, commit ab6e4bc). The OTA offset of that sample sets a target of about -17 mV at out, and recharging the blocking capacitor to it takes the full-gain loop about 30 ms at 600 ohm: without slow the trim gate first falls by 69 mV, then rises by 98 mV and settles near 30 ms. At 6 ms it still has 98 mV to go, and with slow high the gate follows cd only through xcouple, so cd must move about 1.5 V. It reaches the top of its range (2.8 V) near 30 ms, the loop loses its gain and out drifts at about 0.4 mV/ms to the end of the run (a hand rerun of that sample with gmin 1e-15 still drifts at 0.2 mV/ms). Under the sequencer hold rises at 10 ms, where the sample sits at -21.7 mV. Not mended; the row stands in signoff/pending.
+- **Slow loop out of range in one mismatch sample.** With slow raised 5 ms after release, as the sequencer does, drive_offset read -68.8 mV and settle_mismatch 47.1 mV in sample 8 at tt (`signoff run signoff/bedeit.toml`, extracted leaves, commit ab6e4bc). The OTA offset of that sample sets a target of about -17 mV at out, and recharging the blocking capacitor to it takes the full-gain loop about 30 ms at 600 ohm: without slow the trim gate first falls by 69 mV, then rises by 98 mV and settles near 30 ms. At 6 ms it still has 98 mV to go, and with slow high the gate follows cd only through xcouple, so cd must move about 1.5 V. It reaches the top of its range (2.8 V) near 30 ms, the loop loses its gain and out drifts at about 0.4 mV/ms to the end of the run (a hand rerun of that sample with gmin 1e-15 still drifts at 0.2 mV/ms). Under the sequencer hold rises at 10 ms, where the sample sits at -21.7 mV. Mended by the larger coupling plate (The slow loop's reach, below).
 - **Cut latch settled set at an operating point.** The latch has two DC states with rst low, and in 1 of about 1030 whole-driver operating points (and in zout on the extracted top cell at ss_hot) gmin stepping left it set, with out about 1 V from vref. Every bench that starts with rst low now gives the latch's cleared state as a nodeset (the state that the power-up reset leaves) and stops if cut is high at its operating point.
+
+- **cd pulled toward the pair in hold.** The crossings run on commit ab6e4bc missed hold_shift at four 3.0 V, resistors-low crossings (42.1 mV at sf_hot_3v0_rc_low into 7 kohm) and mode_exit at two, and the shift depended on the phase: 42.1, 33.7 and 28.9 mV at 0, 45 and 315 deg, 3 to 9.5 mV at the others. Hand reruns of that run's deck at sf_hot_3v0_rc_low, saving the OTA's nodes, showed the cause. With the tail switch open the tail, and with it the pair's p-well, floated up to about 1.37 V, 0.13 V below the OTA's inputs, and the sense device conducted in weak inversion between cd and the tail. cd drifted toward that level from either side: at phase 0 from 1.02 V up to 1.41 V over the windows, at phase 180 from 2.08 V down by 9.6 mV/ms (the tail's 1.36 to 1.39 V is from a rerun with the 23 um plate below), and the trim gate followed by its share of cd. Leaving hold, the running loop brought the level back, so mode_exit read the same step with the other sign. A rerun with 15 ms of slow instead of 5 ms gave the same 42.3 mV, so the slow loop's settling was not the cause. Hold now steers: the OTA keeps its tail current and a transmission gate between its output and cd opens. The OTA's output then runs to a rail, and when hold falls it shares its charge with cd's 18 pF (its capacitance, worked by hand from the drains on it, is a few hundred fF at most). With the schematic servo in the run's extracted netlist and the 0.91 pF plate below, hold_shift at sf_hot_3v0_rc_low read 14.7 mV into 7 kohm.
+- **The slow loop's reach.** With the gate at 0.07 of cd, the slow loop needs 14 times the gate's error in swing of cd. Two misses had that cause. (a) drive_offset in tt sample 8, above. (b) At sf_hot_3v0_rc_low the gate's ripple at full gain is 107 mV peak to peak into 7 kohm at 1.2 Vpp, and a cut at phase 0 froze it 51 mV high, so cd had to fall by 0.7 V. At 3.0 V the OTA loses its gain with cd near 1.0 V, and the level before hold stayed 17 mV from where the loop had held it. The fix is a larger share, at the cost of a smaller cut and so more ripple left in slow. On copies of the run decks with the plate made a square of 19, 21 and 23 um (extracted leaves, tail switch): sample 8's drive_offset read -26.2, -23.5 and -22.3 mV at 141 ms (-68.8 with 15 um), and hold_shift at sf_hot_3v0_rc_low 44.1, 41.5 and 38.7 mV, because the drift in hold above still dominated there. With the 23 um plate hold_shift into 7 kohm rose at the corners (12.4 mV at tt and 17.4 at ff_cold, against 7.0 and 9.3), since hold freezes the slow loop's own ripple, which grows with the share. The plate is now 15 x 29.4 um, the area of a 21 um square (0.91 pF, a share of 0.13 and a cut of 6.0 at tt), drawn long side down to keep the damper's plates where their columns reach the channel; a 21 um square left no free column for the damper's bottom plate or for cd. The servo grows from 40300 to 43530 um2 and the top cell from 145910 to 150351 um2. `signoff run signoff/bedeit.toml` on the changed circuit (build/signoff/r1 on the tree of commit 492617d, and build/signoff/r2 on commit c2bdaf6 with the same figures; extracted leaves) reads the figures in the table below, and drive_offset lies within -12.2 to 15.0 mV over the 20 samples at tt. The mismatch draws of the extracted servo changed with its devices, so sample 8 there is not the sample 8 above. `make mismatch` on the same circuit (50 samples at tt and at fs_hot) still misses drive_offset once: fs_hot sample 50 reads -25.7 mV from 40 to 80 ms and then drifts to -30.55 mV at 141 ms, as cd nears the end of its range at 3.0 V. It stands in signoff/pending; a larger share would cost hold_shift, and more OTA gain in the slow state was not tried.
+
+| Corner | hold_shift 7 kohm (mV) | mode_exit 7 kohm (mV) | servo_pm_slow worst (deg) | settle (mV) | final offset (mV) |
+|---|---|---|---|---|---|
+| tt | 10.29 | 8.96 | 61.2 | 2.44 | -3.69 |
+| ss_hot | 7.97 | 6.17 | 57.1 | 2.19 | -3.96 |
+| ss_cold | 7.69 | 6.55 | 57.1 | 1.24 | -0.51 |
+| ff_cold | 16.88 | 15.16 | 67.7 | 3.78 | -4.06 |
+| fs_hot | 7.43 | 6.39 | 55.6 | 2.99 | -4.96 |
+
+- **Output resistance in hold fell with the steering.** In hold the OTA now runs open loop, and its output swings from 0.89 to 2.87 V with the signal (tt, the hold deck's transient with 0.29 Vpp at out, rerun by hand from build/signoff/r2 with the OTA's output, cd and the gate saved). Through the open gate's overlap capacitance cd moves by 0.21 mV pp and the trim gate by 0.33 mV pp. rout_hold fell from 2277 to 3256 kohm (commit ab6e4bc) to 1641 to 2648 kohm, and hold_vector_10k rose from 0.20 to 0.28% to 0.29 to 0.47% (five corners, extracted leaves, build/signoff/r2), well inside 500 kohm and 1.5%. A switch that holds the OTA's output at a fixed level in hold would remove the swing. It was not tried, because the crossings and mismatch runs on this circuit were already under way. The running loop moved a little too: servo_error_10k at ff_cold went from 0.559% to 0.594%, and dc_error's worst sample from 16.5 to 11.2 mV with the new draws (not traced further).
+
+- **Integrator bench left behind by hold.** servo_ota (run only by crossings/crossings_schematic.toml, where no CI configuration uses it) still gave the integrator cell six nodes after hold added run, so it stopped at every crossing with "Too few parameters for subcircuit type servo_integrator"; the partial crossings run on commit ab6e4bc never reached it. With run on vdd it read Ro Cd of 11.66 ms at ss_cold_3v0_rc_low against 15 ms, because the integrator cell holds twelve plates and the four on the trim gate join cd only in the servo cell, through the closed cut switch. The same bench on commit 5d68ba0 read 11.69 ms, so the servo change did not move it. The bench now puts the four gate plates on the OTA's output, and reads 15.5 ms there, as the 15.6 ms of the crossings before hold.
 
 ### Output open
 
