@@ -35,7 +35,7 @@ UNIT_L = 1000.0                 # 1 Mohm res_high_po unit, w = 0.35
 PAIR_UNITS, LOAD_UNITS = 2, 3
 CD_SIDE, CD_PLATES = 26.64, 16     # the generator draws plates of at most 30 um
 GATE_PLATES = 4                 # of the sixteen, behind the cut switch on the trim gate
-COUPLE_SIDE = 21.0              # xcouple, side of a square of its area (drawn 15 x 29.4)
+COUPLE_W, COUPLE_L = 15.0, 29.4   # xcouple, drawn long side down
 # Gates of the three trim units and the switches on the trim gate, from the operating point
 # of the servo at tt (Cgg of the 40/1 units is about 0.1 pF each).
 GATE_EXTRA = 0.35e-12
@@ -71,15 +71,15 @@ def resistance(width, length, corner):
     return body + HEAD[extreme] / (effective + 0.1558)
 
 
-def capacitance(corner, plates=CD_PLATES, side=CD_SIDE):
+def capacitance(corner, plates=CD_PLATES, side=CD_SIDE, length=None):
     extreme = CORNERS[corner][2]
-    side = side + MIM_GROWTH[extreme]
-    return plates * MIM_AREA[extreme] * side * side
+    length = side if length is None else length
+    return plates * MIM_AREA[extreme] * (side + MIM_GROWTH[extreme]) * (length + MIM_GROWTH[extreme])
 
 
 def gain_cut(corner):
     """Share of cd's moves that reach the trim gate with cut high, and the loop gain that is left."""
-    couple = capacitance(corner, 1, COUPLE_SIDE)
+    couple = capacitance(corner, 1, COUPLE_W, COUPLE_L)
     gate = capacitance(corner, GATE_PLATES) + GATE_EXTRA
     share = couple / (couple + gate)
     integrator = capacitance(corner, CD_PLATES - GATE_PLATES) + couple * gate / (couple + gate)
