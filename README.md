@@ -139,13 +139,13 @@ Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell
 | Cell | Area (um2) | Row on the block alone | Worst over the five corners (extracted) |
 |---|---|---|---|
 | bias | 16016 | reference current at ib_in (bias_op), 10 to 40 uA | 14.89 uA (ss_cold) |
-| clamp | 5852 | largest on-resistance (clamp_op), at most 2 kohm; shifter levels, clean edges, state without vccd, static current | 1.359 kohm (ss_cold); 100%, 0 extra edges, 99.99%, 0.96 uA (ff_cold) |
+| clamp | 5852 | largest on-resistance (clamp_op), at most 2 kohm; shifter levels, clean edges, state without vccd, static current | 1.359 kohm (ss_cold); 100%, 0 extra edges, 99.998% (ss_hot), 0.96 uA (ff_cold) |
 | servo | 43530 | phase margin at 600 ohm (servo_loop), at least 50 deg | 69.3 deg (fs_hot) |
-| input_stage | 26785 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.851 mS (fs_hot), 1.194 mS (ff_cold) |
+| input_stage | 26785 | transconductance to po (input_gm), 0.75 to 1.25 mS | 0.857 mS (fs_hot), 1.205 mS (ff_cold) |
 | output_stage | 24819 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.928 (ff_cold) |
 | bedeit | 150351 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 202.3 kohm and 23.70 kohm (fs_hot) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. The servo's and the top cell's figures are from runs on the circuit of commit 492617d (c2bdaf6 changed no cell), the others from the earlier runs that drew their cells, which have not changed since. The five leaves end SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. The top cell's run matched in LVS and had no error in KLayout's deck, and Magic crashed in its DRC, so it ended SIGNOFF OPEN on the tool row bedeit_top:drc in signoff/pending. The drawn driver with hold is 0.150 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.117 mm2, and the item stands in signoff/pending.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Every figure in the table is from those runs inside `bash .ci/run` on a clean clone of commit 03dc2b3. All six ended SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. Magic's DRC of the top cell crashes in about one run of four (it did in one of the top cell's runs on commit 492617d, whose LVS and KLayout deck were clean), which stands as the tool row bedeit_top:drc in signoff/pending. The drawn driver with hold is 0.150 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.117 mm2, and the item stands in signoff/pending.
 
 The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as straps of 4 and 6 um, labelled at both ends so that they are fed from both (0.68 and 0.96 mV of drop at ff_cold, see the design notes). The servo's channel sits just over the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
 

@@ -8,7 +8,7 @@ CI holds every row of the specification at the five locked corners (tt, ss_hot, 
 | `make mismatch` | crossings/mismatch.toml | drive, thd_1mhz, thd_10mhz, settle and dc_error with 50 mismatch samples at tt and fs_hot, and the hold rows and vccd_off with 10 or 20 at tt | 101 min on commit c2bdaf6 |
 | `make recorded` | crossings/recorded.toml | the long runs that the design review asked for | 52 min |
 
-Times are for `-j 4` on the 8-core machine, with two targets running at once.
+Times are for `-j 4` on the 8-core machine, with two targets running at once. Start two targets from one make call (`make -j 2 crossings mismatch JOBS=4`): each depends on `make layout`, and two make calls at once write the same device cells in build/gds/devices and fail (design notes, Benches and simulator).
 
 Every figure comes from the drawn leaves, extracted with capacitance only and wired by the top schematic, except the rows of crossings/crossings_schematic.toml, which come from the schematics. The sections on the final circuit name their commit; the sections on earlier commits and the recorded runs come from commit 9b1b91d and were not run again.
 

@@ -131,6 +131,8 @@ At the 3.0 V, 85 C crossings with the resistors low the row is still missed. The
 - **DC-shift run killed by the kernel.** With the extracted leaves, 200 ms of 1.2 Vpp at 100 kHz ended with ngspice exit code -9 at four of five corners, and the kernel log showed each run out of memory at 6 to 11 GB. The deck's save list does not survive `reset`, so every node of the extracted leaves was kept at every 0.1 us step. The deck now gives the save list again after `reset`, takes the level without signal from an operating point, and keeps only the second half of the run (48 MB per run). The bench also allows 90 minutes.
 - **A failed let did not stop the deck.** The first crossing count in servo_pm_slow used sum(), which the control language lacks. The let failed, the `if` that tested the vector only warned, and the deck went on to print a margin. signoff voided the run on the error message. The count now uses mean() times the length.
 - **Hand reruns drew other mismatch.** A run deck from signoff's output folder, rerun by hand with ngspice, gave -5.6 mV at 6 ms for tt sample 17 of settle, against -13.7 mV in signoff's own run, while the nominal run matched. signoff's runs read the .spiceinit in the spice folder of the output (ngbehavior=hsa among others), so hand reruns copy that file next to the deck.
+- **Two make targets raced on the layout.** `make crossings` and `make mismatch`, started as two make calls at once, both ran `make layout`, and the crossings build stopped with "Magic wrote no pfet_g5v0d10v5_l4_nf1_viagb100_w20.gds", because both wrote the device cells into build/gds/devices at the same time. The crossings configurations were then run by their signoff commands on the layout that the mismatch call had built. doc/crossings.md now says to start the targets from one make call (`make -j 2 crossings mismatch JOBS=4`), which builds the layout once.
+- **A figure far under its limit was taken for a wrong unit.** With the hold gate, mode_exit_600 read 0.78 to 0.91 mV against 30 mV, and signoff failed the row, asking whether the deck prints in mV. It does; the hold_shift bench now declares hold_shift_mv and mode_exit_mv as printed, in signoff/bedeit.toml and in the crossings and mismatch configurations.
 
 ## Servo
 
