@@ -6,9 +6,7 @@ xbias_a ib_sv ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 
 xbias_b ib_sv ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second unit of the diode
 
 * tail
-* The tail sets the drops in the degenerations but not the gain, Ro or gm_ota, which the
-* resistors set. At 0.33 uA the load's drop left cd 0.16 V of range at 3.0 V, 85 C.
-xtail tail ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/60 of a unit, 0.17 uA
+xtail tail ib_sv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/30 of a unit, 0.33 uA
 
 * hold
 * hold opens a transmission gate between the OTA's output and cd, and the OTA keeps its bias. Cutting

@@ -29,7 +29,7 @@ def request(library):
         "load": library.request(PFET, w=6, l=8, nf=1, viagb=100),
         "trim": library.request(PFET, w=20, l=1, nf=2, viagb=100),
         "unit": library.request(NFET, w=20, l=2, nf=1, viagt=100),
-        "tail": library.request(NFET, w=1, l=6, nf=1, viagt=100),
+        "tail": library.request(NFET, w=1, l=3, nf=1, viagt=100),
         "preset_p": library.request(PFET, w=2, l=0.5, nf=1, viagb=100),
         "preset_n": library.request(NFET, w=1, l=0.5, nf=1, viagt=100),
         "switch_n": library.request(NFET, w=1, l=0.5, nf=1, viagb=100),
