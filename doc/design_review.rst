@@ -297,7 +297,7 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - low
      - settle raises slow at 6 ms (release at 1 ms) and reads the final level at 141 ms, five slow-loop time constants at fs_hot.
      - settle, settle_mismatch, drive_offset
-     - met: settle 3.8 mV worst, settle_mismatch 2.9 mV and drive_offset -12.2 to 15.0 mV over 20 samples at tt. On commit ab6e4bc drive_offset read -68.8 mV in sample 8, where the slow loop ran out of range; the coupling plate grew from 0.47 to 0.91 pF (design notes, The slow loop's reach). make mismatch misses drive_offset in fs_hot sample 50 (-30.55 mV of 100 samples), listed in signoff/pending
+     - met: settle 3.8 mV worst, settle_mismatch 2.9 mV and drive_offset -12.2 to 15.0 mV over 20 samples at tt. On commit ab6e4bc drive_offset read -68.8 mV in sample 8, where the slow loop ran out of range; the coupling plate grew from 0.47 to 0.91 pF (design notes, The slow loop's reach). make mismatch misses drive_offset in fs_hot sample 50 (-30.55 mV of 100 samples), listed in signoff/pending after three attempts (design notes, The OTA's range at 3.0 V, 85 C)
    * - H5
      - Refuted: the boost loop of the PMOS output cascode has 79 to 87 deg of margin, and the hold bench agrees with a direct transient.
      - none

@@ -171,7 +171,7 @@ The figures below come from `signoff run signoff/bedeit.toml` on commit c2bdaf6 
 | servo_error_imbalance | at most 1 | % | 0.2008 | 0.05311 | 0.06195 | 0.6487 | 0.03398 |
 | vccd_off | at most 50 | mV | 1.815 | 1.553 | 0.9412 | 2.156 | 1.997 |
 
-Every row is met, both stretch rows included. drive_offset, which read -68.8 mV in a mismatch sample on commit ab6e4bc because the slow loop ran out of range, now lies within -12.2 to 15.1 mV over the samples after the servo's coupling plate grew (design notes, Hold). Over the 100 samples of make mismatch it is missed once, -30.55 mV at fs_hot in sample 50 (signoff/pending). The crossings and mismatch runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
+Every row is met, both stretch rows included. drive_offset, which read -68.8 mV in a mismatch sample on commit ab6e4bc because the slow loop ran out of range, now lies within -12.2 to 15.1 mV over the samples after the servo's coupling plate grew (design notes, Hold). Over the 100 samples of make mismatch it is missed once, -30.55 mV at fs_hot in sample 50, where the slow loop takes cd to the top of the OTA's range; it stands in signoff/pending after three attempts, two of which brought that sample within the limit but cost the OTA's linearity or its Ro Cd budget (design notes, Hold). The crossings and mismatch runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
 
 ### Mismatch
 

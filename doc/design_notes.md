@@ -191,7 +191,7 @@ One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 1
 - **Cut latch settled set at an operating point.** The latch has two DC states with rst low, and in 1 of about 1030 whole-driver operating points (and in zout on the extracted top cell at ss_hot) gmin stepping left it set, with out about 1 V from vref. Every bench that starts with rst low now gives the latch's cleared state as a nodeset (the state that the power-up reset leaves) and stops if cut is high at its operating point.
 
 - **cd pulled toward the pair in hold.** The crossings run on commit ab6e4bc missed hold_shift at four 3.0 V, resistors-low crossings (42.1 mV at sf_hot_3v0_rc_low into 7 kohm) and mode_exit at two, and the shift depended on the phase: 42.1, 33.7 and 28.9 mV at 0, 45 and 315 deg, 3 to 9.5 mV at the others. Hand reruns of that run's deck at sf_hot_3v0_rc_low, saving the OTA's nodes, showed the cause. With the tail switch open the tail, and with it the pair's p-well, floated up to about 1.37 V, 0.13 V below the OTA's inputs, and the sense device conducted in weak inversion between cd and the tail. cd drifted toward that level from either side: at phase 0 from 1.02 V up to 1.41 V over the windows, at phase 180 from 2.08 V down by 9.6 mV/ms (the tail's 1.36 to 1.39 V is from a rerun with the 23 um plate below), and the trim gate followed by its share of cd. Leaving hold, the running loop brought the level back, so mode_exit read the same step with the other sign. A rerun with 15 ms of slow instead of 5 ms gave the same 42.3 mV, so the slow loop's settling was not the cause. Hold now steers: the OTA keeps its tail current and a transmission gate between its output and cd opens. The OTA's output then runs to a rail, and when hold falls it shares its charge with cd's 18 pF (its capacitance, worked by hand from the drains on it, is a few hundred fF at most). With the schematic servo in the run's extracted netlist and the 0.91 pF plate below, hold_shift at sf_hot_3v0_rc_low read 14.7 mV into 7 kohm.
-- **The slow loop's reach.** With the gate at 0.07 of cd, the slow loop needs 14 times the gate's error in swing of cd. Two misses had that cause. (a) drive_offset in tt sample 8, above. (b) At sf_hot_3v0_rc_low the gate's ripple at full gain is 107 mV peak to peak into 7 kohm at 1.2 Vpp, and a cut at phase 0 froze it 51 mV high, so cd had to fall by 0.7 V. At 3.0 V the OTA loses its gain with cd near 1.0 V, and the level before hold stayed 17 mV from where the loop had held it. The fix is a larger share, at the cost of a smaller cut and so more ripple left in slow. On copies of the run decks with the plate made a square of 19, 21 and 23 um (extracted leaves, tail switch): sample 8's drive_offset read -26.2, -23.5 and -22.3 mV at 141 ms (-68.8 with 15 um), and hold_shift at sf_hot_3v0_rc_low 44.1, 41.5 and 38.7 mV, because the drift in hold above still dominated there. With the 23 um plate hold_shift into 7 kohm rose at the corners (12.4 mV at tt and 17.4 at ff_cold, against 7.0 and 9.3), since hold freezes the slow loop's own ripple, which grows with the share. The plate is now 15 x 29.4 um, the area of a 21 um square (0.91 pF, a share of 0.13 and a cut of 6.0 at tt), drawn long side down to keep the damper's plates where their columns reach the channel; a 21 um square left no free column for the damper's bottom plate or for cd. The servo grows from 40300 to 43530 um2 and the top cell from 145910 to 150351 um2. `signoff run signoff/bedeit.toml` on the changed circuit (build/signoff/r1 on the tree of commit 492617d, and build/signoff/r2 on commit c2bdaf6 with the same figures; extracted leaves) reads the figures in the table below, and drive_offset lies within -12.2 to 15.0 mV over the 20 samples at tt. The mismatch draws of the extracted servo changed with its devices, so sample 8 there is not the sample 8 above. `make mismatch` on the same circuit (50 samples at tt and at fs_hot) still misses drive_offset once: fs_hot sample 50 reads -25.7 mV from 40 to 80 ms and then drifts to -30.55 mV at 141 ms, as cd nears the end of its range at 3.0 V. It stands in signoff/pending; a larger share would cost hold_shift, and more OTA gain in the slow state was not tried.
+- **The slow loop's reach.** With the gate at 0.07 of cd, the slow loop needs 14 times the gate's error in swing of cd. Two misses had that cause. (a) drive_offset in tt sample 8, above. (b) At sf_hot_3v0_rc_low the gate's ripple at full gain is 107 mV peak to peak into 7 kohm at 1.2 Vpp, and a cut at phase 0 froze it 51 mV high, so cd had to fall by 0.7 V. At 3.0 V the OTA loses its gain with cd near 1.0 V, and the level before hold stayed 17 mV from where the loop had held it. The fix is a larger share, at the cost of a smaller cut and so more ripple left in slow. On copies of the run decks with the plate made a square of 19, 21 and 23 um (extracted leaves, tail switch): sample 8's drive_offset read -26.2, -23.5 and -22.3 mV at 141 ms (-68.8 with 15 um), and hold_shift at sf_hot_3v0_rc_low 44.1, 41.5 and 38.7 mV, because the drift in hold above still dominated there. With the 23 um plate hold_shift into 7 kohm rose at the corners (12.4 mV at tt and 17.4 at ff_cold, against 7.0 and 9.3), since hold freezes the slow loop's own ripple, which grows with the share. The plate is now 15 x 29.4 um, the area of a 21 um square (0.91 pF, a share of 0.13 and a cut of 6.0 at tt), drawn long side down to keep the damper's plates where their columns reach the channel; a 21 um square left no free column for the damper's bottom plate or for cd. The servo grows from 40300 to 43530 um2 and the top cell from 145910 to 150351 um2. `signoff run signoff/bedeit.toml` on the changed circuit (build/signoff/r1 on the tree of commit 492617d, and build/signoff/r2 on commit c2bdaf6 with the same figures; extracted leaves) reads the figures in the table below, and drive_offset lies within -12.2 to 15.0 mV over the 20 samples at tt. The mismatch draws of the extracted servo changed with its devices, so sample 8 there is not the sample 8 above. `make mismatch` on the same circuit (50 samples at tt and at fs_hot) still misses drive_offset once: fs_hot sample 50 reads -25.7 mV from 40 to 80 ms and then drifts to -30.55 mV at 141 ms, as cd nears the end of its range at 3.0 V. It stands in signoff/pending; a larger share would cost hold_shift, and two attempts on the OTA's range follow the table.
 
 | Corner | hold_shift 7 kohm (mV) | mode_exit 7 kohm (mV) | servo_pm_slow worst (deg) | settle (mV) | final offset (mV) |
 |---|---|---|---|---|---|
@@ -200,6 +200,11 @@ One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 1
 | ss_cold | 7.69 | 6.55 | 57.1 | 1.24 | -0.51 |
 | ff_cold | 16.88 | 15.16 | 67.7 | 3.78 | -4.06 |
 | fs_hot | 7.43 | 6.39 | 55.6 | 2.99 | -4.96 |
+
+- **The OTA's range at 3.0 V, 85 C (drive_offset, attempts 2 and 3).** `signoff sim crossings/mismatch.toml settle --corner fs_hot --samples 50` on commit 6eaa6c6 (the circuit of c2bdaf6, build/signoff/mm_settle, extracted leaves) gave sample 50 at -30.55 mV again. We reran that sample's deck by hand with the servo's nodes saved. At 11 ms cd sat at 1.674 V, the OTA's input error (sense - reference) was -6.46 mV and out -19.40 mV. From 40 ms on cd sat at 2.377 V, while the source of the load device xload_out sat at 2.537 V, so xload_out had 0.16 V across it and was leaving saturation. The input error grew to -8.57 mV at 40 ms and -10.19 mV at 141 ms (three times that at out), and the gmin ramp of cd then moved out by about 80 uV/ms. The top of cd's range is vdd less the load's drop (0.165 uA into 3 Mohm, 0.49 V) and its saturation voltage.
+  - Attempt 2, half the tail (w=1 l=6, 0.17 uA, commit 3508c34). The degenerations set the OTA's gm and Ro, so the current only sets the drops. In the sample's deck, with the tail edited, the load's source rose to 2.754 V and out read -20.92 mV at 141 ms. `signoff run signoff/bedeit.toml` on that commit (build/signoff/r3, extracted leaves) ended SIGNOFF PASS with 34 of 34 rows and 6 of 6 faults. Against build/signoff/r2, servo_error_10k fell from 0.594% to 0.306% at ff_cold, servo_pm from 69.5 to 67.5 deg at worst, and hold_shift from 16.9 to 14.6 mV at worst. But `signoff sim signoff/bedeit.toml servo_ota --schematic --corner tt` read a gm deviation of 8.83% over the sense range at tt, against the 5% of servo_ota_linearity (4.33% at the worst crossing on the kept circuit). The pair's linear range is its side current times its degeneration, so half the current halves it. We reverted the change (commit 7c44d62).
+  - Attempt 3, the load's degeneration from 3 to 2 Mohm (0.33 V drop), with the load devices lengthened from 8 um to keep Ro. In the sample's deck, with the load's stripes cut to 2/3 of their length and the load devices at l=12, the load's source sat at 2.690 V and out read -25.29 mV at 141 ms. `signoff sim crossings/crossings_schematic.toml servo_ota` on a copy of the tree read servo_ro_cd 12.87 ms at ss_cold_3v0_rc_low with l=12 and 13.34 ms at sf_cold_3v0_rc_low with l=16, against 15 ms; 11 and 10 crossings were below it. The kept circuit reads 15.53 ms there. l=24 has no model bin in the kit. servo_ota_linearity did not move (4.35%). The change was not drawn.
+  - So the range at the top and these two budgets trade directly. The side current is bounded by the pair's linear range and the load's degeneration by Ro Cd. The ways left are a gain stage in the OTA that does not rest on degeneration, which means redrawing the servo, or a larger share paid for in hold_shift. drive_offset stays in signoff/pending with -30.55 mV.
 
 - **Output resistance in hold fell with the steering.** In hold the OTA now runs open loop, and its output swings from 0.89 to 2.87 V with the signal (tt, the hold deck's transient with 0.29 Vpp at out, rerun by hand from build/signoff/r2 with the OTA's output, cd and the gate saved). Through the open gate's overlap capacitance cd moves by 0.21 mV pp and the trim gate by 0.33 mV pp. rout_hold fell from 2277 to 3256 kohm (commit ab6e4bc) to 1641 to 2648 kohm, and hold_vector_10k rose from 0.20 to 0.28% to 0.29 to 0.47% (five corners, extracted leaves, build/signoff/r2), well inside 500 kohm and 1.5%. A switch that holds the OTA's output at a fixed level in hold would remove the swing. It was not tried, because the crossings and mismatch runs on this circuit were already under way. The running loop moved a little too: servo_error_10k at ff_cold went from 0.559% to 0.594%, and dc_error's worst sample from 16.5 to 11.2 mV with the new draws (not traced further).
 
