@@ -88,14 +88,15 @@ xbalance vref reference vss sky130_fd_pr__res_high_po w=0.35 l=1337 $ 4 Mohm in 
 xintegrator vdd vss reference sense cd run ib_sv servo_integrator
 
 * gain cut
-* With cut high the trim gate leaves cd and follows it only through xcouple, 0.13 of its moves,
-* so the loop gain falls by six. The trim current keeps its value at the cut, and the slower loop
+* With cut high the trim gate leaves cd and follows it only through xcouple, 0.15 of its moves,
+* so the loop gain falls by five. The trim current keeps its value at the cut, and the slower loop
 * then removes whatever ripple that value held. The share sets the slow loop's reach: at 0.07 cd
 * had to move 1.5 V to undo the cut's frozen ripple or a recharge of the blocking capacitor, and
-* ran into its rails in a mismatch sample and at 3.0 V, 85 C.
+* ran into its rails in a mismatch sample and at 3.0 V, 85 C. At 0.13 it still came within 0.16 V
+* of the top of the OTA's range in one mismatch sample at 3.0 V, 85 C.
 xcut_n gate cutb cd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for charge injection
 xcut_p gate cut cd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels part of the n charge
-xcouple gate cd sky130_fd_pr__cap_mim_m3_1 w=15 l=29.4 $ 0.91 pF against 6.1 pF of gate plates and gates
+xcouple gate cd sky130_fd_pr__cap_mim_m3_1 w=15 l=36 $ 1.10 pF against 6.1 pF of gate plates and gates
 xgate_01 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ four of the sixteen Cd plates
 xgate_02 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF
 xgate_03 gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF

@@ -6,7 +6,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 UNIT = "sky130_fd_pr__res_high_po_0p35"
 TRIM = "sky130_fd_pr__res_high_po_1p41"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-COUPLE_W, COUPLE_L = 15.0, 29.4     # xcouple, trim gate to cd while the gain is cut, long side down
+COUPLE_W, COUPLE_L = 15.0, 36.0     # xcouple, trim gate to cd while the gain is cut, long side down
 DAMP = 21.2                       # xdamp_c, the output damper's two plates
 
 # A 1 Mohm unit is eight stripes of 125 um, so every chain ends on the channel side.

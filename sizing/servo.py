@@ -35,7 +35,7 @@ UNIT_L = 1000.0                 # 1 Mohm res_high_po unit, w = 0.35
 PAIR_UNITS, LOAD_UNITS = 2, 3
 CD_SIDE, CD_PLATES = 26.64, 16     # the generator draws plates of at most 30 um
 GATE_PLATES = 4                 # of the sixteen, behind the cut switch on the trim gate
-COUPLE_W, COUPLE_L = 15.0, 29.4   # xcouple, drawn long side down
+COUPLE_W, COUPLE_L = 15.0, 36.0   # xcouple, drawn long side down
 # Gates of the three trim units and the switches on the trim gate, from the operating point
 # of the servo at tt (Cgg of the 40/1 units is about 0.1 pF each).
 GATE_EXTRA = 0.35e-12
