@@ -209,13 +209,13 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
      - high
      - Mode Hold: the servo is frozen during the measurement windows, so the admittance at out is the output stage's own. servo_pm also prints \|L/(1 + L)\| and its phase at 10 kHz.
      - hold_vector_10k (hold bench) at five corners and the crossings; servo_pm prints t10k_pct and t10k_phase_deg
-     - met: 0.196 to 0.281% in hold at five corners (signoff run on commit ab6e4bc); 8.5% at tt with the servo running (t10k_pct)
+     - met: 0.28 to 0.46% in hold at five corners (signoff run on commit aa6fb05), 0.64% at worst over the 21 crossings; 8.5% at tt with the servo running (t10k_pct)
    * - W2
      - zout_peak reads above the output stage's own resistance, because the servo's excess phase makes its loss negative near the resonance, so it bounds nothing.
      - high
      - zout_peak is gone. rout_hold reads 1/Re(1/Zout) at 10, 20 and 50 kHz with hold high and the divider in place.
      - rout_hold (hold bench) at five corners and the crossings
-     - met: 2277 to 3256 kohm at five corners (signoff run on commit ab6e4bc)
+     - met: 1653 to 2661 kohm at five corners (signoff run on commit aa6fb05), 1039 kohm at worst over the 21 crossings; 2277 to 3256 kohm before hold steered (commit ab6e4bc)
    * - W3
      - The drawn driver is 0.120 mm2 against the plan's 0.08 mm2.
      - medium
@@ -227,13 +227,13 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
      - medium
      - lvoff, a weak pull-up on vdd held low by an NMOS on vccd, pulls each shifter latch into its reset state (rsth high, hold low, cut low) while vccd is absent.
      - vccd_off at five corners and the crossings
-     - met: 0.95 to 2.15 mV against 50 mV at five corners (signoff run on commit ab6e4bc)
+     - met: 0.94 to 2.16 mV against 50 mV at five corners (signoff run on commit aa6fb05), 2.84 mV at worst over the 21 crossings
    * - W5
      - input_step used a 5 ns edge, which hides the follower loop's ringing.
      - low
      - A 0.2 ns edge.
      - input_step
-     - met: 0.67 to 0.83% with a 0.2 ns edge (signoff run on commit ab6e4bc)
+     - met: 0.67 to 0.83% with a 0.2 ns edge (signoff run on commit aa6fb05)
    * - W6
      - README and datasheet gave 1 mApp into 600 ohm to 7 kohm and out at vref +/- 0.8 V.
      - low
@@ -249,9 +249,9 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
    * - M2
      - Entering hold at 10 kHz into 7 kohm freezes a trim ripple of 7.5 to 11.6 uA, which steps out by 52 to 85 mV.
      - high
-     - slow cuts the loop gain by six (the trim gate leaves cd and follows it through a 0.91 pF plate) for the second 5 ms of the settle interval before hold, so the slower loop removes the ripple that the cut froze.
+     - slow cuts the loop gain by five (the trim gate leaves cd and follows it through a 1.10 pF plate) for the second 5 ms of the settle interval before hold, so the slower loop removes the ripple that the cut froze.
      - hold_shift and hold_shift_600 at five corners and the crossings, eight phases; the planted fault latch_set_by_hold_only
-     - met: 7.4 to 16.9 mV into 7 kohm and 1.7 to 2.8 mV into 600 ohm (signoff run on commit c2bdaf6), 16.9 mV at worst over the 21 crossings; the fault latch_set_by_hold_only reads 34.6 mV (fs_hot) to 82.7 mV (ff_cold) on a copy
+     - met: 8.4 to 19.3 mV into 7 kohm and 1.7 to 2.8 mV into 600 ohm (signoff run on commit aa6fb05), 19.3 mV at worst over the 21 crossings; the fault latch_set_by_hold_only reads 34.6 mV (fs_hot) to 82.7 mV (ff_cold) on a copy
    * - M4
      - A hold row on \|Zout\| at 100 kHz would fail inside both budgets, and the plan ran the hold rows only at the locked corners.
      - medium
@@ -262,7 +262,7 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
 Review of the mode Hold as landed
 ---------------------------------
 
-The landed Hold was read as a whole, and the suspected cases were simulated on the schematic at the five corners. Cases marked refuted keep the figure that refuted them. Status figures come from ``signoff run signoff/bedeit.toml`` on commit c2bdaf6, on the extracted leaves, unless stated.
+The landed Hold was read as a whole, and the suspected cases were simulated on the schematic at the five corners. Cases marked refuted keep the figure that refuted them. Status figures come from ``signoff run signoff/bedeit.toml`` on commit aa6fb05 and ``make crossings`` on the same commit, on the extracted leaves, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -278,14 +278,14 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - slow and hold fall together with rst low: the trim gate rejoins cd after the slow loop has moved cd by 0.24 to 0.62 V, and out steps by -135 to -398 mV into 7 kohm.
      - high
      - cut is a set-reset latch on vccd in the clamp, set by slow or hold and cleared only by rst, reset first.
-     - mode_exit and mode_exit_600 (hold_shift bench) at five corners and the crossings; clamp_op; the fault cut_without_latch (123 to 260 mV on a copy)
-     - met: 6.2 to 15.2 mV into 7 kohm, 0.78 to 0.91 mV into 600 ohm; 15.6 mV at worst over the 21 crossings
+     - mode_exit and mode_exit_600 (hold_shift bench) at five corners and the crossings; clamp_op; the fault cut_without_latch (105.5 to 216.8 mV on a copy)
+     - met: 6.9 to 17.1 mV into 7 kohm, 0.75 to 1.03 mV into 600 ohm; 17.2 mV at worst over the 21 crossings
    * - H2
      - The slow loop's margin had no row, and a 1e11 ohm resistor across the open cut switch reads about 15 deg low.
      - medium
      - Row servo_pm_slow, with a 1e12 H inductor across the switch for the DC path.
      - servo_pm_slow at 600 ohm, 1 kohm and 7 kohm, five corners and the crossings
-     - met: 55.6 deg worst (fs_hot, 600 ohm); 54.3 deg over the 21 crossings
+     - met: 55.7 deg worst (fs_hot, 600 ohm); 54.6 deg over the 21 crossings
    * - H3
      - Magic segfaults in the top cell's DRC in about one run of four.
      - high
@@ -297,7 +297,7 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - low
      - settle raises slow at 6 ms (release at 1 ms) and reads the final level at 141 ms, five slow-loop time constants at fs_hot.
      - settle, settle_mismatch, drive_offset
-     - met: settle 3.8 mV worst, settle_mismatch 2.9 mV and drive_offset -12.2 to 15.0 mV over 20 samples at tt. On commit ab6e4bc drive_offset read -68.8 mV in sample 8, where the slow loop ran out of range; the coupling plate grew from 0.47 to 0.91 pF (design notes, The slow loop's reach). make mismatch misses drive_offset in fs_hot sample 50 (-30.55 mV of 100 samples), listed in signoff/pending after three attempts (design notes, The OTA's range at 3.0 V, 85 C)
+     - met: settle 3.2 mV worst, settle_mismatch 2.8 mV and drive_offset -11.9 to 11.8 mV over 20 samples at tt; drive_offset -24.2 to 11.8 mV over the 100 samples of make mismatch. On commit ab6e4bc drive_offset read -68.8 mV in sample 8 and on commit c2bdaf6 -30.55 mV in fs_hot sample 50 of make mismatch, where the slow loop ran out of the OTA's range; the coupling plate grew from 0.47 to 0.91 and then to 1.10 pF (design notes, The slow loop's reach and The OTA's range at 3.0 V, 85 C)
    * - H5
      - Refuted: the boost loop of the PMOS output cascode has 79 to 87 deg of margin, and the hold bench agrees with a direct transient.
      - none
@@ -309,4 +309,4 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - high
      - The excess phase comes from the OTA's mirror pole near 120 kHz. A series R-C damper from out (1.9 pF, 1 Mohm) returned to vref through a switch on run adds about 0.6 uS near the resonance and opens in hold.
      - open_out and open_out_slow at five corners and the crossings; the fault no_output_damper (1529 to 2270 mV on a copy)
-     - met: 0 mV with slow low and at most 0.01 mV with slow high; 0.014 mV over the 21 crossings
+     - met: 0 mV with slow low and at most 0.008 mV with slow high; 0.011 mV over the 21 crossings

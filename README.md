@@ -21,7 +21,7 @@ The nominal transconductance is 2 mS (0.5 Vpp differential for 1 mApp), set by R
 
 A sequencer (rtl/sequencer.sv, sky130_fd_sc_hd on vccd) drives rst, slow, hold and the frequency index for a frame of nine frequencies from 10 kHz to 10 MHz: a 0.5 s first reset, then for each frequency 100 us of reset, 10 ms for the servo (slow high for the second 5 ms) and 32 measurement windows of 100 us with hold high. A Verilog-A model of the driver (model/bedeit.va), fitted at each corner from the extracted blocks, runs the records too long for the transistors: THD from 10 kHz to 10 MHz and the sequencer's whole frame, with the RTL in Icarus inside ngspice.
 
-While hold is high a transmission gate takes the OTA's output off the integrating capacitor, so the integrator stops and the trim current stays as the loop left it. The output admittance in the band is then the output stage's own, and the 10 kHz current into 7 kohm differs from that into 600 ohm by 0.3 to 0.5% in vector, against 5 to 12% with the servo running, where the closed loop is a shunt inductance at out. A freeze at full gain would keep the 10 kHz ripple of the trim current as a DC error in the load, so slow comes first. slow or hold sets cut, a latch in the clamp that only rst clears: the trim gate then leaves the integrator node and follows it through a small capacitor, the loop runs six times slower, and the gate rejoins the integrator only in the next reset, so slow and hold may fall at any time. With out open the closed servo and the output capacitance form a tank, and a series R-C damper from out, switched off in hold, keeps it quiet. With vccd absent the clamp's level shifters take the reset state, hold low and cut low.
+While hold is high a transmission gate takes the OTA's output off the integrating capacitor, so the integrator stops and the trim current stays as the loop left it. The output admittance in the band is then the output stage's own, and the 10 kHz current into 7 kohm differs from that into 600 ohm by 0.3 to 0.5% in vector, against 5 to 12% with the servo running, where the closed loop is a shunt inductance at out. A freeze at full gain would keep the 10 kHz ripple of the trim current as a DC error in the load, so slow comes first. slow or hold sets cut, a latch in the clamp that only rst clears: the trim gate then leaves the integrator node and follows it through a small capacitor, the loop runs five times slower, and the gate rejoins the integrator only in the next reset, so slow and hold may fall at any time. With out open the closed servo and the output capacitance form a tank, and a series R-C damper from out, switched off in hold, keeps it quiet. With vccd absent the clamp's level shifters take the reset state, hold low and cut low.
 
 ## Ports
 
@@ -34,53 +34,53 @@ While hold is high a transmission gate takes the OTA's output off the integratin
 | vref | input | vdd/2 | output DC level |
 | rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
 | hold | input | 1.8 V logic | high freezes the servo, so the trim current stays as the loop left it |
-| slow | input | 1.8 V logic | high cuts the servo's loop gain by six until the next reset; raised for the second half of the settle interval, before hold |
+| slow | input | 1.8 V logic | high cuts the servo's loop gain by five until the next reset; raised for the second half of the settle interval, before hold |
 | out | output | vref +/- 0.6 V at every corner (1.2 Vpp row), +/- 0.75 V at ss_hot and +/- 1.03 V at tt at 2% THD | current into the blocking capacitor |
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` on commit c2bdaf6 (its output build/signoff/r2), which ended SIGNOFF PASS, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/r2/spec/values.csv` from that run.
+The figures below come from `signoff run signoff/bedeit.toml` on commit aa6fb05 (its output build/signoff/r4), which ended SIGNOFF PASS with 34 of 34 rows and 6 of 6 faults, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/r4/spec/values.csv` from that run.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
 | drive_tt | 0.95 to 1.05 | mApp | 1.005 |  |  |  |  |
 | drive | 0.75 to 1.25 | mApp | 1.005 | 0.8592 | 0.911 | 1.19 | 0.8472 |
 | power | at most 15 | mW | 7.266 |  |  |  |  |
-| thd_1mhz | at most -40 | dB | -65.22 | -63.22 | -61.52 | -64.38 | -60.35 |
+| thd_1mhz | at most -40 | dB | -65.22 | -63.22 | -61.52 | -64.37 | -60.35 |
 | thd_10mhz | at most -34 | dB | -48.43 | -48.22 | -45.31 | -48.58 | -47.89 |
 | thd_10mhz_stretch (stretch) | at most -40 | dB | -48.43 | -48.22 | -45.31 | -48.58 | -47.89 |
 | swing | at least 1.2 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
 | swing_stretch (stretch) | at least 1.6 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
-| zout_1mhz | at least 50 | kohm | 221.3 | 216.5 | 221.8 | 221.1 | 213.9 |
+| zout_1mhz | at least 50 | kohm | 221.4 | 216.5 | 221.8 | 221.1 | 214 |
 | zout_10mhz | at least 5 | kohm | 26.48 | 25.87 | 26.8 | 26.55 | 25.39 |
-| settle | at most 50 | mV | 2.438 | 2.185 | 1.236 | 3.784 | 2.987 |
-| dc_error | at most 30 | mV | 11.21 |  |  |  |  |
+| settle | at most 50 | mV | 2.039 | 1.823 | 1.136 | 3.179 | 2.477 |
+| dc_error | at most 30 | mV | 9.339 |  |  |  |  |
 | servo_pm | at least 50 | deg | 76.21 | 70.38 | 71.26 | 81.42 | 69.45 |
-| servo_error_10k | at most 1 | % | 0.181 | 0.04466 | 0.04893 | 0.5941 | 0.0274 |
+| servo_error_10k | at most 1 | % | 0.1817 | 0.04524 | 0.04954 | 0.595 | 0.02798 |
 | input_step | at most 20 | % | 0.7846 | 0.7046 | 0.83 | 0.8292 | 0.6681 |
 | startup | 5 to 40 | uA | 19.98 | 20.26 | 14.89 | 20.26 | 20.08 |
-| model | at most 3 | % | 0.1164 | 0.2417 | 0.1043 | 0.09583 | 0.2203 |
+| model | at most 3 | % | 0.1154 | 0.2416 | 0.1042 | 0.09583 | 0.2201 |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  |
 | sequencer_setup | at least 0 | ns | 12.82 |  |  |  |  |
 | sequencer_hold | at least 0 | ns | 0.0983 |  |  |  |  |
 | sequencer_violations | at most 0 |  | 0 |  |  |  |  |
-| rout_hold | at least 500 | kohm | 2009 | 1998 | 2648 | 1641 | 2004 |
-| hold_vector_10k | at most 1.5 | % | 0.363 | 0.3386 | 0.286 | 0.4674 | 0.3373 |
+| rout_hold | at least 500 | kohm | 2020 | 2006 | 2661 | 1653 | 2011 |
+| hold_vector_10k | at most 1.5 | % | 0.3603 | 0.337 | 0.2838 | 0.4632 | 0.3356 |
 | hold_thd_10k | at most -40 | dB | -70.49 | -72.67 | -66.61 | -68.02 | -65.32 |
-| servo_pm_slow | at least 50 | deg | 61.2 | 57.09 | 57.09 | 67.66 | 55.55 |
-| hold_shift | at most 30 | mV | 10.29 | 7.971 | 7.691 | 16.88 | 7.428 |
-| hold_shift_600 | at most 30 | mV | 1.97 | 1.937 | 1.693 | 2.776 | 1.804 |
-| mode_exit | at most 30 | mV | 8.96 | 6.169 | 6.546 | 15.16 | 6.392 |
-| mode_exit_600 | at most 30 | mV | 0.885 | 0.8498 | 0.9076 | 0.7875 | 0.7818 |
+| servo_pm_slow | at least 50 | deg | 61.74 | 57.19 | 57.32 | 68.53 | 55.7 |
+| hold_shift | at most 30 | mV | 11.84 | 8.939 | 8.78 | 19.3 | 8.408 |
+| hold_shift_600 | at most 30 | mV | 1.96 | 1.941 | 1.696 | 2.753 | 1.808 |
+| mode_exit | at most 30 | mV | 10.35 | 6.926 | 7.322 | 17.09 | 7.047 |
+| mode_exit_600 | at most 30 | mV | 0.8396 | 0.8266 | 0.8727 | 1.032 | 0.7527 |
 | open_out | at most 1 | mV | 0 | 0 | 0 | 0 | 0 |
-| open_out_slow | at most 1 | mV | 0.006 | 0.003 | 0.001 | 0.01 | 0.007 |
-| model_crossover | 400 to 1400 | Hz | 846.7 | 568.1 | 606.9 | 1314 | 546.1 |
-| settle_mismatch | at most 50 | mV | 2.855 |  |  |  |  |
-| drive_offset | -30 to 30 | mV | 15.05 |  |  |  |  |
-| servo_error_imbalance | at most 1 | % | 0.2008 | 0.05311 | 0.06195 | 0.6487 | 0.03398 |
+| open_out_slow | at most 1 | mV | 0.005 | 0.003 | 0.001 | 0.008 | 0.005 |
+| model_crossover | 400 to 1400 | Hz | 846.6 | 568 | 606.9 | 1314 | 546 |
+| settle_mismatch | at most 50 | mV | 2.792 |  |  |  |  |
+| drive_offset | -30 to 30 | mV | -11.87 |  |  |  |  |
+| servo_error_imbalance | at most 1 | % | 0.2016 | 0.05371 | 0.06258 | 0.6496 | 0.03457 |
 | vccd_off | at most 50 | mV | 1.815 | 1.553 | 0.9412 | 2.156 | 1.997 |
 
-Every row is met, both stretch rows included. drive_offset, which read -68.8 mV in a mismatch sample on commit ab6e4bc because the slow loop ran out of range, now lies within -12.2 to 15.1 mV over the samples after the servo's coupling plate grew (design notes, Hold). Over the 100 samples of make mismatch it is missed once, -30.55 mV at fs_hot in sample 50, where the slow loop takes cd to the top of the OTA's range; it stands in signoff/pending after three attempts, two of which brought that sample within the limit but cost the OTA's linearity or its Ro Cd budget (design notes, Hold). The crossings and mismatch runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
+Every row is met, both stretch rows included. drive_offset, which read -68.8 mV in a mismatch sample on commit ab6e4bc and -30.55 mV in another on commit c2bdaf6 because the slow loop ran out of the OTA's range, now lies within -11.9 to 11.8 mV over the 20 samples here and within -24.2 to 11.8 mV over the 100 samples of make mismatch, after the servo's coupling plate grew twice (design notes, Hold). The crossings and mismatch runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -145,7 +145,7 @@ Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell
 | output_stage | 24819 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.928 (ff_cold) |
 | bedeit | 150351 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 202.3 kohm and 23.70 kohm (fs_hot) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Every figure in the table is from those runs inside `bash .ci/run` on a clean clone of commit 03dc2b3. All six ended SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. Magic's DRC of the top cell crashes in about one run of four (it did in one of the top cell's runs on commit 492617d, whose LVS and KLayout deck were clean), which stands as the tool row bedeit_top:drc in signoff/pending. The drawn driver with hold is 0.150 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.117 mm2, and the item stands in signoff/pending.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. The figures of bias, clamp, input_stage and output_stage are from those runs inside `bash .ci/run` on a clean clone of commit 03dc2b3, and these cells have not changed since. The servo's coupling plate grew after that, so its row and the top cell's come from `signoff run signoff/servo.toml` on commit aa6fb05 and `signoff run signoff/bedeit_top.toml` on commit 0b09977, which read the same figures as on 03dc2b3. All six ended SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. Magic's DRC of the top cell crashes in about one run of four (it did in one of the top cell's runs on commit 492617d, whose LVS and KLayout deck were clean), which stands as the tool row bedeit_top:drc in signoff/pending. The drawn driver with hold is 0.150 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.117 mm2, and the item stands in signoff/pending.
 
 The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as straps of 4 and 6 um, labelled at both ends so that they are fed from both (0.68 and 0.96 mV of drop at ff_cold, see the design notes). The servo's channel sits just over the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
 

@@ -4,8 +4,8 @@ CI holds every row of the specification at the five locked corners (tt, ss_hot, 
 
 | Target | Configuration | What it runs | Wall time |
 |---|---|---|---|
-| `make crossings` | crossings/crossings.toml, crossings/crossings_schematic.toml | the driver benches and the block benches at 21 crossings | 81 min and 1 min on commit c2bdaf6 |
-| `make mismatch` | crossings/mismatch.toml | drive, thd_1mhz, thd_10mhz, settle and dc_error with 50 mismatch samples at tt and fs_hot, and the hold rows and vccd_off with 10 or 20 at tt | 101 min on commit c2bdaf6 |
+| `make crossings` | crossings/crossings.toml, crossings/crossings_schematic.toml | the driver benches and the block benches at 21 crossings | 89 min and 1 min on commit aa6fb05 (`-j 3`) |
+| `make mismatch` | crossings/mismatch.toml | drive, thd_1mhz, thd_10mhz, settle and dc_error with 50 mismatch samples at tt and fs_hot, and the hold rows and vccd_off with 10 or 20 at tt | 119 min on commit aa6fb05 (`-j 3`) |
 | `make recorded` | crossings/recorded.toml | the long runs that the design review asked for | 52 min |
 
 Times are for `-j 4` on the 8-core machine, with two targets running at once. Start two targets from one make call (`make -j 2 crossings mismatch JOBS=4`): each depends on `make layout`, and two make calls at once write the same device cells in build/gds/devices and fail (design notes, Benches and simulator).
@@ -14,44 +14,46 @@ Every figure comes from the drawn leaves, extracted with capacitance only and wi
 
 ## Crossings on the final circuit
 
-`make crossings` ran on commit c2bdaf6 (build/signoff/crossings and build/signoff/crossings_schematic, `-j 4`, beside `make mismatch` at `-j 4`). crossings/crossings.toml took 81 min of wall time and 256 min of user CPU on the extracted leaves. Every row is met at all 21 crossings; the swing stretch row is missed at one. The run then ended SIGNOFF FAIL only because the pending rows crossings:spec:hold_shift and crossings:spec:mode_exit had nothing left under them, and they were removed. crossings/crossings_schematic.toml first stopped in servo_ota on every crossing, because the bench still gave the integrator cell the port list it had before hold (six nodes, without run). With run on vdd it then missed servo_ro_cd (11.66 ms at ss_cold_3v0_rc_low, 11 of 21 below 15 ms): since hold, four of the sixteen Cd plates sit in the servo cell on the trim gate, and the bench drove the integrator cell alone with twelve. The bench now adds the four gate plates at the OTA's output, as the closed cut switch does while the servo runs (commit 01982ed, which changes only that bench). On commit 5d68ba0 the same run with run on vdd read 11.69 ms, so the circuit change did not move it. crossings/crossings_schematic.toml then ran again with the changed bench and ended SIGNOFF PASS.
+`make crossings` ran on commit aa6fb05 (build/signoff/crossings and build/signoff/crossings_schematic, `-j 3`, beside `make mismatch` at `-j 3` and `signoff run signoff/bedeit.toml` at `-j 2`). crossings/crossings.toml took 89 min of wall time on the extracted leaves and ended SIGNOFF PASS, with every row met at all 21 crossings. The swing stretch row is missed at the four 85 C, 3.0 V, resistors-low crossings (1.503 to 1.537 Vpp), which stand in signoff/pending as swing_stretch_crossings. crossings/crossings_schematic.toml ended SIGNOFF PASS in 1 min.
+
+The run before, on commit c2bdaf6 with the 0.91 pF coupling plate, gave the same figures except on the rows that the slow loop and hold decide: hold_shift 16.9 mV and mode_exit 15.6 mV at worst, servo_pm_slow 54.3 deg, settle 4.72 mV, drive_offset -7.93 mV, rout_hold 1035 kohm, open_out 0.014 mV, and dc_error 12.3 mV (ss_cold_3v0_rc_low, sample 3). There crossings/crossings_schematic.toml first stopped in servo_ota on every crossing, because the bench still gave the integrator cell the port list it had before hold (six nodes, without run). With run on vdd it then missed servo_ro_cd (11.66 ms at ss_cold_3v0_rc_low, 11 of 21 below 15 ms): since hold, four of the sixteen Cd plates sit in the servo cell on the trim gate, and the bench drove the integrator cell alone with twelve. The bench now adds the four gate plates at the OTA's output, as the closed cut switch does while the servo runs (commit 01982ed, which changes only that bench). On commit 5d68ba0 the same run with run on vdd read 11.69 ms, so the circuit change did not move it.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | drive | 0.75 to 1.25 mApp | 1.211 mApp (least 0.847) | ss_cold_3v0_rc_low (fs_hot_3v0_rc_high) |
 | thd_1mhz | at most -40 dB | -57.7 dB | sf_cold_3v6_rc_high |
 | thd_10mhz | at most -34 dB (stretch -40 dB) | -45.0 dB | fs_cold_3v0_rc_high |
-| swing | at least 1.2 Vpp (stretch 1.6 Vpp) | 1.503 Vpp, stretch missed | fs_hot_3v0_rc_low |
+| swing | at least 1.2 Vpp (stretch 1.6 Vpp) | 1.503 Vpp, stretch missed at four | fs_hot_3v0_rc_low |
 | zout_1mhz | at least 50 kohm | 197.3 kohm | fs_hot_3v0_rc_low |
 | zout_10mhz | at least 5 kohm | 23.8 kohm | fs_hot_3v0_rc_low |
-| rout_hold | at least 500 kohm | 1035 kohm | ss_hot_3v0_rc_low |
+| rout_hold | at least 500 kohm | 1039 kohm | ss_hot_3v0_rc_low |
 | hold_vector_10k | at most 1.5% | 0.64% | ss_hot_3v0_rc_low |
 | hold_thd_10k | at most -40 dB | -59.1 dB | sf_cold_3v6_rc_high |
-| hold_shift, 600 ohm and 7 kohm | at most 30 mV | 16.9 mV | fs_cold_3v6_rc_low, 7 kohm |
-| mode_exit, 600 ohm and 7 kohm | at most 30 mV | 15.6 mV | sf_cold_3v6_rc_low, 7 kohm |
-| open_out, slow low and high | at most 1 mV | 0.014 mV | fs_hot_3v6_rc_low, slow high |
+| hold_shift, 600 ohm and 7 kohm | at most 30 mV | 19.3 mV | fs_cold_3v6_rc_low, 7 kohm |
+| mode_exit, 600 ohm and 7 kohm | at most 30 mV | 17.2 mV | sf_cold_3v6_rc_low, 7 kohm |
+| open_out, slow low and high | at most 1 mV | 0.011 mV | fs_hot_3v6_rc_low, slow high |
 | vccd_off | at most 50 mV | 2.84 mV | fs_hot_3v6_rc_high |
-| settle | at most 50 mV | 4.72 mV | fs_hot_3v6_rc_low |
-| drive_offset | -30 to 30 mV | -7.93 mV | sf_hot_3v6_rc_high |
-| dc_error, 20 samples | at most 30 mV | 12.3 mV | ss_cold_3v0_rc_low, sample 3 |
+| settle | at most 50 mV | 3.92 mV | fs_hot_3v6_rc_low |
+| drive_offset | -30 to 30 mV | -7.27 mV | sf_hot_3v6_rc_high |
+| dc_error, 20 samples | at most 30 mV | 11.8 mV | sf_hot_3v0_rc_high, sample 20 |
 | servo_pm | at least 50 deg | 69.2 deg | fs_hot_3v6_rc_high, 600 ohm |
-| servo_pm_slow | at least 50 deg | 54.3 deg | fs_hot_3v6_rc_high, 600 ohm |
+| servo_pm_slow | at least 50 deg | 54.6 deg | fs_hot_3v6_rc_high, 600 ohm |
 | servo_error_10k | at most 1% | 0.67% | sf_cold_3v6_rc_low, 7 kohm |
 | servo_error_imbalance | at most 1% | 0.73% | sf_cold_3v6_rc_low, -25 uA, 7 kohm |
 | input_step | at most 20% | 0.90% | sf_cold_3v6_rc_high |
 | startup | 5 to 40 uA | 14.7 uA (greatest 28.3) | ff_cold_3v6_rc_high |
-| clamp levels, edges, state without vccd, static current (clamp rows) | as in signoff/clamp.toml | 100%, 0 extra edges, 99.999%, 0.96 uA | every crossing; ff_cold_3v6_rc_high for the current |
+| clamp levels, edges, state without vccd, static current (clamp rows) | as in signoff/clamp.toml | 100%, 0 extra edges, 100%, 0.96 uA | every crossing; ff_cold_3v6_rc_high for the current |
 | clamp_ron | at most 2 kohm | 1.36 kohm | ss_cold_3v0_rc_high_vccd_1v98 |
 | clamp_cout_off | at most 200 fF | 49.7 fF | ss_hot_3v0_rc_low |
 | servo_fc_7k | 400 to 1400 Hz | 485 Hz (greatest 1249) | fs_hot_3v0_rc_high |
-| servo_excess_pole | at least 100 kHz | 404 kHz | fs_cold_3v0_rc_low |
+| servo_excess_pole | at least 100 kHz | 405 kHz | fs_cold_3v0_rc_low |
 | trim_source_end, trim_sink_end | at least 25 uA, at most -25 uA | 59.0 uA, -30.1 uA | sf_hot_3v0_rc_high, fs_cold_3v6_rc_high |
 | stage_margin (schematic) | at least 100 mV | 103.8 mV | ss_cold_3v0_rc_low |
 | servo_ota_linearity (schematic) | at most 5% | 4.33% | ss_cold_3v0_rc_low |
 | servo_ota pair, tail, load margins (schematic) | at least 0 mV | 171, 121, 147 mV | sf_hot_3v0_rc_high, sf_cold_3v0_rc_high, fs_hot_3v6_rc_high |
 | servo_ro_cd (schematic, sixteen plates) | at least 15 ms | 15.5 ms | ss_cold_3v0_rc_low |
 
-The earlier partial run on commit ab6e4bc missed hold_shift at four 3.0 V, resistors-low crossings (42.1 mV at sf_hot_3v0_rc_low) and mode_exit at two (39.9 mV). The cause and the change to the servo are in the design notes (Hold: cd pulled toward the pair in hold, and The slow loop's reach); on this circuit sf_hot_3v0_rc_low reads 14.7 mV and 13.3 mV. rout_hold and hold_vector_10k moved the other way (1270 kohm and 0.51% at worst on commit ab6e4bc, 1035 kohm and 0.64% here), for the reason in the design notes (Output resistance in hold fell with the steering).
+The earlier partial run on commit ab6e4bc missed hold_shift at four 3.0 V, resistors-low crossings (42.1 mV at sf_hot_3v0_rc_low) and mode_exit at two (39.9 mV). The cause and the change to the servo are in the design notes (Hold: cd pulled toward the pair in hold, and The slow loop's reach); on this circuit sf_hot_3v0_rc_low reads 17.0 mV and 15.4 mV. rout_hold and hold_vector_10k moved the other way (1270 kohm and 0.51% at worst on commit ab6e4bc, 1039 kohm and 0.64% here), for the reason in the design notes (Output resistance in hold fell with the steering).
 
 ## Crossings on earlier commits
 
@@ -117,7 +119,7 @@ The first run of these targets, on the first cut's schematic, failed drive (1.26
 
 ## Mismatch on the final circuit
 
-`make mismatch` ran on commit c2bdaf6 (build/signoff/mismatch, `-j 4`, beside `make crossings`) and took 101 min of wall time and 335 min of user CPU. drive_offset is missed in one of 100 samples and stands in signoff/pending as mismatch:spec:drive_offset; every other row is met.
+`make mismatch` ran on commit aa6fb05 (build/signoff/mismatch, `-j 3`, beside `make crossings` and `signoff run signoff/bedeit.toml`) and took 119 min of wall time. Every row is met over the 100 samples. The run ended SIGNOFF FAIL only because the pending row mismatch:spec:drive_offset had nothing left under it, and it was removed.
 
 | Row | Limit | Worst at tt | Worst at fs_hot |
 |---|---|---|---|
@@ -125,15 +127,15 @@ The first run of these targets, on the first cut's schematic, failed drive (1.26
 | drive | 0.75 to 1.25 mApp | as drive_tt | 0.831 mApp (sample 8) |
 | thd_1mhz | at most -40 dB | -55.7 dB (sample 45) | -57.5 dB (sample 45) |
 | thd_10mhz | at most -34 dB | -45.8 dB (sample 15) | -45.8 dB (sample 15) |
-| dc_error | at most 30 mV | 15.2 mV (sample 50) | 15.5 mV (sample 50) |
-| settle | at most 50 mV | 2.86 mV (sample 11) | 11.2 mV (sample 50) |
-| drive_offset | -30 to 30 mV | -21.5 mV (sample 50), greatest 19.5 | **-30.55 mV (sample 50), missed**, greatest 19.8 |
-| rout_hold, 20 samples | at least 500 kohm | 1843 kohm (sample 4) | |
+| dc_error | at most 30 mV | 13.0 mV (sample 48) | 13.8 mV (sample 48) |
+| settle | at most 50 mV | 2.82 mV (sample 46) | 4.95 mV (sample 48) |
+| drive_offset | -30 to 30 mV | -17.8 mV (sample 48), greatest 11.8 | -24.2 mV (sample 48), greatest 11.3 |
+| rout_hold, 20 samples | at least 500 kohm | 1868 kohm (sample 4) | |
 | hold_vector_10k, 20 samples | at most 1.5% | 0.39% (sample 4) | |
-| hold_shift, 10 samples, 7 kohm | at most 30 mV | 11.3 mV (sample 1) | |
+| hold_shift, 10 samples, 7 kohm | at most 30 mV | 12.8 mV (sample 1) | |
 | vccd_off, 20 samples | at most 50 mV | 1.83 mV (sample 18) | |
 
-In fs_hot sample 50 the level read -14.1 mV at 6 ms, when slow rises, -19.4 mV at 11 ms and -25.7 mV from 40 to 80 ms, and then drifted to -30.55 mV at 141 ms. The slow loop there again nears the end of cd's range at 3.0 V (design notes, Hold: The slow loop's reach). Under the sequencer hold rises at 10 ms, where the sample sits at -18.3 mV. The servo's devices changed, so the samples draw other mismatch than those of the earlier commits below.
+The run before, on commit c2bdaf6 with the 0.91 pF coupling plate (101 min at `-j 4`), missed drive_offset in fs_hot sample 50. That sample's level read -14.1 mV at 6 ms, when slow rises, -19.4 mV at 11 ms and -25.7 mV from 40 to 80 ms, and then drifted to -30.55 mV at 141 ms, because the slow loop took cd to the top of the OTA's range (design notes, Hold: The OTA's range at 3.0 V, 85 C). The same sample's deck with the larger plate read -23.0 mV. In the run above the layout change put the extracted servo's devices in another order, so sample 50 draws other mismatch (-12.2 mV), and sample 48 is now the worst. In that run drive, THD, rout_hold, hold_vector_10k and vccd_off read as above to within 1.4%; dc_error read 15.2 and 15.5 mV (sample 50 at tt and fs_hot), settle 2.86 mV (tt, sample 11) and 11.2 mV (fs_hot, sample 50), and hold_shift 11.3 mV.
 
 ## Mismatch on earlier commits
 

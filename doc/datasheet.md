@@ -15,7 +15,7 @@ The nominal transconductance is 2 mS, set by Rx (1.96 kohm) and an output mirror
 | vref | input | vdd/2 | output DC level |
 | rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
 | hold | input | 1.8 V logic | high freezes the servo, so the trim current stays as the loop left it |
-| slow | input | 1.8 V logic | high cuts the servo's loop gain by six, for the second half of the settle interval before hold |
+| slow | input | 1.8 V logic | high cuts the servo's loop gain by five, for the second half of the settle interval before hold |
 | out | output | vref +/- 0.6 V at every corner, +/- 0.75 V at ss_hot and +/- 1.03 V at tt at 2% THD (swing row) | current into the blocking capacitor |
 
 ## Operating conditions
@@ -57,24 +57,24 @@ The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a fra
 
 With the servo running, the closed loop is a shunt inductance at out above the tissue zero (|Zout| about 80 kohm at 10 kHz at tt), so the servo takes a share L/(1 + L) of the load current that grows with the load. servo_pm prints that share at 10 kHz: 8.47% at tt into 7 kohm and 0.73% into 600 ohm, lagging by about 87 and 91 deg (servo_pm, tt, extracted leaves). Into 7 kohm the 10 kHz current is then off by about 8% in vector from its value into 600 ohm, which EIT would read as tissue. While hold is high a transmission gate between the OTA's output and Cd is open, the integrator stops, and the trim current stays as the loop left it, so the output admittance in the band is the output stage's own.
 
-Holding at full loop gain would keep the 10 kHz ripple of the trim current as a DC error in the load, up to 11.6 uA at ff_cold into 7 kohm at 1.2 Vpp, which steps out by over 80 mV. slow is therefore raised first, for the second 5 ms of the 10 ms settle interval. slow or hold sets the cut latch, and only rst clears it. With the cut set the trim gate leaves the integrator node and follows it through a 0.91 pF plate, 0.13 of its moves, so the loop runs six times slower (phase margin at least 55.5 deg from 600 ohm to 7 kohm, servo_pm_slow) and the ripple on the gate is six times smaller. The cut freezes the ripple of its own instant, and the slower loop removes it before hold rises. The edges may meet the sine at any phase. The sequencer drives both pins. A user who drives them directly must raise slow at least 5 ms before hold; hold and slow may fall at any time, in any order, and the servo rejoins its full gain only at the next reset (mode_exit: out moves by at most 15.2 mV, at ff_cold into 7 kohm). Leaving hold happens at the next reset, where the integrator is preset as before. With a large offset in the servo the full-gain loop needs up to about 30 ms at 600 ohm to recharge the blocking capacitor, and the slow loop finishes that recharge: the settle benches hold slow high from 5 ms after release to 141 ms, and drive_offset stays within its limit in the 20 samples at tt of the sign-off run and in 99 of the 100 samples of make mismatch. In the other (fs_hot, sample 50) the slow loop nears the end of its range and the level drifts to -30.55 mV at 141 ms (-18.3 mV at 10 ms, where the sequencer raises hold); it stands in signoff/pending. With cut set the trim gate has no DC path of its own: its leakage is held by ramping Cd, and out follows it (1.9 to 19.2 uV/ms from 106 to 141 ms in settle at the five corners, build/signoff/r2 on the extracted leaves; most of it is the simulator's gmin on the gate, design notes, Hold). The sequencer resets every 13.3 ms; the longest stretch in slow that has been simulated is the settle benches' 135 ms. With out open (an electrode off) the closed servo and the output capacitance form a tank near 80 to 170 kHz. A series R-C damper from out, opened in hold, keeps it quiet in every state (open_out).
+Holding at full loop gain would keep the 10 kHz ripple of the trim current as a DC error in the load, up to 11.6 uA at ff_cold into 7 kohm at 1.2 Vpp, which steps out by over 80 mV. slow is therefore raised first, for the second 5 ms of the 10 ms settle interval. slow or hold sets the cut latch, and only rst clears it. With the cut set the trim gate leaves the integrator node and follows it through a 1.10 pF plate, 0.15 of its moves, so the loop runs five times slower (phase margin at least 55.7 deg from 600 ohm to 7 kohm, servo_pm_slow) and the ripple on the gate is five times smaller. The cut freezes the ripple of its own instant, and the slower loop removes it before hold rises. The edges may meet the sine at any phase. The sequencer drives both pins. A user who drives them directly must raise slow at least 5 ms before hold; hold and slow may fall at any time, in any order, and the servo rejoins its full gain only at the next reset (mode_exit: out moves by at most 17.1 mV, at ff_cold into 7 kohm). Leaving hold happens at the next reset, where the integrator is preset as before. With a large offset in the servo the full-gain loop needs up to about 30 ms at 600 ohm to recharge the blocking capacitor, and the slow loop finishes that recharge: the settle benches hold slow high from 5 ms after release to 141 ms, and drive_offset stays within its limit in the 20 samples at tt of the sign-off run and in the 100 samples of make mismatch (-24.2 mV at worst, fs_hot, where the slow loop takes cd nearest the top of the OTA's range). With cut set the trim gate has no DC path of its own: its leakage is held by ramping Cd, and out follows it (1.4 to 15.7 uV/ms from 106 to 141 ms in settle at the five corners, one-period means from build/signoff/r4 on the extracted leaves; most of it is the simulator's gmin on the gate, design notes, Hold). The sequencer resets every 13.3 ms; the longest stretch in slow that has been simulated is the settle benches' 135 ms. With out open (an electrode off) the closed servo and the output capacitance form a tank near 80 to 170 kHz. A series R-C damper from out, opened in hold, keeps it quiet in every state (open_out).
 
 | Figure (own rows) | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
-| rout_hold, 1/Re(1/Zout) from 10 to 50 kHz in hold | at least 500 kohm | 2009 kohm | 1641 kohm (ff_cold) | hold |
-| hold_vector_10k, 10 kHz current into 7 kohm against 600 ohm, in vector, hold high | at most 1.5% | 0.36% | 0.47% (ff_cold) | hold |
+| rout_hold, 1/Re(1/Zout) from 10 to 50 kHz in hold | at least 500 kohm | 2020 kohm | 1653 kohm (ff_cold) | hold |
+| hold_vector_10k, 10 kHz current into 7 kohm against 600 ohm, in vector, hold high | at most 1.5% | 0.36% | 0.46% (ff_cold) | hold |
 | the same with hold low (no row) | none | 7.66% | 11.95% (ff_cold) | hold |
 | hold_thd_10k, 1 mApp into 600 ohm in hold | at most -40 dB | -70.5 dB | -65.3 dB (fs_hot) | hold |
-| hold_shift, 1.2 Vpp into 7 kohm, eight phases | at most 30 mV | 10.3 mV | 16.9 mV (ff_cold) | hold_shift |
-| hold_shift_600, 1 mApp into 600 ohm | at most 30 mV | 1.97 mV | 2.78 mV (ff_cold) | hold_shift |
-| mode_exit, slow and hold dropped with rst low, 7 kohm | at most 30 mV | 8.96 mV | 15.2 mV (ff_cold) | hold_shift |
-| mode_exit_600 | at most 30 mV | 0.89 mV | 0.91 mV (ss_cold) | hold_shift |
-| servo_pm_slow, 600 ohm to 7 kohm | at least 50 deg | 61.2 deg | 55.6 deg (fs_hot, 600 ohm) | servo_pm_slow |
+| hold_shift, 1.2 Vpp into 7 kohm, eight phases | at most 30 mV | 11.8 mV | 19.3 mV (ff_cold) | hold_shift |
+| hold_shift_600, 1 mApp into 600 ohm | at most 30 mV | 1.96 mV | 2.75 mV (ff_cold) | hold_shift |
+| mode_exit, slow and hold dropped with rst low, 7 kohm | at most 30 mV | 10.4 mV | 17.1 mV (ff_cold) | hold_shift |
+| mode_exit_600 | at most 30 mV | 0.84 mV | 1.03 mV (ff_cold) | hold_shift |
+| servo_pm_slow, 600 ohm to 7 kohm | at least 50 deg | 61.7 deg | 55.7 deg (fs_hot, 600 ohm) | servo_pm_slow |
 | open_out, out open, slow low | at most 1 mV | 0 mV | 0 mV | open_out |
-| open_out_slow, out open, slow high | at most 1 mV | 0.006 mV | 0.01 mV (ff_cold) | open_out |
+| open_out_slow, out open, slow high | at most 1 mV | 0.005 mV | 0.008 mV (ff_cold) | open_out |
 | vccd_off, out against vref with vccd absent | at most 50 mV | 1.82 mV | 2.16 mV (ff_cold) | vccd_off |
 
-These figures come from `signoff run signoff/bedeit.toml` on commit c2bdaf6, on the extracted leaves at the five locked corners. The crossings are in Crossings, mismatch and recorded runs.
+These figures come from `signoff run signoff/bedeit.toml` on commit aa6fb05 (build/signoff/r4), on the extracted leaves at the five locked corners. The crossings are in Crossings, mismatch and recorded runs.
 
 The curve of |Zout| in Plots shows both states. In hold the output resistance is flat from 1 kHz to about 20 kHz, where the output capacitance takes over.
 
@@ -130,48 +130,48 @@ Over the 21 crossings of process, supply, temperature and passives, fc at 7 kohm
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` on commit c2bdaf6 (its output build/signoff/r2), which ended SIGNOFF PASS, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/r2/spec/values.csv` from that run.
+The figures below come from `signoff run signoff/bedeit.toml` on commit aa6fb05 (its output build/signoff/r4), which ended SIGNOFF PASS with 34 of 34 rows and 6 of 6 faults, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/r4/spec/values.csv` from that run.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
 | drive_tt | 0.95 to 1.05 | mApp | 1.005 |  |  |  |  |
 | drive | 0.75 to 1.25 | mApp | 1.005 | 0.8592 | 0.911 | 1.19 | 0.8472 |
 | power | at most 15 | mW | 7.266 |  |  |  |  |
-| thd_1mhz | at most -40 | dB | -65.22 | -63.22 | -61.52 | -64.38 | -60.35 |
+| thd_1mhz | at most -40 | dB | -65.22 | -63.22 | -61.52 | -64.37 | -60.35 |
 | thd_10mhz | at most -34 | dB | -48.43 | -48.22 | -45.31 | -48.58 | -47.89 |
 | thd_10mhz_stretch (stretch) | at most -40 | dB | -48.43 | -48.22 | -45.31 | -48.58 | -47.89 |
 | swing | at least 1.2 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
 | swing_stretch (stretch) | at least 1.6 | Vpp | 2.175 | 1.647 | 2.096 | 2.645 | 1.636 |
-| zout_1mhz | at least 50 | kohm | 221.3 | 216.5 | 221.8 | 221.1 | 213.9 |
+| zout_1mhz | at least 50 | kohm | 221.4 | 216.5 | 221.8 | 221.1 | 214 |
 | zout_10mhz | at least 5 | kohm | 26.48 | 25.87 | 26.8 | 26.55 | 25.39 |
-| settle | at most 50 | mV | 2.438 | 2.185 | 1.236 | 3.784 | 2.987 |
-| dc_error | at most 30 | mV | 11.21 |  |  |  |  |
+| settle | at most 50 | mV | 2.039 | 1.823 | 1.136 | 3.179 | 2.477 |
+| dc_error | at most 30 | mV | 9.339 |  |  |  |  |
 | servo_pm | at least 50 | deg | 76.21 | 70.38 | 71.26 | 81.42 | 69.45 |
-| servo_error_10k | at most 1 | % | 0.181 | 0.04466 | 0.04893 | 0.5941 | 0.0274 |
+| servo_error_10k | at most 1 | % | 0.1817 | 0.04524 | 0.04954 | 0.595 | 0.02798 |
 | input_step | at most 20 | % | 0.7846 | 0.7046 | 0.83 | 0.8292 | 0.6681 |
 | startup | 5 to 40 | uA | 19.98 | 20.26 | 14.89 | 20.26 | 20.08 |
-| model | at most 3 | % | 0.1164 | 0.2417 | 0.1043 | 0.09583 | 0.2203 |
+| model | at most 3 | % | 0.1154 | 0.2416 | 0.1042 | 0.09583 | 0.2201 |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  |
 | sequencer_setup | at least 0 | ns | 12.82 |  |  |  |  |
 | sequencer_hold | at least 0 | ns | 0.0983 |  |  |  |  |
 | sequencer_violations | at most 0 |  | 0 |  |  |  |  |
-| rout_hold | at least 500 | kohm | 2009 | 1998 | 2648 | 1641 | 2004 |
-| hold_vector_10k | at most 1.5 | % | 0.363 | 0.3386 | 0.286 | 0.4674 | 0.3373 |
+| rout_hold | at least 500 | kohm | 2020 | 2006 | 2661 | 1653 | 2011 |
+| hold_vector_10k | at most 1.5 | % | 0.3603 | 0.337 | 0.2838 | 0.4632 | 0.3356 |
 | hold_thd_10k | at most -40 | dB | -70.49 | -72.67 | -66.61 | -68.02 | -65.32 |
-| servo_pm_slow | at least 50 | deg | 61.2 | 57.09 | 57.09 | 67.66 | 55.55 |
-| hold_shift | at most 30 | mV | 10.29 | 7.971 | 7.691 | 16.88 | 7.428 |
-| hold_shift_600 | at most 30 | mV | 1.97 | 1.937 | 1.693 | 2.776 | 1.804 |
-| mode_exit | at most 30 | mV | 8.96 | 6.169 | 6.546 | 15.16 | 6.392 |
-| mode_exit_600 | at most 30 | mV | 0.885 | 0.8498 | 0.9076 | 0.7875 | 0.7818 |
+| servo_pm_slow | at least 50 | deg | 61.74 | 57.19 | 57.32 | 68.53 | 55.7 |
+| hold_shift | at most 30 | mV | 11.84 | 8.939 | 8.78 | 19.3 | 8.408 |
+| hold_shift_600 | at most 30 | mV | 1.96 | 1.941 | 1.696 | 2.753 | 1.808 |
+| mode_exit | at most 30 | mV | 10.35 | 6.926 | 7.322 | 17.09 | 7.047 |
+| mode_exit_600 | at most 30 | mV | 0.8396 | 0.8266 | 0.8727 | 1.032 | 0.7527 |
 | open_out | at most 1 | mV | 0 | 0 | 0 | 0 | 0 |
-| open_out_slow | at most 1 | mV | 0.006 | 0.003 | 0.001 | 0.01 | 0.007 |
-| model_crossover | 400 to 1400 | Hz | 846.7 | 568.1 | 606.9 | 1314 | 546.1 |
-| settle_mismatch | at most 50 | mV | 2.855 |  |  |  |  |
-| drive_offset | -30 to 30 | mV | 15.05 |  |  |  |  |
-| servo_error_imbalance | at most 1 | % | 0.2008 | 0.05311 | 0.06195 | 0.6487 | 0.03398 |
+| open_out_slow | at most 1 | mV | 0.005 | 0.003 | 0.001 | 0.008 | 0.005 |
+| model_crossover | 400 to 1400 | Hz | 846.6 | 568 | 606.9 | 1314 | 546 |
+| settle_mismatch | at most 50 | mV | 2.792 |  |  |  |  |
+| drive_offset | -30 to 30 | mV | -11.87 |  |  |  |  |
+| servo_error_imbalance | at most 1 | % | 0.2016 | 0.05371 | 0.06258 | 0.6496 | 0.03457 |
 | vccd_off | at most 50 | mV | 1.815 | 1.553 | 0.9412 | 2.156 | 1.997 |
 
-Every row is met, both stretch rows included. drive_offset, which read -68.8 mV in a mismatch sample on commit ab6e4bc because the slow loop ran out of range, now lies within -12.2 to 15.1 mV over the samples after the servo's coupling plate grew (design notes, Hold). Over the 100 samples of make mismatch it is missed once, -30.55 mV at fs_hot in sample 50, where the slow loop takes cd to the top of the OTA's range; it stands in signoff/pending after three attempts, two of which brought that sample within the limit but cost the OTA's linearity or its Ro Cd budget (design notes, Hold). The crossings and mismatch runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
+Every row is met, both stretch rows included. drive_offset, which read -68.8 mV in a mismatch sample on commit ab6e4bc and -30.55 mV in another on commit c2bdaf6 because the slow loop ran out of the OTA's range, now lies within -11.9 to 11.8 mV over the 20 samples here and within -24.2 to 11.8 mV over the 100 samples of make mismatch, after the servo's coupling plate grew twice (design notes, Hold). The crossings and mismatch runs are in Crossings, mismatch and recorded runs. The model's agreement with the transistors on every driver bench, THD from 10 kHz to 10 MHz and the sequencer's frame on the model are in Verilog-A model. Everything that is not met stands in `signoff/pending`, which CI prints.
 
 ### Mismatch
 
@@ -240,11 +240,11 @@ Every plot is drawn by `make datasheet`, which runs doc/plots.py. Each plot star
 
 ![|Zout| against frequency](img/zout.png)
 
-|Zout| from 1 kHz to 100 MHz at tt, ss_hot and ff_cold, from `signoff sim benches/plots/plots.toml zout_curve` on the extracted leaves of commit c2bdaf6. The deck is a copy of the zout row's deck that also writes the curve. The bars mark the limits of 50 kohm at 1 MHz and 5 kohm at 10 MHz. Below the peak near 100 kHz the servo's loop lowers the impedance, so the output sits at vref for DC.
+|Zout| from 1 kHz to 100 MHz at tt, ss_hot and ff_cold, from `signoff sim benches/plots/plots.toml zout_curve` on the extracted leaves of commit 0b09977 (`python3 doc/plots.py zout settle layout`). The deck is a copy of the zout row's deck that also writes the curve. The bars mark the limits of 50 kohm at 1 MHz and 5 kohm at 10 MHz. Below the peak near 100 kHz the servo's loop lowers the impedance, so the output sits at vref for DC.
 
 ![Settling after reset](img/settle.png)
 
-out - vref around the release of rst at 1 ms, 10 kHz at 1 mApp into 600 ohm, at tt and ss_cold, from `signoff sim signoff/bedeit.toml settle` on the extracted leaves. The upper plot is the raw output and the lower one its one-period average. slow rises at 6 ms, and the cut steps the level by about 1.8 mV at tt and 1.3 mV at ss_cold (the ripple that it froze), which the slow loop then removes. The plot stops at 46 ms; the bench reads its final value at 141 ms, -3.69 mV (tt) and -0.51 mV (ss_cold) from vref (`python3 doc/plots.py zout settle` on commit c2bdaf6).
+out - vref around the release of rst at 1 ms, 10 kHz at 1 mApp into 600 ohm, at tt and ss_cold, from `signoff sim signoff/bedeit.toml settle` on the extracted leaves. The upper plot is the raw output and the lower one its one-period average. slow rises at 6 ms, and the cut steps the level by about 1.8 mV at tt and 1.2 mV at ss_cold (the ripple that it froze), which the slow loop then removes. The plot stops at 46 ms; the bench reads its final value at 141 ms, -3.44 mV (tt) and -0.55 mV (ss_cold) from vref (`python3 doc/plots.py zout settle layout` on commit 0b09977).
 
 ![Output current noise](img/noise.png)
 

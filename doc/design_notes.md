@@ -156,7 +156,7 @@ While hold is high the servo is frozen, so the admittance at out in the band is 
 - **Freeze.** run opens a transmission gate (xhold_n 1/0.5, xhold_p 2/0.5, its runb from a local inverter) between the OTA's output and cd, and the OTA keeps its bias. cd then carries only the junction leakage of the switches on it, and the trim current stays where the loop left it until the next reset, where cd is preset as before. The first freeze opened a switch in the OTA's tail instead (xrun, 1/0.5); see cd pulled toward the pair in hold, below.
 - **Ripple frozen with the integrator.** A freeze at full gain keeps the 10 kHz ripple of the trim current as a DC error, and that error flows in the whole load. On a copy whose cut switch took its NMOS gate from run, so that the gain cut came only with hold (schematic, 7 kohm, 1.2 Vpp, eight phases), out stepped by 55 mV at tt and 86 mV at ff_cold, against 30 mV. That copy could not be drawn, because cutb then reaches no device, so the planted fault run_and_cut_swapped swaps the gates of the tail switch and of the cut switch's NMOS instead.
 - **Fault that did not build.** The first planted fault (the cut switch's NMOS on run) left cutb without a terminal in the servo layout, and the build stopped at the port label; signoff counts a failed build as no catch. The fault now swaps run and cutb between the two switches, so both nets keep their devices.
-- **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut rises with slow or hold and falls only in reset (a latch on vccd, see Mode shifters under Clamp), and it is shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 29.4 um plate (xcouple, 0.91 pF) joins it to cd, so the gate follows 0.13 of cd's moves. The integrator then sees twelve plates plus the coupling, and the loop gain falls by 6.0 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is six times smaller. The first plate was 15 x 15 um (0.47 pF, a share of 0.07 and a cut of 10.7); see The slow loop's reach, below. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
+- **Gain cut before the freeze.** A second pin, slow, is raised by the sequencer for the second 5 ms of the 10 ms settle interval. cut rises with slow or hold and falls only in reset (a latch on vccd, see Mode shifters under Clamp), and it is shifted like hold. With cut high a transmission gate (xcut_n 1/0.5, xcut_p 2/0.5) opens between cd and the trim gate. Four of the sixteen Cd plates sit on the trim gate, and a 15 x 36 um plate (xcouple, 1.10 pF) joins it to cd, so the gate follows 0.15 of cd's moves. The integrator then sees twelve plates plus the coupling, and the loop gain falls by 5.1 (sizing/servo.py at tt). The cut itself freezes the ripple of that instant, and the slower loop removes it over the 5 ms, while its own ripple at the gate is five times smaller. The first plate was 15 x 15 um (0.47 pF, a share of 0.07 and a cut of 10.7) and the second 15 x 29.4 um (0.91 pF, 0.13 and 6.0); see The slow loop's reach and The OTA's range at 3.0 V, 85 C, below. When hold rises the gate is already off cd. The trim gate is preset with cd in reset, whatever cut is.
 - **Large swing of cd in slow.** To undo a frozen gate error the slow loop has to move cd by the error over 0.07. At tt, 7 kohm, the cut froze about 6.7 uA and cd moved by 0.39 V over the 5 ms (schematic), which the pair and the load keep in saturation. A first look at the DC levels with meas avg showed shifts of up to 32 mV that were an artifact: meas avg starts and ends a window on the nearest time step, which at 5 us steps moves the mean of a 1.2 Vpp sine by tens of mV. The bench now integrates out - vref in a capacitor and reads each window from two exact samples.
 - **Charge injection and leakage (tail switch and 0.47 pF plate).** From runs of the hold_shift deck at 7 kohm with the sine at phase 0 (schematic): when run falls, cd jumps by +6.4 mV (tt) to +7.1 mV (ss_hot) as the mirror of the OTA's load turns off, and the trim gate follows by +0.43 to +0.48 mV, about 0.1 uA of trim current or 0.7 mV at 7 kohm. Over the 32 windows the gate drifts by -0.27 mV (tt), -0.50 mV (fs_hot) and +2.5 mV (ss_hot). At ss_hot cd itself rises by 39 mV in 3.1 ms, about 0.2 nA of leakage into 17.7 pF from the OTA's load branch, and the gate sees 7% of it, which moves out by 2.8 mV over the windows at 7 kohm. The gate's own leak, through the junctions of the four switches on it, has a time constant of about 1 s at every corner (model fit); it falls tenfold with ngspice's gmin, so it is the simulator's conductance rather than device leakage.
 - **Margin with slow high (review case H2).** servo_pm_slow is the servo_pm bench with slow held high from the operating point. With cut high the trim gate has no DC path and the operating point is undefined, so the deck puts a 1e12 H inductor from gate to cd on the flattened nets, which works on the schematic and on the extracted servo. A 1e11 ohm resistor in its place forms a lag network with xcouple and read 48.8 deg at tt, 600 ohm, against 61.5 deg with the inductor (extracted leaves, a copy of the run's deck rerun by hand). The inductor resonates with xcouple near 0.23 Hz, where a sweep of 2001 points from 0.15 to 0.35 Hz showed the loop gain falling to 0.02 and crossing 1 twice within 3 mHz. The bench therefore sweeps from 1 Hz and stops unless the loop gain crosses 1 exactly once.
@@ -191,7 +191,7 @@ One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 1
 - **Cut latch settled set at an operating point.** The latch has two DC states with rst low, and in 1 of about 1030 whole-driver operating points (and in zout on the extracted top cell at ss_hot) gmin stepping left it set, with out about 1 V from vref. Every bench that starts with rst low now gives the latch's cleared state as a nodeset (the state that the power-up reset leaves) and stops if cut is high at its operating point.
 
 - **cd pulled toward the pair in hold.** The crossings run on commit ab6e4bc missed hold_shift at four 3.0 V, resistors-low crossings (42.1 mV at sf_hot_3v0_rc_low into 7 kohm) and mode_exit at two, and the shift depended on the phase: 42.1, 33.7 and 28.9 mV at 0, 45 and 315 deg, 3 to 9.5 mV at the others. Hand reruns of that run's deck at sf_hot_3v0_rc_low, saving the OTA's nodes, showed the cause. With the tail switch open the tail, and with it the pair's p-well, floated up to about 1.37 V, 0.13 V below the OTA's inputs, and the sense device conducted in weak inversion between cd and the tail. cd drifted toward that level from either side: at phase 0 from 1.02 V up to 1.41 V over the windows, at phase 180 from 2.08 V down by 9.6 mV/ms (the tail's 1.36 to 1.39 V is from a rerun with the 23 um plate below), and the trim gate followed by its share of cd. Leaving hold, the running loop brought the level back, so mode_exit read the same step with the other sign. A rerun with 15 ms of slow instead of 5 ms gave the same 42.3 mV, so the slow loop's settling was not the cause. Hold now steers: the OTA keeps its tail current and a transmission gate between its output and cd opens. The OTA's output then runs to a rail, and when hold falls it shares its charge with cd's 18 pF (its capacitance, worked by hand from the drains on it, is a few hundred fF at most). With the schematic servo in the run's extracted netlist and the 0.91 pF plate below, hold_shift at sf_hot_3v0_rc_low read 14.7 mV into 7 kohm.
-- **The slow loop's reach.** With the gate at 0.07 of cd, the slow loop needs 14 times the gate's error in swing of cd. Two misses had that cause. (a) drive_offset in tt sample 8, above. (b) At sf_hot_3v0_rc_low the gate's ripple at full gain is 107 mV peak to peak into 7 kohm at 1.2 Vpp, and a cut at phase 0 froze it 51 mV high, so cd had to fall by 0.7 V. At 3.0 V the OTA loses its gain with cd near 1.0 V, and the level before hold stayed 17 mV from where the loop had held it. The fix is a larger share, at the cost of a smaller cut and so more ripple left in slow. On copies of the run decks with the plate made a square of 19, 21 and 23 um (extracted leaves, tail switch): sample 8's drive_offset read -26.2, -23.5 and -22.3 mV at 141 ms (-68.8 with 15 um), and hold_shift at sf_hot_3v0_rc_low 44.1, 41.5 and 38.7 mV, because the drift in hold above still dominated there. With the 23 um plate hold_shift into 7 kohm rose at the corners (12.4 mV at tt and 17.4 at ff_cold, against 7.0 and 9.3), since hold freezes the slow loop's own ripple, which grows with the share. The plate is now 15 x 29.4 um, the area of a 21 um square (0.91 pF, a share of 0.13 and a cut of 6.0 at tt), drawn long side down to keep the damper's plates where their columns reach the channel; a 21 um square left no free column for the damper's bottom plate or for cd. The servo grows from 40300 to 43530 um2 and the top cell from 145910 to 150351 um2. `signoff run signoff/bedeit.toml` on the changed circuit (build/signoff/r1 on the tree of commit 492617d, and build/signoff/r2 on commit c2bdaf6 with the same figures; extracted leaves) reads the figures in the table below, and drive_offset lies within -12.2 to 15.0 mV over the 20 samples at tt. The mismatch draws of the extracted servo changed with its devices, so sample 8 there is not the sample 8 above. `make mismatch` on the same circuit (50 samples at tt and at fs_hot) still misses drive_offset once: fs_hot sample 50 reads -25.7 mV from 40 to 80 ms and then drifts to -30.55 mV at 141 ms, as cd nears the end of its range at 3.0 V. It stands in signoff/pending; a larger share would cost hold_shift, and two attempts on the OTA's range follow the table.
+- **The slow loop's reach.** With the gate at 0.07 of cd, the slow loop needs 14 times the gate's error in swing of cd. Two misses had that cause. (a) drive_offset in tt sample 8, above. (b) At sf_hot_3v0_rc_low the gate's ripple at full gain is 107 mV peak to peak into 7 kohm at 1.2 Vpp, and a cut at phase 0 froze it 51 mV high, so cd had to fall by 0.7 V. At 3.0 V the OTA loses its gain with cd near 1.0 V, and the level before hold stayed 17 mV from where the loop had held it. The fix is a larger share, at the cost of a smaller cut and so more ripple left in slow. On copies of the run decks with the plate made a square of 19, 21 and 23 um (extracted leaves, tail switch): sample 8's drive_offset read -26.2, -23.5 and -22.3 mV at 141 ms (-68.8 with 15 um), and hold_shift at sf_hot_3v0_rc_low 44.1, 41.5 and 38.7 mV, because the drift in hold above still dominated there. With the 23 um plate hold_shift into 7 kohm rose at the corners (12.4 mV at tt and 17.4 at ff_cold, against 7.0 and 9.3), since hold freezes the slow loop's own ripple, which grows with the share. The plate is now 15 x 29.4 um, the area of a 21 um square (0.91 pF, a share of 0.13 and a cut of 6.0 at tt), drawn long side down to keep the damper's plates where their columns reach the channel; a 21 um square left no free column for the damper's bottom plate or for cd. The servo grows from 40300 to 43530 um2 and the top cell from 145910 to 150351 um2. `signoff run signoff/bedeit.toml` on the changed circuit (build/signoff/r1 on the tree of commit 492617d, and build/signoff/r2 on commit c2bdaf6 with the same figures; extracted leaves) reads the figures in the table below, and drive_offset lies within -12.2 to 15.0 mV over the 20 samples at tt. The mismatch draws of the extracted servo changed with its devices, so sample 8 there is not the sample 8 above. `make mismatch` on the same circuit (50 samples at tt and at fs_hot) still misses drive_offset once: fs_hot sample 50 reads -25.7 mV from 40 to 80 ms and then drifts to -30.55 mV at 141 ms, as cd nears the end of its range at 3.0 V. It stood in signoff/pending. Three further attempts follow the table, and the last of them, a larger share, met it.
 
 | Corner | hold_shift 7 kohm (mV) | mode_exit 7 kohm (mV) | servo_pm_slow worst (deg) | settle (mV) | final offset (mV) |
 |---|---|---|---|---|---|
@@ -201,10 +201,19 @@ One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 1
 | ff_cold | 16.88 | 15.16 | 67.7 | 3.78 | -4.06 |
 | fs_hot | 7.43 | 6.39 | 55.6 | 2.99 | -4.96 |
 
-- **The OTA's range at 3.0 V, 85 C (drive_offset, attempts 2 and 3).** `signoff sim crossings/mismatch.toml settle --corner fs_hot --samples 50` on commit 6eaa6c6 (the circuit of c2bdaf6, build/signoff/mm_settle, extracted leaves) gave sample 50 at -30.55 mV again. We reran that sample's deck by hand with the servo's nodes saved. At 11 ms cd sat at 1.674 V, the OTA's input error (sense - reference) was -6.46 mV and out -19.40 mV. From 40 ms on cd sat at 2.377 V, while the source of the load device xload_out sat at 2.537 V, so xload_out had 0.16 V across it and was leaving saturation. The input error grew to -8.57 mV at 40 ms and -10.19 mV at 141 ms (three times that at out), and the gmin ramp of cd then moved out by about 80 uV/ms. The top of cd's range is vdd less the load's drop (0.165 uA into 3 Mohm, 0.49 V) and its saturation voltage.
+- **The OTA's range at 3.0 V, 85 C (drive_offset, attempts 2 to 4).** `signoff sim crossings/mismatch.toml settle --corner fs_hot --samples 50` on commit 6eaa6c6 (the circuit of c2bdaf6, build/signoff/mm_settle, extracted leaves) gave sample 50 at -30.55 mV again. We reran that sample's deck by hand with the servo's nodes saved. At 11 ms cd sat at 1.674 V, the OTA's input error (sense - reference) was -6.46 mV and out -19.40 mV. From 40 ms on cd sat at 2.377 V, while the source of the load device xload_out sat at 2.537 V, so xload_out had 0.16 V across it and was leaving saturation. The input error grew to -8.57 mV at 40 ms and -10.19 mV at 141 ms (three times that at out), and the gmin ramp of cd then moved out by about 80 uV/ms. The top of cd's range is vdd less the load's drop (0.165 uA into 3 Mohm, 0.49 V) and its saturation voltage.
   - Attempt 2, half the tail (w=1 l=6, 0.17 uA, commit 3508c34). The degenerations set the OTA's gm and Ro, so the current only sets the drops. In the sample's deck, with the tail edited, the load's source rose to 2.754 V and out read -20.92 mV at 141 ms. `signoff run signoff/bedeit.toml` on that commit (build/signoff/r3, extracted leaves) ended SIGNOFF PASS with 34 of 34 rows and 6 of 6 faults. Against build/signoff/r2, servo_error_10k fell from 0.594% to 0.306% at ff_cold, servo_pm from 69.5 to 67.5 deg at worst, and hold_shift from 16.9 to 14.6 mV at worst. But `signoff sim signoff/bedeit.toml servo_ota --schematic --corner tt` read a gm deviation of 8.83% over the sense range at tt, against the 5% of servo_ota_linearity (4.33% at the worst crossing on the kept circuit). The pair's linear range is its side current times its degeneration, so half the current halves it. We reverted the change (commit 7c44d62).
   - Attempt 3, the load's degeneration from 3 to 2 Mohm (0.33 V drop), with the load devices lengthened from 8 um to keep Ro. In the sample's deck, with the load's stripes cut to 2/3 of their length and the load devices at l=12, the load's source sat at 2.690 V and out read -25.29 mV at 141 ms. `signoff sim crossings/crossings_schematic.toml servo_ota` on a copy of the tree read servo_ro_cd 12.87 ms at ss_cold_3v0_rc_low with l=12 and 13.34 ms at sf_cold_3v0_rc_low with l=16, against 15 ms; 11 and 10 crossings were below it. The kept circuit reads 15.53 ms there. l=24 has no model bin in the kit. servo_ota_linearity did not move (4.35%). The change was not drawn.
-  - So the range at the top and these two budgets trade directly. The side current is bounded by the pair's linear range and the load's degeneration by Ro Cd. The ways left are a gain stage in the OTA that does not rest on degeneration, which means redrawing the servo, or a larger share paid for in hold_shift. drive_offset stays in signoff/pending with -30.55 mV.
+  - So the range at the top and these two budgets trade directly. The side current is bounded by the pair's linear range and the load's degeneration by Ro Cd. A gain stage in the OTA that does not rest on degeneration would mean redrawing the servo.
+  - Attempt 4, kept: a larger share, the coupling plate from 15 x 29.4 to 15 x 36 um (1.10 pF, a share of 0.15 and a cut of 5.1 at tt, sizing/servo.py; commit aa6fb05). The plate grows downward under the sink row and stays shorter than the damper's column beside it, so the servo's area is unchanged (43530 um2). In the sample's deck, with the plate edited, cd settled at 2.332 V, 0.20 V under the load's source, and out read -23.01 mV at 141 ms. The cost is the slow loop's own ripple, which hold freezes: on a copy of the hold_shift deck at ff_cold, 7 kohm, hold_shift rose from 16.89 to 19.20 mV and mode_exit from 15.17 to 16.99 mV. `signoff run signoff/bedeit.toml` on commit aa6fb05 (build/signoff/r4, extracted leaves) ends SIGNOFF PASS with 34 of 34 rows and 6 of 6 faults. Its faults stage read the no_output_damper patch as regenerated for the new layout line (commit 0b09977). It reads the figures below. The rows that the closed cut decides (servo_pm, servo_error_10k, rout_hold, hold_vector_10k) are within 2% of build/signoff/r2, because with the cut closed xcouple has cd on both plates. drive_offset over the 20 samples at tt lies within -11.9 to 11.8 mV. `make mismatch` on the same commit meets every row over its 100 samples, with drive_offset from -24.2 mV (fs_hot, sample 48) to 11.8 mV. The layout change put the extracted servo's devices in another order, so sample 50 draws other mismatch there (-12.2 mV). `make crossings` on the same commit meets every row, with hold_shift 19.3 mV and mode_exit 17.2 mV at worst (16.9 and 15.6 mV before). The runs are in Crossings, mismatch and recorded runs.
+
+| Corner | hold_shift 7 kohm (mV) | mode_exit 7 kohm (mV) | servo_pm_slow worst (deg) | settle (mV) | final offset (mV) |
+|---|---|---|---|---|---|
+| tt | 11.84 | 10.35 | 61.7 | 2.04 | -3.44 |
+| ss_hot | 8.94 | 6.93 | 57.2 | 1.82 | -3.70 |
+| ss_cold | 8.78 | 7.32 | 57.3 | 1.14 | -0.55 |
+| ff_cold | 19.30 | 17.09 | 68.5 | 3.18 | -3.74 |
+| fs_hot | 8.41 | 7.05 | 55.7 | 2.48 | -4.55 |
 
 - **Output resistance in hold fell with the steering.** In hold the OTA now runs open loop, and its output swings from 0.89 to 2.87 V with the signal (tt, the hold deck's transient with 0.29 Vpp at out, rerun by hand from build/signoff/r2 with the OTA's output, cd and the gate saved). Through the open gate's overlap capacitance cd moves by 0.21 mV pp and the trim gate by 0.33 mV pp. rout_hold fell from 2277 to 3256 kohm (commit ab6e4bc) to 1641 to 2648 kohm, and hold_vector_10k rose from 0.20 to 0.28% to 0.29 to 0.47% (five corners, extracted leaves, build/signoff/r2), well inside 500 kohm and 1.5%. A switch that holds the OTA's output at a fixed level in hold would remove the swing. It was not tried, because the crossings and mismatch runs on this circuit were already under way. The running loop moved a little too: servo_error_10k at ff_cold went from 0.559% to 0.594%, and dc_error's worst sample from 16.5 to 11.2 mV with the new draws (not traced further).
 
