@@ -191,7 +191,7 @@ One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 1
 - **Cut latch settled set at an operating point.** The latch has two DC states with rst low, and in 1 of about 1030 whole-driver operating points (and in zout on the extracted top cell at ss_hot) gmin stepping left it set, with out about 1 V from vref. Every bench that starts with rst low now gives the latch's cleared state as a nodeset (the state that the power-up reset leaves) and stops if cut is high at its operating point.
 
 - **cd pulled toward the pair in hold.** The crossings run on commit ab6e4bc missed hold_shift at four 3.0 V, resistors-low crossings (42.1 mV at sf_hot_3v0_rc_low into 7 kohm) and mode_exit at two, and the shift depended on the phase: 42.1, 33.7 and 28.9 mV at 0, 45 and 315 deg, 3 to 9.5 mV at the others. Hand reruns of that run's deck at sf_hot_3v0_rc_low, saving the OTA's nodes, showed the cause. With the tail switch open the tail, and with it the pair's p-well, floated up to about 1.37 V, 0.13 V below the OTA's inputs, and the sense device conducted in weak inversion between cd and the tail. cd drifted toward that level from either side: at phase 0 from 1.02 V up to 1.41 V over the windows, at phase 180 from 2.08 V down by 9.6 mV/ms (the tail's 1.36 to 1.39 V is from a rerun with the 23 um plate below), and the trim gate followed by its share of cd. Leaving hold, the running loop brought the level back, so mode_exit read the same step with the other sign. A rerun with 15 ms of slow instead of 5 ms gave the same 42.3 mV, so the slow loop's settling was not the cause. Hold now steers: the OTA keeps its tail current and a transmission gate between its output and cd opens. The OTA's output then runs to a rail, and when hold falls it shares its charge with cd's 18 pF (its capacitance, worked by hand from the drains on it, is a few hundred fF at most). With the schematic servo in the run's extracted netlist and the 0.91 pF plate below, hold_shift at sf_hot_3v0_rc_low read 14.7 mV into 7 kohm.
-- **The slow loop's reach.** With the gate at 0.07 of cd, the slow loop needs 14 times the gate's error in swing of cd. Two misses had that cause. (a) drive_offset in tt sample 8, above. (b) At sf_hot_3v0_rc_low the gate's ripple at full gain is 107 mV peak to peak into 7 kohm at 1.2 Vpp, and a cut at phase 0 froze it 51 mV high, so cd had to fall by 0.7 V. At 3.0 V the OTA loses its gain with cd near 1.0 V, and the level before hold stayed 17 mV from where the loop had held it. The fix is a larger share, at the cost of a smaller cut and so more ripple left in slow. On copies of the run decks with the plate made a square of 19, 21 and 23 um (extracted leaves, tail switch): sample 8's drive_offset read -26.2, -23.5 and -22.3 mV at 141 ms (-68.8 with 15 um), and hold_shift at sf_hot_3v0_rc_low 44.1, 41.5 and 38.7 mV, because the drift in hold above still dominated there. With the 23 um plate hold_shift into 7 kohm rose at the corners (12.4 mV at tt and 17.4 at ff_cold, against 7.0 and 9.3), since hold freezes the slow loop's own ripple, which grows with the share. The plate is now 15 x 29.4 um, the area of a 21 um square (0.91 pF, a share of 0.13 and a cut of 6.0 at tt), drawn long side down to keep the damper's plates where their columns reach the channel; a 21 um square left no free column for the damper's bottom plate or for cd. The servo grows from 40300 to 43530 um2 and the top cell from 145910 to 150351 um2. `signoff run signoff/bedeit.toml` on the changed circuit (build/signoff/r1 on the tree of commit 492617d, and build/signoff/r2 on commit c2bdaf6 with the same figures; extracted leaves) reads the figures in the table below, and drive_offset lies within -12.2 to 15.0 mV over the 20 samples at tt. The mismatch draws of the extracted servo changed with its devices, so sample 8 there is not the sample 8 above. `make mismatch` on the same circuit (50 samples at tt and at fs_hot) still misses drive_offset once: fs_hot sample 50 reads -25.7 mV from 40 to 80 ms and then drifts to -30.55 mV at 141 ms, as cd nears the end of its range at 3.0 V. It stood in signoff/pending. Three further attempts follow the table, and the last of them, a larger share, met it.
+- **The slow loop's reach.** With the gate at 0.07 of cd, the slow loop needs 14 times the gate's error in swing of cd. Two misses had that cause. (a) drive_offset in tt sample 8, above. (b) At sf_hot_3v0_rc_low the gate's ripple at full gain is 107 mV peak to peak into 7 kohm at 1.2 Vpp, and a cut at phase 0 froze it 51 mV high, so cd had to fall by 0.7 V. At 3.0 V the OTA loses its gain with cd near 1.0 V, and the level before hold stayed 17 mV from where the loop had held it. The fix is a larger share, at the cost of a smaller cut and so more ripple left in slow. On copies of the run decks with the plate made a square of 19, 21 and 23 um (extracted leaves, tail switch): sample 8's drive_offset read -26.2, -23.5 and -22.3 mV at 141 ms (-68.8 with 15 um), and hold_shift at sf_hot_3v0_rc_low 44.1, 41.5 and 38.7 mV, because the drift in hold above still dominated there. With the 23 um plate hold_shift into 7 kohm rose at the corners (12.4 mV at tt and 17.4 at ff_cold, against 7.0 and 9.3), since hold freezes the slow loop's own ripple, which grows with the share. The plate then became 15 x 29.4 um, the area of a 21 um square (0.91 pF, a share of 0.13 and a cut of 6.0 at tt), drawn long side down to keep the damper's plates where their columns reach the channel; a 21 um square left no free column for the damper's bottom plate or for cd. The servo grows from 40300 to 43530 um2 and the top cell from 145910 to 150351 um2. `signoff run signoff/bedeit.toml` on the changed circuit (build/signoff/r1 on the tree of commit 492617d, and build/signoff/r2 on commit c2bdaf6 with the same figures; extracted leaves) reads the figures in the table below, and drive_offset lies within -12.2 to 15.0 mV over the 20 samples at tt. The mismatch draws of the extracted servo changed with its devices, so sample 8 there is not the sample 8 above. `make mismatch` on the same circuit (50 samples at tt and at fs_hot) still misses drive_offset once: fs_hot sample 50 reads -25.7 mV from 40 to 80 ms and then drifts to -30.55 mV at 141 ms, as cd nears the end of its range at 3.0 V. It stood in signoff/pending. Three further attempts follow the table, and the last of them, a larger share, met it.
 
 | Corner | hold_shift 7 kohm (mV) | mode_exit 7 kohm (mV) | servo_pm_slow worst (deg) | settle (mV) | final offset (mV) |
 |---|---|---|---|---|---|
