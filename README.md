@@ -39,7 +39,7 @@ While hold is high a transmission gate takes the OTA's output off the integratin
 
 ## Results
 
-The figures below come from `signoff run signoff/bedeit.toml` on commit aa6fb05 (its output build/signoff/r4), which ended SIGNOFF PASS with 34 of 34 rows and 6 of 6 faults, over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/r4/spec/values.csv` from that run.
+The figures below come from `signoff run signoff/bedeit.toml` on commit aa6fb05 (its output build/signoff/r4), which ended SIGNOFF PASS with 34 of 34 rows and 6 of 6 faults (its faults stage read the no_output_damper patch as regenerated during the run, commit 0b09977), over the five locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and fs_hot (3.0 V, 85 C). The five blocks are simulated from their extracted layouts (capacitance only) and wired by the top schematic. Each cell is the worst value at that corner over the row's loads, imbalances or mismatch samples; the rows with 20 mismatch samples (dc_error, settle_mismatch, drive_offset) run at tt, and the sequencer's rows have no process corner. The table was printed by `python3 doc/results_table.py build/signoff/r4/spec/values.csv` from that run.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ Each leaf block is its own GDS cell, named as its subcircuit, in build/gds/{cell
 | output_stage | 24819 | current ratio from pbo to out (output_ratio), 1.9 to 2.1 | 1.928 (ff_cold) |
 | bedeit | 150351 | \|Zout\| at 1 MHz, at least 50 kohm, and at 10 MHz, at least 5 kohm (zout) | 202.3 kohm and 23.70 kohm (fs_hot) |
 
-Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. The figures of bias, clamp, input_stage and output_stage are from those runs inside `bash .ci/run` on a clean clone of commit 03dc2b3, and these cells have not changed since. The servo's coupling plate grew after that, so its row and the top cell's come from `signoff run signoff/servo.toml` on commit aa6fb05 and `signoff run signoff/bedeit_top.toml` on commit 0b09977, which read the same figures as on 03dc2b3. All six ended SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. Magic's DRC of the top cell crashes in about one run of four (it did in one of the top cell's runs on commit 492617d, whose LVS and KLayout deck were clean), which stands as the tool row bedeit_top:drc in signoff/pending. The drawn driver with hold is 0.150 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.117 mm2, and the item stands in signoff/pending.
+Areas are CELL.area_um2 and the worst figures come from `signoff run signoff/CELL.toml` on the extracted layouts (capacitance only), with the top cell's in signoff/bedeit_top.toml. Every figure in the table is from those runs inside `bash .ci/run` on a clean clone of commit 1232b99. All six ended SIGNOFF PASS with no DRC error in KLayout's deck or Magic's full rules and an LVS match. Magic's DRC of the top cell crashes in about one run of four (it did in one of the top cell's runs on commit 492617d, whose LVS and KLayout deck were clean), which stands as the tool row bedeit_top:drc in signoff/pending. The drawn driver with hold is 0.150 mm2, over the plan's 0.08 mm2 for the single-ended driver and inside the 0.20 mm2 for the whole IP with the modes; the five leaves alone take 0.117 mm2, and the item stands in signoff/pending.
 
 The top cell (layout/top.py) places the five leaf cells as references, so each leaf keeps its own GDS cell and can still be extracted alone. The leaves sit on both sides of one vertical met3 corridor. The input stage, the output stage and the bias are on its right, with the input stage and the bias mirrored so that their ports face it, and the servo and the clamp are on its left. Every net between blocks leaves its leaf on met2 at the height of its channel track and lands on its own column in the corridor, and vdd and vss run the full height as straps of 4 and 6 um, labelled at both ends so that they are fed from both (0.68 and 0.96 mV of drop at ff_cold, see the design notes). The servo's channel sits just over the output stage's, so out and trim cross the corridor almost straight, and the vss strap lies between the out column and the reset lines.
 

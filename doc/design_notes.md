@@ -215,6 +215,7 @@ One settle run at tt took 48.2 s of CPU (user plus sys from `time`) before and 1
 | ff_cold | 19.30 | 17.09 | 68.5 | 3.18 | -3.74 |
 | fs_hot | 8.41 | 7.05 | 55.7 | 2.48 | -4.55 |
 
+- **Fault patch left behind by the larger plate.** tests/faults/no_output_damper.patch holds the COUPLE_W, COUPLE_L line of layout/servo.py as context for the damper's line below it, so after the plate grew it no longer applied, and signoff would have counted the fault as not caught. A dry run of every patch against the changed tree found it before the faults stage of build/signoff/r4. The context line now carries the new size (commit 0b09977), and r4 and CI on commit 1232b99 caught the fault (open_out 2270 mV at ff_cold).
 - **Output resistance in hold fell with the steering.** In hold the OTA now runs open loop, and its output swings from 0.89 to 2.87 V with the signal (tt, the hold deck's transient with 0.29 Vpp at out, rerun by hand from build/signoff/r2 with the OTA's output, cd and the gate saved). Through the open gate's overlap capacitance cd moves by 0.21 mV pp and the trim gate by 0.33 mV pp. rout_hold fell from 2277 to 3256 kohm (commit ab6e4bc) to 1641 to 2648 kohm, and hold_vector_10k rose from 0.20 to 0.28% to 0.29 to 0.47% (five corners, extracted leaves, build/signoff/r2), well inside 500 kohm and 1.5%. A switch that holds the OTA's output at a fixed level in hold would remove the swing. It was not tried, because the crossings and mismatch runs on this circuit were already under way. The running loop moved a little too: servo_error_10k at ff_cold went from 0.559% to 0.594%, and dc_error's worst sample from 16.5 to 11.2 mV with the new draws (not traced further).
 
 - **Integrator bench left behind by hold.** servo_ota (run only by crossings/crossings_schematic.toml, where no CI configuration uses it) still gave the integrator cell six nodes after hold added run, so it stopped at every crossing with "Too few parameters for subcircuit type servo_integrator"; the partial crossings run on commit ab6e4bc never reached it. With run on vdd it read Ro Cd of 11.66 ms at ss_cold_3v0_rc_low against 15 ms, because the integrator cell holds twelve plates and the four on the trim gate join cd only in the servo cell, through the closed cut switch. The same bench on commit 5d68ba0 read 11.69 ms, so the servo change did not move it. The bench now puts the four gate plates on the OTA's output, and reads 15.5 ms there, as the 15.6 ms of the crossings before hold.
