@@ -262,7 +262,7 @@ The landed driver was reviewed again as a whole, with single schematic runs of t
 Review of the mode Hold as landed
 ---------------------------------
 
-The landed Hold was read as a whole, and the suspected cases were simulated on the schematic at the five corners. Cases marked refuted keep the figure that refuted them. Status figures come from ``signoff run signoff/bedeit.toml`` on commit aa6fb05 and ``make crossings`` on the same commit, on the extracted leaves, unless stated.
+The landed Hold was read as a whole, and the suspected cases were simulated on the schematic at the five corners, except H7, which came later from a run on the extracted top cell. Cases marked refuted keep the figure that refuted them. Status figures come from ``signoff run signoff/bedeit.toml`` on commit aa6fb05 and ``make crossings`` on the same commit, on the extracted leaves, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +310,9 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - The excess phase comes from the OTA's mirror pole near 120 kHz. A series R-C damper from out (1.9 pF, 1 Mohm) returned to vref through a switch on run adds about 0.6 uS near the resonance and opens in hold.
      - open_out and open_out_slow at five corners and the crossings; the fault no_output_damper (1529 to 2270 mV on a copy)
      - met: 0 mV with slow low and at most 0.008 mV with slow high; 0.011 mV over the 21 crossings
+   * - H7
+     - out drifts in hold, so a short reset after a long hold misses the 10 ms settling.
+     - medium
+     - Datasheet and README bound hold to 3.2 ms before a short reset, with a 0.5 s reset after longer holds.
+     - hold_shift
+     - documented

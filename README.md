@@ -1,6 +1,6 @@
 # bedeit
 
-bedeit is a current driver for an electrical impedance tomography front end on SKY130. It turns a differential input sine into a sinusoidal tissue current, 1 mApp below 1% THD from 10 kHz to 10 MHz, and pushes it through an off-chip 10 uF blocking capacitor into 600 ohm to 7 kohm of tissue. The current is 1 mApp up to the compliance, about 1.5 kohm at the slow hot corners, and 1.2 Vpp at out into 7 kohm (0.17 mApp). The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high. During measurement the servo is held (pin hold), so the current into the tissue does not depend on the load through the servo.
+bedeit is a current driver for an electrical impedance tomography front end on SKY130. It turns a differential input sine into a sinusoidal tissue current, 1 mApp below 1% THD from 10 kHz to 10 MHz, and pushes it through an off-chip 10 uF blocking capacitor into 600 ohm to 7 kohm of tissue. The current is 1 mApp up to the compliance, about 1.5 kohm at the slow hot corners, and 1.2 Vpp at out into 7 kohm (0.17 mApp). The driver is a differential-input current conveyor on g5v0d10v5 devices at 3.3 V. Two flipped source followers copy the inputs onto the ends of Rx, and the Rx current is mirrored into a wide-swing cascode output whose PMOS and NMOS halves push and pull. A DC servo holds the high-impedance output at vref, and a reset clamp ties the output to vref while rst is high. During measurement the servo is held (pin hold), so the current into the tissue does not depend on the load through the servo. out drifts while hold is high, so a short reset settles only after a hold of at most the sequencer's 32 windows (3.2 ms), and after a longer hold the next reset must last 0.5 s, as at power-up.
 
 ```
                  +--------------------------+ po   +------------------------+

@@ -14,7 +14,7 @@ The nominal transconductance is 2 mS, set by Rx (1.96 kohm) and an output mirror
 | vinp, vinn | input | common mode vdd - 2.4 V, 0.5 Vpp differential for 1 mApp | input sine |
 | vref | input | vdd/2 | output DC level |
 | rst | input | 1.8 V logic | high cuts the output off and holds out at vref |
-| hold | input | 1.8 V logic | high freezes the servo, so the trim current stays as the loop left it |
+| hold | input | 1.8 V logic | high freezes the servo, so the trim current stays as the loop left it. It may stay high for at most 3.2 ms before a short reset (see Hold) |
 | slow | input | 1.8 V logic | high cuts the servo's loop gain by five, for the second half of the settle interval before hold |
 | out | output | vref +/- 0.6 V at every corner, +/- 0.75 V at ss_hot and +/- 1.03 V at tt at 2% THD (swing row) | current into the blocking capacitor |
 
@@ -38,7 +38,7 @@ The benches feed vinp, vinn, vref and rst through 50 ohm each, and every figure 
 While rst is high, the cascode gates of both output halves go to their rails, so no current reaches out. The clamp holds out at vref through at most 2 kohm, and the servo's integrating capacitor Cd is tied to a replica that gives the nominal trim current. When rst falls, only the DC imbalance of the two halves is left for the servo to learn. It appears as a step of I_imb Rtissue at out, which the loop removes well inside 10 ms (see Results).
 
 - The first reset after power-up must last at least 0.5 s. This is 5 (Ron + 7 kohm) Cblock with the clamp's 2 kohm, so that the blocking capacitor has charged to vref before the loop takes over.
-- Later resets can be short, because the blocking capacitor stays charged. The sequencer's frame below resets for 100 us before each frequency.
+- Later resets can be short, because the blocking capacitor stays charged while hold has been high for at most 3.2 ms. The sequencer's frame below resets for 100 us before each frequency.
 - The input sine can run during reset. The recorded first-reset run drives it throughout.
 
 The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a frame of nine frequencies from a 50 MHz clock. After its own reset it holds rst high for 0.5 s. For each frequency it holds rst high for 100 us, waits 10 ms for the servo (raising slow after the first 5 ms), and raises hold for 32 windows of 100 us, so a slot takes 13.3 ms and a frame 119.7 ms (8.4 frames a second). The frequencies are 10, 20, 50, 100, 200 and 500 kHz, 1, 2 and 10 MHz, all multiples of 10 kHz, so every window holds whole periods and a demodulator over one window does not depend on the phase of the sine. The sequencer outputs the frequency index for the sine source.
@@ -57,7 +57,7 @@ The sequencer (rtl/sequencer.sv, on sky130_fd_sc_hd at vccd) runs this for a fra
 
 With the servo running, the closed loop is a shunt inductance at out above the tissue zero (|Zout| about 80 kohm at 10 kHz at tt), so the servo takes a share L/(1 + L) of the load current that grows with the load. servo_pm prints that share at 10 kHz: 8.47% at tt into 7 kohm and 0.73% into 600 ohm, lagging by about 87 and 91 deg (servo_pm, tt, extracted leaves). Into 7 kohm the 10 kHz current is then off by about 8% in vector from its value into 600 ohm, which EIT would read as tissue. While hold is high a transmission gate between the OTA's output and Cd is open, the integrator stops, and the trim current stays as the loop left it, so the output admittance in the band is the output stage's own.
 
-Holding at full loop gain would keep the 10 kHz ripple of the trim current as a DC error in the load, up to 11.6 uA at ff_cold into 7 kohm at 1.2 Vpp, which steps out by over 80 mV. slow is therefore raised first, for the second 5 ms of the 10 ms settle interval. slow or hold sets the cut latch, and only rst clears it. With the cut set the trim gate leaves the integrator node and follows it through a 1.10 pF plate, 0.15 of its moves, so the loop runs five times slower (phase margin at least 55.7 deg from 600 ohm to 7 kohm, servo_pm_slow) and the ripple on the gate is five times smaller. The cut freezes the ripple of its own instant, and the slower loop removes it before hold rises. The edges may meet the sine at any phase. The sequencer drives both pins. A user who drives them directly must raise slow at least 5 ms before hold; hold and slow may fall at any time, in any order, and the servo rejoins its full gain only at the next reset (mode_exit: out moves by at most 17.1 mV, at ff_cold into 7 kohm). Leaving hold happens at the next reset, where the integrator is preset as before. With a large offset in the servo the full-gain loop needs up to about 30 ms at 600 ohm to recharge the blocking capacitor, and the slow loop finishes that recharge: the settle benches hold slow high from 5 ms after release to 141 ms, and drive_offset stays within its limit in the 20 samples at tt of the sign-off run and in the 100 samples of make mismatch (-24.2 mV at worst, fs_hot, where the slow loop takes cd nearest the top of the OTA's range). With cut set the trim gate has no DC path of its own: its leakage is held by ramping Cd, and out follows it (1.4 to 15.7 uV/ms from 106 to 141 ms in settle at the five corners, one-period means from build/signoff/r4 on the extracted leaves; most of it is the simulator's gmin on the gate, design notes, Hold). The sequencer resets every 13.3 ms; the longest stretch in slow that has been simulated is the settle benches' 135 ms. With out open (an electrode off) the closed servo and the output capacitance form a tank near 80 to 170 kHz. A series R-C damper from out, opened in hold, keeps it quiet in every state (open_out).
+Holding at full loop gain would keep the 10 kHz ripple of the trim current as a DC error in the load, up to 11.6 uA at ff_cold into 7 kohm at 1.2 Vpp, which steps out by over 80 mV. slow is therefore raised first, for the second 5 ms of the 10 ms settle interval. slow or hold sets the cut latch, and only rst clears it. With the cut set the trim gate leaves the integrator node and follows it through a 1.10 pF plate, 0.15 of its moves, so the loop runs five times slower (phase margin at least 55.7 deg from 600 ohm to 7 kohm, servo_pm_slow) and the ripple on the gate is five times smaller. The cut freezes the ripple of its own instant, and the slower loop removes it before hold rises. The edges may meet the sine at any phase. The sequencer drives both pins. A user who drives them directly must raise slow at least 5 ms before hold; hold and slow may fall at any time, in any order, and the servo rejoins its full gain only at the next reset (mode_exit: out moves by at most 17.1 mV, at ff_cold into 7 kohm). Leaving hold happens at the next reset, where the integrator is preset as before. out drifts while hold is high, so a short reset settles only after a hold of at most the sequencer's 32 windows (3.2 ms). hold_shift runs those windows at the five corners, and the model's frame record runs them between the sequencer's 100 us resets at tt. After a longer hold the next reset must last 0.5 s, as the first one after power-up does. With a large offset in the servo the full-gain loop needs up to about 30 ms at 600 ohm to recharge the blocking capacitor, and the slow loop finishes that recharge: the settle benches hold slow high from 5 ms after release to 141 ms, and drive_offset stays within its limit in the 20 samples at tt of the sign-off run and in the 100 samples of make mismatch (-24.2 mV at worst, fs_hot, where the slow loop takes cd nearest the top of the OTA's range). With cut set the trim gate has no DC path of its own: its leakage is held by ramping Cd, and out follows it (1.4 to 15.7 uV/ms from 106 to 141 ms in settle at the five corners, one-period means from build/signoff/r4 on the extracted leaves; most of it is the simulator's gmin on the gate, design notes, Hold). The sequencer resets every 13.3 ms; the longest stretch in slow that has been simulated is the settle benches' 135 ms. With out open (an electrode off) the closed servo and the output capacitance form a tank near 80 to 170 kHz. A series R-C damper from out, opened in hold, keeps it quiet in every state (open_out).
 
 | Figure (own rows) | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
