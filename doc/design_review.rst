@@ -311,8 +311,8 @@ The landed Hold was read as a whole, and the suspected cases were simulated on t
      - open_out and open_out_slow at five corners and the crossings; the fault no_output_damper (1529 to 2270 mV on a copy)
      - met: 0 mV with slow low and at most 0.008 mV with slow high; 0.011 mV over the 21 crossings
    * - H7
-     - out drifts in hold, so a short reset after a long hold misses the 10 ms settling.
+     - out drifts in hold, so a short reset after a long hold misses 10 ms settling.
      - medium
-     - Datasheet and README bound hold to 3.2 ms before a short reset, with a 0.5 s reset after longer holds.
-     - hold_shift
+     - Hold bounded to 3.2 ms before a short reset, with a 0.5 s reset after longer holds (datasheet, README).
+     - hold_shift, the model's frame record
      - documented
